@@ -1,0 +1,32 @@
+* Bias: I0 in at i0; 4 uA to i0a, i0b; 1 uA unit lines nb, pb
+.subckt bias i0 pd vdd vss nb pb pdb i0a i0b
+
+* power-down inverter
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* I0 input, self-cascoded NMOS diode of four units
+xsw0 i0 pdb nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xn0t nb nb n0 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xn0b n0 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+* copy into the PMOS reference diode
+xn1t pb nb n1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xn1b n1 nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xp0 pb pb r0 vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+xsp0 r0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+* tuning current to both GM cells
+xpa i0a pb ra vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+xspa ra pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xpb i0b pb rb vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
+xspb rb pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+* bias lines parked while off
+xpkp pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xpkn nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* wire loads
+cwn nb vss 50f
+cwp pb vss 100f
+.ends bias

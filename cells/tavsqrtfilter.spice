@@ -1,0 +1,9 @@
+* tavsqrtfilter: square-root-domain first-order low-pass, current in and out
+.subckt tavsqrtfilter iin iout i0 rng pd vdd vss
+xbias i0 pd vdd vss nb pb pdb i0a i0b bias
+xint iin iout s1z s1x s2z s2x vcap zn rng vdd vss pb pd pdb integrator
+xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
+xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv
+xgm1 i0a q1 vcap vdd vss nb pb pd gm_core
+xgm2 i0b q2 zn vdd vss nb pb pd gm_core
+.ends tavsqrtfilter

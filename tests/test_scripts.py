@@ -1,0 +1,175 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+
+def run(args, env=None):
+    return subprocess.run([sys.executable, *map(str, args)], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **(env or {})}, timeout=120)
+
+
+def sine_record(f0=100e3):
+    time = np.linspace(0, 12.4 / f0, 24000)
+    phase = 2 * math.pi * f0 * time
+    return time, 4e-6 + 2e-6 * np.sin(phase) + 2e-8 * np.sin(3 * phase)
+
+
+def test_thd_post_prints_one_figure(write_raw, tmp_path):
+    time, iout = sine_record()
+    write_raw("thd.raw", ["time", "i(vout)"], [time, iout])
+    done = run(["benches/thd_post.py", "thd.raw", "i(vout)", "100e3"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    name, equals, value = done.stdout.strip().partition(" = ")
+    assert done.stdout.count("\n") == 1 and name == "thd_db" and equals
+    assert float(value) == pytest.approx(-40.0, abs=0.2)
+    done = run(["benches/thd_post.py", "thd.raw", "I(VOUT)", "100e3", "5"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0 and float(done.stdout.split("=")[1]) == pytest.approx(-40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("args", [
+    ["absent.raw", "i(vout)", "100e3"],
+    ["thd.raw", "i(vin)", "100e3"],
+    ["thd.raw", "i(vout)", "1e3"],
+    ["cut.raw", "i(vout)", "100e3"],
+])
+def test_thd_post_fails_without_a_figure(write_raw, tmp_path, args):
+    time, iout = sine_record()
+    path = write_raw("thd.raw", ["time", "i(vout)"], [time, iout])
+    (tmp_path / "cut.raw").write_bytes(path.read_bytes()[:-100])
+    done = run(["benches/thd_post.py", *args], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0 and done.stdout == "" and done.stderr
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_thd_post_on_ngspice_output(tmp_path):
+    (tmp_path / "thd.sp").write_text(
+        "* thd of a b-source with 1% third harmonic\n"
+        "bout out 0 i = 4u + 2u*sin(2*pi*100k*time) + 20n*sin(6*pi*100k*time)\n"
+        "rl out 0 1k\n"
+        ".control\nset filetype=binary\ntran 20n 100u\nwrite thd.raw v(out)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "thd.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    done = run(["benches/thd_post.py", "thd.raw", "v(out)", "100e3", "4"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("=")[1]) == pytest.approx(-40.0, abs=0.2)
+
+
+def test_bode_marks_the_cutoff(write_raw, tmp_path):
+    import matplotlib.image
+
+    frequency = np.logspace(3, 9, 121)
+    path = write_raw("ac.raw", ["frequency", "i(vout)"], [frequency.astype(complex), 1 / (1 + 1j * frequency / 2e6)],
+                     plotname="AC Analysis")
+    done = run(["scripts/bode.py", path, "i(vout)", tmp_path / "bode.png", "--title", "fast range"])
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split("fc_khz =")[1]) == pytest.approx(2000, rel=0.01)
+    assert matplotlib.image.imread(tmp_path / "bode.png").shape[:2] == (600, 800)
+    done = run(["scripts/bode.py", tmp_path / "absent.raw", "i(vout)", tmp_path / "no.png"])
+    assert done.returncode != 0 and done.stderr and not (tmp_path / "no.png").exists()
+
+
+LIMITS = """
+[[spec]]
+name = "cutoff_fast"
+figure = "ac.fc_fast_khz"
+min = 600
+max = 1400
+unit = "kHz"
+
+[[spec]]
+name = "thd"
+figure = "thd.thd_db"
+max = -40
+unit = "dB"
+
+[[spec]]
+name = "gain_tenth_fast_mismatch"
+figure = "ac.gain_tenth_fast"
+min = 0.85
+max = 1.15
+unit = "A/A"
+samples = 30
+statistic = "3sigma"
+
+[[spec]]
+name = "stability"
+figure = "stab.pm_deg"
+min = 45
+unit = "deg"
+
+[[spec]]
+name = "model_cutoff_fast"
+figure = "model.fc_err_fast_pct"
+max = 5
+unit = "%"
+
+[[spec]]
+name = "wake_pd_fast"
+figure = "wake_fast.t_pd_us"
+max = 5
+unit = "us"
+"""
+
+VALUES = """row,where,value,unit,netlist
+cutoff_fast,ff_hot,1210,kHz,layout
+cutoff_fast,tt,1005,kHz,layout
+cutoff_fast,ss_cold,720,kHz,layout
+thd,ss_cold,-44.5,dB,configured
+thd,tt,-47.25,dB,configured
+thd,ff_hot,-41.5,dB,configured
+gain_tenth_fast_mismatch,"tt, 3sigma of 30 samples",0.94,A/A,configured
+gain_tenth_fast_mismatch,"tt, 3sigma of 30 samples",1.06,A/A,configured
+stability,tt,52,deg,schematic
+stability,ss_cold,41,deg,schematic
+model_cutoff_fast,tt,1.5,%,configured
+"""
+
+
+def results(tmp_path, values, pending="", *extra):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "pending").write_text(pending)
+    (tmp_path / "values.csv").write_text(values)
+    return run(["scripts/results_table.py", tmp_path / "values.csv", "--limits", tmp_path / "limits.toml",
+                "--pending", tmp_path / "pending", *extra])
+
+
+def test_results_table(tmp_path):
+    done = results(tmp_path, VALUES, "# open\n\ntavsqrtfilter:spec:stability  the mirror loop rings\n"
+                   "tavsqrtfilter:build  another key of the project's\n", "--run", "signoff run, 2026-12-24")
+    assert done.returncode == 0, done.stderr
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in done.stdout.splitlines() if line.startswith("| ") and "---" not in line}
+    assert rows["cutoff_fast"] == ["600..1400 kHz", "1005", "720 (ss_cold)", "met", "extracted layout"]
+    assert rows["thd"] == ["<= -40 dB", "-47.25", "-41.5 (ff_hot)", "met", "schematic"]
+    assert rows["gain_tenth_fast_mismatch"][2:] == ["1 +- 0.06 (30 samples)", "met", "schematic"]
+    assert rows["stability"] == [">= 45 deg", "52", "41 (ss_cold)", "pending", "schematic"]
+    assert rows["model_cutoff_fast"][3:] == ["met", "model"]
+    assert rows["wake_pd_fast"] == ["<= 5 us", "", "", "missing", ""]
+    assert done.stdout.rstrip().endswith("Run: signoff run, 2026-12-24")
+
+
+def test_results_table_from_samples(tmp_path):
+    samples = [1.0 + 0.01 * k for k in range(-5, 6)]
+    lines = "".join(f"gain_tenth_fast_mismatch,tt sample {k + 1},{value},A/A,configured\n"
+                    for k, value in enumerate(samples))
+    done = results(tmp_path, "row,where,value,unit,netlist\n" + lines)
+    cells = [line for line in done.stdout.splitlines() if "mismatch" in line][0].split("|")
+    spread = 3 * float(np.std(samples, ddof=1))
+    assert cells[4].strip() == f"1 +- {spread:.4g} (11 samples)" and cells[5].strip() == "met"
+
+
+@pytest.mark.parametrize("values", ["", "row,value\ncutoff_fast,1\n", "row,where,value,unit,netlist\nthd,tt,abc,dB,layout\n"])
+def test_results_table_refuses_bad_values(tmp_path, values):
+    done = results(tmp_path, values)
+    assert done.returncode != 0 and done.stderr
+
+
+def test_results_table_needs_values_csv(tmp_path):
+    done = run(["scripts/results_table.py", tmp_path / "absent.csv"])
+    assert done.returncode != 0 and "absent.csv" in done.stderr
