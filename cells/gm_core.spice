@@ -15,9 +15,11 @@ xsb x d4 f4 vdd vss nb pb pd vth_shift
 xsh3 d3 f3 r3 vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
 xcp3 s f3 r3 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26
 xsw3 r3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcc3 f3 d3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xsh4 d4 f4 r4 vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
 xcp4 s f4 r4 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26
 xsw4 r4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcc4 f4 d4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * deep n-well of the quad and both shifters
 xpwq vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60

@@ -5,30 +5,38 @@
 xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xnin nin nin vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xnin2 s1z nin vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * MF and its copies, one p-well at vss
 xmf mfd zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2
 xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2
-xmfb s2z zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2
 
 * Iout copies into both divider x inputs
 xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
+xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
+xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * negative half of Ic
-xnz zn zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xnz2 zp zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * integrating capacitor C and the slow-range bank 3C
-xc zp vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc3a p3 vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc3b p3 vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
-xc3c p3 vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc zp vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xc3a p3 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xc3b p3 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xc3c p3 vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * range switch, and the plate held at quiescent vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6

@@ -8,6 +8,7 @@ xcore x yq z vdd vss nb pb pd gm_core
 xmq yq z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xmq2 q z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xswq rq pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xch z rq sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * bleed of I0/64 into z
 xbl z pb rb vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
