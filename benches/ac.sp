@@ -1,9 +1,5 @@
 * tavsqrtfilter ac response, fast and slow range
-.include ../cells/vth_shift.spice
-.include ../cells/gm_core.spice
 .include ../cells/sqdiv.spice
-.include ../cells/integrator.spice
-.include ../cells/bias.spice
 .include ../cells/tavsqrtfilter.spice
 .include fixture.spice
 

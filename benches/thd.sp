@@ -1,9 +1,5 @@
 * tavsqrtfilter THD, 4 uA p-p on 4 uA at 100 kHz, fast range
-.include ../cells/vth_shift.spice
-.include ../cells/gm_core.spice
 .include ../cells/sqdiv.spice
-.include ../cells/integrator.spice
-.include ../cells/bias.spice
 .include ../cells/tavsqrtfilter.spice
 .include fixture.spice
 

@@ -1,34 +1,36 @@
 * Geometric-mean core: s sources (I3 + I4)/2 = sqrt(Ix Iy)
-.subckt gm_core x y s vdd vss nb pb pd
 
 * translinear quad, one p-well at vss
+.subckt gm_quad x y d3 d4 vss
 xm1 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12
 xm2 y y vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12
 xm3 d3 x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12
 xm4 d4 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12
-
-* drain targets d3 = Vg2 - Vth, d4 = Vg1 - Vth
-xsa y d3 f3 vdd vss nb pb pd vth_shift
-xsb x d4 f4 vdd vss nb pb pd vth_shift
-
-* isolator shunts and half-size copies
-xsh3 d3 f3 r3 vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
-xcp3 s f3 r3 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26
-xsw3 r3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcc3 f3 d3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xsh4 d4 f4 r4 vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
-xcp4 s f4 r4 vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26
-xsw4 r4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcc4 f4 d4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-
-* deep n-well of the quad and both shifters
-xpwq vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60
-xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
-
-* wire loads
 cwx x vss 10f
 cwy y vss 10f
 cwd3 d3 vss 5f
 cwd4 d4 vss 5f
-cws s vss 10f
+.ends gm_quad
+
+* isolator: shunt feeds d from its own gate f, half-size copy sources into s
+.subckt isolator d f s vdd pd
+xsh d f r vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26
+xcp s f r vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26
+xsw r pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcc f d sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cws s vdd 5f
+.ends isolator
+
+.subckt gm_core x y s vdd vss nb pb pd
+xq x y d3 d4 vss gm_quad
+
+* drain targets d3 = Vg2 - Vth, d4 = Vg1 - Vth
+xsa y d3 f3 vdd vss nb pb pd vth_shift
+xsb x d4 f4 vdd vss nb pb pd vth_shift
+xi3 d3 f3 s vdd pd isolator
+xi4 d4 f4 s vdd pd isolator
+
+* deep n-well of the quad and both shifters
+xpwq vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60
+xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100
 .ends gm_core

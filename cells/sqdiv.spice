@@ -1,20 +1,20 @@
 * Squarer/divider: q = Iz^2 / Ix for Iz sunk from z
-.subckt sqdiv x z q vdd vss nb pb pd
 
-* core on the divider's own diode yq; its half-sum sources into z
-xcore x yq z vdd vss nb pb pd gm_core
-
-* loop output: z sets the current into the M2 diode and its copy q
+* loop output: z sets the current into the core's M2 diode yq and its copy q
+.subckt sqdiv_out z yq q vdd pb pd
 xmq yq z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xmq2 q z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xswq rq pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xch z rq sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xch z rq sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * bleed of I0/64 into z
 xbl z pb rb vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xswb rb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+cwq yq vdd 10f
+cwz z vdd 10f
+.ends sqdiv_out
 
-* wire loads
-cwq yq vss 10f
-cwz z vss 10f
+.subckt sqdiv x z q vdd vss nb pb pd
+xcore x yq z vdd vss nb pb pd gm_core
+xout z yq q vdd pb pd sqdiv_out
 .ends sqdiv

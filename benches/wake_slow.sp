@@ -1,0 +1,40 @@
+* tavsqrtfilter wake-up, slow range: from a zero state and from power-down release, 4 uA DC input
+.include ../cells/sqdiv.spice
+.include ../cells/tavsqrtfilter.spice
+.include fixture.spice
+
+vb vb 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* zero state: every node at 0 V, supply ramps in 100 ns from t = 0
+vddz vddz 0 pwl(0 0 100n {vdd})
+vpdz pdz 0 0
+rrngz hi rngz 1k
+xi0z i0z vb tuning_source
+iinz iinz 0 dc 4u
+xpdz iinz 0 photodiode
+xzero iinz ioutz i0z rngz pdz vddz 0 tavsqrtfilter
+voutz az ioutz 0
+xldz az vb output_load
+
+* power-down release at 2 us; held off until then, vcap starts at 0 V
+vddp vddp 0 {vdd}
+vpdp pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+rpdp pdsrc pdp 1k
+rrngp hi rngp 1k
+xi0p i0p vb tuning_source
+iinp iinp 0 dc 4u
+xpdp iinp 0 photodiode
+xrel iinp ioutp i0p rngp pdp vddp 0 tavsqrtfilter
+voutp ap ioutp 0
+xldp ap vb output_load
+
+.save i(voutz) i(voutp)
+.control
+set filetype=binary
+tran 2n 45u 0 10n uic
+write wake_slow.raw i(voutz) i(voutp)
+meas tran iz_end avg i(voutz) from=40u to=45u
+.endc
+.end
