@@ -7,8 +7,8 @@ xmq2 q z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6
 xswq rq pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xch z rq sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* bleed of I0/64 into z
-xbl z pb rb vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* bleed of I0/16 into z
+xbl z pb rb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xswb rb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 cwq yq vdd 10f
 cwz z vdd 10f

@@ -4,7 +4,7 @@
 * top node, one unit above in
 xib1 t pb s1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsw1 s1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xml1 t t in in sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
+xml1a t t in in sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
 xib2t in nb c2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xib2b c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
@@ -12,7 +12,6 @@ xib2b c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.
 xml2a s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
 xml2b s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
 xml2c s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
-xml2d s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
 xsw2 s2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xib3t n2 nb c3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xib3b c3 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6

@@ -1,0 +1,68 @@
+"""Post script of the headroom bench: prints headroom_mv, the least Vds - Vdsat of the devices
+meant to be saturated, and names that device on a line of its own.
+
+    python3 benches/headroom_post.py SHOW LISTING INSTANCE [INSTANCE ...]
+
+SHOW and LISTING are the deck's `show` and `listing e` files in $SIGNOFF_DIR; each INSTANCE
+is a top-level filter instance to judge; all must hold the same devices. On any error it prints the error to stderr and exits
+non-zero, with no figure.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from tavmeas.oppoint import instance, least_headroom, read_mos, read_show  # noqa: E402
+
+# Switches, inverters, the triode/saturation pair of each quad and the bottom devices of the
+# self-cascodes run out of saturation by design.
+NOT_SATURATED = [
+    "*.xsw*", "*.xsp*", "*.xpk*", "*.xinv*", "*.xir*", "*.xint.xsr", "*.xint.xsh",
+    "*.xq.xm3", "*.xq.xm4",
+    "*.xn0b", "*.xn1b", "*.xib2b", "*.xib3b", "*.xib4b", "*.xninb", "*.xnin2b",
+    "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b",
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("show")
+    parser.add_argument("listing")
+    parser.add_argument("instances", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ValueError("SIGNOFF_DIR is not set")
+        folder = pathlib.Path(folder)
+        texts = {}
+        for name in (args.show, args.listing):
+            try:
+                texts[name] = (folder / name).read_text()
+            except OSError as error:
+                raise ValueError(f"{name} cannot be read: {error}") from None
+        points = read_show(texts[args.show])
+        devices = read_mos(texts[args.listing])
+        judged = {}
+        for top in args.instances:
+            judged[top] = [device for device in devices if instance(device).split(".")[0] == top.lower()]
+            if not judged[top]:
+                raise ValueError(f"the netlist has no MOS device in {top}")
+        counts = {top: len(group) for top, group in judged.items()}
+        if len(set(counts.values())) > 1:
+            raise ValueError(f"the instances hold different numbers of MOS devices, {counts}: a cut listing?")
+        margin, path = least_headroom(points, [device for group in judged.values() for device in group],
+                                      NOT_SATURATED)
+    except ValueError as error:
+        print(f"headroom_post: {error}", file=sys.stderr)
+        return 1
+    print(f"least headroom in {path}")
+    print(f"headroom_mv = {margin * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
