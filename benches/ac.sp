@@ -29,7 +29,9 @@ xlds as vb output_load
 
 .control
 set num_threads=1
+set filetype=binary
 ac dec 40 1k 100meg
+write ac.raw i(voutf) i(vouts)
 let gain_fast = abs(i(voutf))
 let gain_slow = abs(i(vouts))
 meas ac g0_fast find gain_fast at=1k

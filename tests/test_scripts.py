@@ -64,13 +64,17 @@ def test_bode_marks_the_cutoff(write_raw, tmp_path):
     import matplotlib.image
 
     frequency = np.logspace(3, 9, 121)
-    path = write_raw("ac.raw", ["frequency", "i(vout)"], [frequency.astype(complex), 1 / (1 + 1j * frequency / 2e6)],
+    path = write_raw("ac.raw", ["frequency", "i(vfast)", "i(vslow)"],
+                     [frequency.astype(complex), 1 / (1 + 1j * frequency / 2e6), 1 / (1 + 1j * frequency / 5e5)],
                      plotname="AC Analysis")
-    done = run(["scripts/bode.py", path, "i(vout)", tmp_path / "bode.png", "--title", "fast range"])
+    done = run(["scripts/bode.py", path, tmp_path / "bode.png", "i(vfast)=fast", "i(vslow)=slow", "--title", "ranges"])
     assert done.returncode == 0, done.stderr
-    assert float(done.stdout.split("fc_khz =")[1]) == pytest.approx(2000, rel=0.01)
+    found = [float(line.split("=")[1].split()[0]) for line in done.stdout.splitlines()]
+    assert found == pytest.approx([2000, 500], rel=0.01)
     assert matplotlib.image.imread(tmp_path / "bode.png").shape[:2] == (600, 800)
-    done = run(["scripts/bode.py", tmp_path / "absent.raw", "i(vout)", tmp_path / "no.png"])
+    done = run(["scripts/bode.py", path, tmp_path / "none.png", "i(vabsent)"])
+    assert done.returncode != 0 and not (tmp_path / "none.png").exists()
+    done = run(["scripts/bode.py", tmp_path / "absent.raw", tmp_path / "no.png", "i(vout)"])
     assert done.returncode != 0 and done.stderr and not (tmp_path / "no.png").exists()
 
 

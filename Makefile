@@ -1,0 +1,51 @@
+# tavsqrtfilter: simulation, sign-off and documents
+
+CONFIG := signoff/tavsqrtfilter.toml
+RUN := build/signoff/tavsqrtfilter
+SIM := build/signoff/tavsqrtfilter.sim
+PYTHON ?= python3
+
+.PHONY: test pytest signoff pending sim review sizing table clean
+
+# pytest, then the whole sign-off; the pending list is printed whatever the verdict
+test:
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+# the filter at typical: figures and Bode plot
+sim:
+	signoff sim $(CONFIG) ac --corner tt --samples 0
+	signoff sim $(CONFIG) step --corner tt
+	$(PYTHON) scripts/bode.py $(SIM).ac/spec/ac/tt/ac.raw doc/bode_tt.png \
+		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, schematic"
+
+# own benches answering the design review, each at its corner
+review:
+	signoff sim $(CONFIG) review_headroom --corner ss_cold
+	signoff sim $(CONFIG) review_gm_law --corner tt
+	signoff sim $(CONFIG) review_sqdiv_law --corner tt
+	signoff sim $(CONFIG) review_dark --corner ff_hot
+	signoff sim $(CONFIG) review_rng_toggle --corner tt
+	signoff sim $(CONFIG) review_poles --corner tt
+
+# gm/ID tables, committed with their generator
+sizing:
+	$(PYTHON) sizing/gmid.py --out sizing/tables --jobs 2
+
+# README results table from the last sign-off run
+table:
+	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --run "signoff run $(CONFIG), $$(date +%F)" > build/results.md
+	$(PYTHON) scripts/splice.py README.md build/results.md
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each failure met while designing tavsqrtfilter, with what was seen, why, and what was changed.
+Figures come from ``signoff sim`` or ``signoff run`` on the schematic unless a note says otherwise.
+
+Multi-finger lvt devices stop ngspice
+-------------------------------------
+
+Symptom: ``Fatal: Vsat at current temperature ... is not positive`` for nfet_01v8_lvt with
+``w=4.8 nf=8``. Cause: the model is evaluated per finger, and 0.6 um fingers of that model give a
+negative saturation velocity. Fix: every device is a single finger; ratios are built from repeated
+instances, which also gives each unit its own mismatch draw.
+
+Deep n-well diodes at signal nodes break the operating point
+-------------------------------------------------------------
+
+Symptom: with the kit's pw2dn diode on each shifter p-well (tied to the follower sources), the
+operating point fails to converge, even with gmin and source stepping. The same diode on a p-well
+tied to vss is harmless. Cause: the diode's series resistance scales as ``900e-12/area``; with the
+area in square micrometres it comes out near 1e-11 ohm, which leaves the matrix ill-conditioned.
+Fix: the kit's pw2dn and ps2dn diodes stay where both ends are supplies (the quad's and MF's
+p-wells and every deep n-well). The three shifter p-wells carry their junction capacitance as
+estimated capacitors to vdd (12 to 14 fF). This goes away once the block is extracted.
+
+Narrow shifter units carry less current
+---------------------------------------
+
+Symptom: a 0.6/6 um lvt device carries 23 % less current per micrometre than a 4.8/6 um one at the
+same gate voltage, and its Vth is 4 mV higher. Cause: narrow-width effects. Fix: the three shifter
+devices are built from the same 0.6/6 um finger, so their ratios hold; the quad stays one 4.8 um
+device, and the 4 mV Vth difference is inside the shift tuning below.
+
+Isolator loop rings
+-------------------
+
+Symptom: the flipped-follower isolator loop had 22 deg of phase margin at 16 MHz. Cause: the pole
+at the drain node d3 (M3's triode capacitance and the follower sources against about 18 uS) sits
+below the loop's unity-gain frequency. A capacitor from f to ground slowed the whole chain, so it
+was dropped. Fix: a Miller capacitor from the shunt gate f to d3 (10 x 10 um MIM, 0.2 pF) splits the
+poles: 93 deg inside the GM cells and 66 deg inside the dividers at tt (``stab``).
+
+Divider loop oscillates in bursts
+---------------------------------
+
+Symptom: THD of -23 dB at 100 kHz. The sum nodes of both dividers swung by 0.5 V in 7 MHz bursts.
+Cause: the divider loop closes around the isolator loop with no dominant pole of its own. Fix: a
+0.8 pF MIM from the sum node to the Mq source rail. The divider loop's margin is 56 deg at tt
+(``stab``). The price is chain lag, which the sizing of C below takes up.
+
+Trapezoidal ringing on the output meter
+---------------------------------------
+
+Symptom: in the wake bench the meter current of the power-down instance alternated between 9.2 and
+-1.1 uA from one time step to the next, while every node voltage was smooth, so settling was never
+found. Cause: trapezoidal integration on a voltage source in series with a diode load. Fix: every
+run uses ``method=gear`` (``[spice] options``).
+
+Input mirror bends the static gain
+----------------------------------
+
+Symptom: the DC gain fell from 1.016 at 1.5 uA to 0.994 at 6.5 uA, and HD2 was -38.5 dB. Cause: the
+NMOS copy of the input mirror sees the divider's sum node (0.72 to 0.60 V) while its diode moves the
+other way (0.60 to 0.70 V), and only the first chain had that mirror. Fix: both NMOS mirrors in the
+signal path are self-cascoded, and the second chain takes its Iout through the same PMOS and NMOS
+pair as the input, so the error appears in both chains and cancels at balance. The span fell to
+0.32 %, but THD stayed at -38 dB (see below).
+
+Bias units that do not match
+----------------------------
+
+Symptom: the shifters' PMOS current source gave 1.06 uA and the NMOS sink 0.88 uA, so 0.18 uA went
+into each quad diode. Cause: the references were single wide devices (32 um PMOS, 8 um NMOS) and the
+units narrow ones (8 um, 2 um). Fix: each reference is four repeated instances of the unit. The units
+now give 0.99 to 1.00 uA.
+
+THD set by a level-dependent cutoff
+-----------------------------------
+
+Symptom: -38 dB of HD2 at 100 kHz, in quadrature with the fundamental, rising 12 dB per quadrupling
+of frequency and 6 dB per doubling of amplitude. Cause: the small-signal phase at 100 kHz moved from
+-9.7 deg at 2 uA to -6.9 deg at 6 uA, because the integrator's true cutoff varied with the signal
+level. The GM and divider laws, and MF's moderate inversion, do not give gm(MF) sqrt(I0/Iout) a
+constant product. Fix: with the bias units matched the span fell to 2.0 deg (HD2 -40.9 dB). A 1:3:4
+shifter in place of 1:4:4 brings the span to 0.7 deg. THD is now -48.7 dB at tt and -48.0 dB at
+ff_hot (``signoff run``). The 6.4 uA stretch row is at -41.9 dB.
+
+A false operating point with both dividers starved
+--------------------------------------------------
+
+Symptom: in one of the 30 mismatch samples the slow-range instance had a DC gain of 3.4e-4. Its
+operating point had vcap at 0.45 V, both sum nodes near ground and both q outputs railed. Cause: with
+Iout near 0.2 uA, the second divider's core gives no current at any y, its sum input (Iout) beats the
+I0/64 bleed, and both GM cells saturate alike, so Ic = 0. Fix: the bleed is I0/16 (250 nA), more
+than the second divider's input in that state. The bleed is equal in both chains, so it still cancels
+at balance.
+
+Cutoff set by chain lag
+-----------------------
+
+Symptom: the fast-range cutoff moved from 1.06 to 2.1 MHz when the divider loops were compensated,
+and is 1.60 times gm(MF)/(2 pi C) now (``review_poles``). Cause: the lag of the dividers and mirrors
+in the feedback path lifts the -3 dB point, and the phase at the cutoff is near -90 deg. Fix, for
+now: C is 60 x 60 um of MIM (7.6 pF on vcap in all), which puts the cutoff at 1219 to 1287 kHz over
+the corners, and the slow range adds three equal MIM units (215 to 219 kHz).
+
+Gain mismatch over 30 samples
+-----------------------------
+
+The row is met by the fast-range instance (mean - 3 sigma 0.876) and not by the slow-range one
+(0.823, sigma 5.2 %). The two instances draw different samples, so the pooled sigma is about 4.5 %.
+Three attempts, each on the 30 samples at tt:
+
+#. Shifter and bias unit sinks at four times the area: sigma 3.6 % and 5.1 % (no change).
+#. Shifter units at four times the area: 3.5 % and 4.8 %.
+#. Every PMOS mirror in the signal path at 20/4 um in place of 14/2 um: 3.2 % and 4.9 %, with the
+   fast cutoff raised to 1.54 MHz by the slower mirrors.
+
+None of them was kept. The sum of about twenty ratios, each near 1 %, is what remains. The row stays
+in ``signoff/pending`` with its best figure.

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of tavsqrtfilter was reviewed before any design work by reading the specification, the plan
+and the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found
+(R1 to R8). The table gives each failing case, how severe it is, what the design does about it and the
+test or run that covers it. Figures name the run that made them: ``signoff sim
+signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
+``signoff run``.
+
+Severity is critical where the circuit could not work as planned, major where a locked row is at risk
+and minor where a bench or budget contradicted itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 30 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by, and result
+   * - R1
+     - critical
+     - The pfet_01v8 gate-source drop is 1.12 to 1.32 V at 4 uA, not 0.85 V. A PMOS diode above an
+       NMOS gate-source drop and a saturation drop needs about 2.1 V at ss_cold and 1.71 V.
+     - No branch stacks a PMOS diode on an NMOS diode. The GM output needs no PMOS mirror at all: the
+       isolator's PMOS shunt feeds the triode/saturation drain and a half-size copy of it gives the
+       output. PMOS diodes run wide. Power-down switches sit at PMOS sources with a few millivolts of
+       drop.
+     - ``review_headroom`` at ss_cold, Iin = 2, 4 and 6 uA: least Vds - Vdsat is -34.5 mV, in the
+       shifter's output sink (xib4t) of GM1 when Iin is 2 uA. Every other saturated device has at
+       least 139 mV. Open: that sink needs a lower compliance.
+   * - R2
+     - critical
+     - A plain cascode isolator with its gate at the shifter output (about 0.2 V) is off, so I3 = I4 = 0
+       and the divider loop rails.
+     - The isolator is a flipped voltage follower. The shifter's last follower (ML3) has its source on
+       the drain node d3 and its drain on the shunt gate f, so the loop holds d3 at the shifter's
+       target while the shunt carries I3. A 0.2 pF Miller capacitor from f to d3 sets its margin.
+     - ``stab`` (locked row, every corner): least phase margin 55.6 deg at ss_cold over the ten
+       divider and isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
+       14.5 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
+       is not, see R3.
+   * - R3
+     - major
+     - With four equal currents and a 1:4:4 shifter, the two followers run in moderate inversion and
+       the shift falls short of Vth, by 27 mV at tt in this design.
+     - The units are one finger of nfet_01v8_lvt (0.6/6 um) and Ib is 1 uA. The followers are three
+       and four units (1:3:4), which gives back the shift that moderate inversion takes away. The top
+       node keeps 139 mV to the supply at ss_cold, 1.71 V and 6 uA.
+     - ``review_gm_law`` at tt: shift error +12.6 mV against M3's Vth, outside the +-10 mV budget.
+       ``thd`` (locked row): -48.0 dB at the worst corner (ff_hot), met. The shift was chosen for
+       the whole chain's THD, so the single-cell budgets of R3 and R8 are left open.
+   * - R4
+     - major
+     - Near Iout = 0 both dividers starve, both q outputs rail and Ic is the difference of two railed
+       chains, so the filter can stall.
+     - A bleed of I0/16 into each divider's sum node, equal in both chains. The first bleed of I0/64
+       still let one mismatch sample settle at a false point (vcap 0.45 V, Iout near 0.2 uA), which
+       I0/16 removes.
+     - ``wake_fast`` and ``wake_slow`` from a zero state and from power-down release: 2.41 us and
+       6.37 us at the worst corner (ss_cold), met. ``review_dark`` at ff_hot (1 ms dark, then 4 uA):
+       settles in 1.82 us. The 30 mismatch samples of ``ac`` all find the right operating point.
+   * - R5
+     - major
+     - The 3C plate holder as a PMOS passing 0.7 V is never on, so the plate floats and a range
+       change dumps charge.
+     - NMOS range switches driven by the integrator's own two inverters. While rng = 0 an NMOS switch
+       holds the plate at a replica of the quiescent vcap (an MF-like diode at I0).
+     - ``review_rng_toggle`` at tt with 4 uA DC: settles in 1.04 us after a change to the slow range and
+       0.24 us after a change back (limits of the wake rows: 20 and 5 us).
+   * - R6
+     - major
+     - About twenty current ratios lie in the gain path; with small devices 3 sigma of the gain is
+       22 to 25 %.
+     - Gain-path devices have at least 25 um2 of gate: quad and MF devices 4.8/6 um, PMOS mirrors
+       14/2 um, isolator shunts and copies 25/2 and 12.5/2 um. Ratios are built from repeated
+       instances.
+     - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.876 (fast-range instance, met) and
+       0.823 (slow-range instance, sigma 5.2 %, pending). Three sizing attempts are recorded in the
+       design notes.
+   * - R7
+     - major
+     - The loop's inner poles and the gate capacitance on vcap move the cutoff; a model of beta, Vth
+       and the DSM scale alone misses the 5 % model row.
+     - C is sized for the measured cutoff rather than for gm/C: 60 x 60 um of MIM, 7.6 pF on vcap in
+       all. The slow range adds three equal MIM units.
+     - ``review_poles`` at tt: the cutoff is 1.60 times gm(MF)/(2 pi C_vcap), so the chain lag is large
+       and the 10 MHz budget per node is not met. ``ac`` (locked rows): fast cutoff 1219 to 1287 kHz,
+       slow 215 to 219 kHz over the three corners, met. The model's lag terms come with the model.
+   * - R8
+     - minor
+     - A GM-law budget over 1 to 16 uA contradicts the shift budget and the headroom.
+     - The GM law is judged over the filter's range, Ix = I0 and Iy/Ix = 0.4 to 2.5, and must be
+       monotonic beyond.
+     - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 14.5 % over the range,
+       against 3 %. ``review_sqdiv_law`` at tt: 41.6 % over Iz/Ix = 0.4 to 2.5. The errors of the
+       divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.5 % from
+       2 to 6 uA (``review_headroom``). Open as a single-cell budget.
