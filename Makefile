@@ -28,6 +28,10 @@ sim:
 	signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) scripts/bode.py $(SIM).ac/spec/ac/tt/ac.raw doc/bode_tt.png \
 		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, schematic"
+	signoff sim $(CONFIG) wake_fast --corner tt
+	$(PYTHON) scripts/plot_wake.py $(SIM).wake_fast/spec/wake_fast/tt/wake_fast.raw doc/wake_tt.png \
+		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)=power-down released at 2 us' \
+		--title "wake-up, fast range, 4 uA input, tt, schematic"
 
 # own benches answering the design review, each at its corner
 review:

@@ -1,0 +1,50 @@
+"""Plot of the wake bench's output currents against time.
+
+    python3 scripts/plot_wake.py FILE.raw OUT.png VECTOR=LABEL ... [--title T]
+"""
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from tavmeas.raw import RawFileError, read  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("file")
+    parser.add_argument("out")
+    parser.add_argument("vectors", nargs="+", metavar="VECTOR=LABEL")
+    parser.add_argument("--title", default="")
+    args = parser.parse_args(argv)
+    try:
+        time, vectors = read(args.file)
+        figure, axes = plt.subplots(figsize=(8, 4), dpi=100)
+        for word in args.vectors:
+            name, _, label = word.partition("=")
+            if name.lower() not in vectors:
+                raise ValueError(f"no vector {name} in {args.file}")
+            axes.plot(time * 1e6, vectors[name.lower()].real * 1e6, label=label or name)
+        axes.set_xlabel("time (us)")
+        axes.set_ylabel("Iout (uA)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend()
+        axes.set_title(args.title)
+        figure.tight_layout()
+        figure.savefig(args.out)
+        plt.close(figure)
+    except (RawFileError, ValueError, OSError) as error:
+        print(f"plot_wake: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
