@@ -1,11 +1,6 @@
-"""Post script of the headroom bench: prints headroom_mv, the least Vds - Vdsat of the devices
-meant to be saturated, and names that device on a line of its own.
+"""Post script of the headroom bench: headroom_mv, and the device that sets it.
 
     python3 benches/headroom_post.py SHOW LISTING INSTANCE [INSTANCE ...]
-
-SHOW and LISTING are the deck's `show` and `listing e` files in $SIGNOFF_DIR; each INSTANCE
-is a top-level filter instance to judge; all must hold the same devices. On any error it prints the error to stderr and exits
-non-zero, with no figure.
 """
 
 import argparse

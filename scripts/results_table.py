@@ -1,12 +1,6 @@
-"""Markdown results table of tavsqrtfilter's locked spec rows, from a signoff run's values.csv.
+"""Markdown table of the locked rows from a signoff run's values.csv, with status and source.
 
     python3 scripts/results_table.py build/signoff/tavsqrtfilter/spec/values.csv --run NAME
-
-One line a [[spec]] row of the limits file: its limit, the figure at tt, the worst corner's
-figure with its corner (for a mismatch row, mean +- 3 sigma of its samples), the status and
-the netlist the figure comes from. Status: met (within the limit), pending (not met, and
-listed in signoff/pending as tavsqrtfilter:spec:ROW), missing (no figure), missed (a figure
-outside the limit that no pending row excuses). Exits 2 when an input is missing or unreadable.
 """
 
 import argparse

@@ -1,17 +1,4 @@
-"""Device operating points from ngspice listings, and the saturation headroom they give.
-
-Two listings are read. `show m : vds vdsat > FILE` after `set altshow` prints each device as
-
-    m.xd2.xbias.xn0t.msky130_fd_pr__nfet_01v8:
-        model              = xd2.xbias.xn0t:nshort_model.26
-            vds               0.709823
-          vdsat              0.118044
-
-and `listing e > FILE` prints the expanded netlist, one numbered element a line
-(`  3015 : m.xd2.xbias.xn0t.msky130_fd_pr__nfet_01v8 d g s b model l=...`). The second tells
-which MOS devices exist, so that one missing from the first is caught. Every fault raises
-ValueError.
-"""
+"""Device operating points from ngspice `show` and `listing e` output, and the least saturation headroom."""
 
 import fnmatch
 import math

@@ -1,27 +1,4 @@
-"""Reader of ngspice raw files (`write FILE ...`, `ngspice -b -r FILE`).
-
-Both forms ngspice writes are read, with real (tran, dc) or complex (ac) data:
-
-    Title: ...
-    Date: ...
-    Plotname: Transient Analysis
-    Flags: real                      (or: complex)
-    No. Variables: 3
-    No. Points: 312                  (may be padded with blanks: "No. Points: 9       ")
-    Variables:
-    <TAB>0<TAB>time<TAB>time         (a fourth field such as "grid=3" may follow)
-    <TAB>1<TAB>v(out)<TAB>voltage
-    Binary:                          then points x variables float64, little-endian,
-                                     each complex value as a (real, imaginary) pair
-    Values:                          or in ASCII, one point after another:
-     0<TAB>0.000000000000000e+00     index and the first variable,
-    <TAB>1.0e-07                     then one line a variable ("re,im" when complex),
-                                     and a blank line
-
-A file may hold several plots (`ngspice -b -r` writes one per analysis): all are read,
-and read() returns one of them (the first by default). Every fault, including a missing
-or empty file, raises RawFileError.
-"""
+"""Reader of ngspice raw files, binary or ASCII, real or complex; every fault raises RawFileError."""
 
 import numpy as np
 

@@ -16,7 +16,7 @@ def two_steps():
 
 def test_settle_post_times_each_window(write_raw, tmp_path):
     write_raw("toggle.raw", ["time", "i(vout)"], list(two_steps()))
-    done = run(["benches/settle_post.py", "toggle.raw", "i(vout)", "t_up_us:2e-6:12e-6", "t_down_us:12e-6:22e-6"],
+    done = run(["benches/settle_post.py", "toggle.raw", "t_up_us:i(vout):2e-6:12e-6", "t_down_us:i(vout):12e-6:22e-6"],
                {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
@@ -25,11 +25,11 @@ def test_settle_post_times_each_window(write_raw, tmp_path):
 
 
 @pytest.mark.parametrize("args", [
-    ["toggle.raw", "i(vout)", "t_up_us:2e-6:30e-6"],
-    ["toggle.raw", "i(vin)", "t_up_us:2e-6:12e-6"],
-    ["toggle.raw", "i(vout)", "t_up_us:12e-6:2e-6"],
-    ["absent.raw", "i(vout)", "t_up_us:2e-6:12e-6"],
-    ["cut.raw", "i(vout)", "t_up_us:2e-6:12e-6"],
+    ["toggle.raw", "t_up_us:i(vout):2e-6:30e-6"],
+    ["toggle.raw", "t_up_us:i(vin):2e-6:12e-6"],
+    ["toggle.raw", "t_up_us:i(vout):12e-6:2e-6"],
+    ["absent.raw", "t_up_us:i(vout):2e-6:12e-6"],
+    ["cut.raw", "t_up_us:i(vout):2e-6:12e-6"],
 ])
 def test_settle_post_fails_without_a_figure(write_raw, tmp_path, args):
     path = write_raw("toggle.raw", ["time", "i(vout)"], list(two_steps()))

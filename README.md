@@ -81,11 +81,12 @@ measurement code.
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
 | `make table` | the results table above, from the last sign-off run |
-| `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps |
+| `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps; the tables are committed, each file saying that `sizing/gmid.py` made it |
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+list. The sign-off also plants one fault, a copy of the negative-half mirror drawn at twice its width
+(`tests/faults/zn_mirror_ratio.patch`), and checks that the typical gain row catches it.
 
 ## Layout of the repository
 
