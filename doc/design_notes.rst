@@ -118,3 +118,14 @@ Three attempts, each on the 30 samples at tt:
 
 None of them was kept. The sum of about twenty ratios, each near 1 %, is what remains. The row stays
 in ``signoff/pending`` with its best figure.
+
+Shifter output sink out of saturation
+-------------------------------------
+
+Symptom: at ss_cold with 2 uA of input, the sink that takes ML3's current back out of d3 has
+Vds - Vdsat = -34.5 mV (``review_headroom``); d3 is near 0.13 V there. Attempt: the sink was removed
+and each divider's bleed raised by one Ib unit, so ML3's current returns through M3 and the offset
+it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB and the static gain
+span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
+6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept; the sink
+stays open as R1 in the design review.
