@@ -9,7 +9,8 @@ Farshidi and Kaiedi, "A New Current-Mode Geometric-Mean Structure for SRD Filter
 of each pair in triode and one in saturation (section 3.1).
 
 The circuit is hand-written SPICE in `cells/`, one block a file. The first cut is complete at
-transistor level and is judged on its schematic. The layout of `gm_core` and the Verilog-A model are
+transistor level and is judged on its schematic. Range and power-down are pins with transistor-level
+inverters, and there is no synthesised logic, so the design has no logic bench, flow or logic fault. The layout of `gm_core` and the Verilog-A model are
 the next steps and stand in `signoff/pending`.
 
 ## Block diagram
