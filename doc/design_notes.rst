@@ -109,15 +109,23 @@ Gain mismatch over 30 samples
 
 The row is met by the fast-range instance (mean - 3 sigma 0.876) and not by the slow-range one
 (0.823, sigma 5.2 %). The two instances draw different samples, so the pooled sigma is about 4.5 %.
-Three attempts, each on the 30 samples at tt:
+Four attempts, each on the 30 samples at tt:
 
 #. Shifter and bias unit sinks at four times the area: sigma 3.6 % and 5.1 % (no change).
 #. Shifter units at four times the area: 3.5 % and 4.8 %.
 #. Every PMOS mirror in the signal path at 20/4 um in place of 14/2 um: 3.2 % and 4.9 %, with the
    fast cutoff raised to 1.54 MHz by the slower mirrors.
 
-None of them was kept. The sum of about twenty ratios, each near 1 %, is what remains. The row stays
-in ``signoff/pending`` with its best figure.
+#. Isolator shunt and copy at four times the area (50/4 and 25/4 um): sigma 3.8 % and 4.5 %, but the
+   fast cutoff rose to 1.68 MHz and the divider loop's margin fell to 31 deg.
+
+None of them was kept. To see where the variance comes from, one group of devices at a time was given
+``mult=10000``, which in these kit subcircuits enters only the Vth mismatch term, over the same 30
+seeds. The isolator shunts and copies carry about 31 % of the variance, the shifter devices about
+25 % (their 1 uA sources 16 %), the integrator's input and matched z mirrors about 24 %, the quads
+8 %, the Mq pair 6 % and the rest under 5 % each. The next sizing step targets the isolator copies and
+the shifter sources, and must keep the divider loop's speed. The row stays in ``signoff/pending`` with
+its best figure.
 
 Shifter output sink out of saturation
 -------------------------------------
