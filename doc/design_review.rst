@@ -78,7 +78,7 @@ and minor where a bench or budget contradicted itself.
        14/2 um, isolator shunts and copies 25/2 and 12.5/2 um. Ratios are built from repeated
        instances.
      - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.876 (fast-range instance, met) and
-       0.823 (slow-range instance, sigma 5.2 %, pending). Three sizing attempts are recorded in the
+       0.823 (slow-range instance, sigma 5.2 %, pending). Four sizing attempts are recorded in the
        design notes.
    * - R7
      - major
