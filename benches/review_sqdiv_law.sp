@@ -1,4 +1,4 @@
-* sqdiv law against (Iz - b)^2/Ix, b = I0/64, over the filter's range of Iz
+* sqdiv law against (Iz - b)^2/Ix, b = I0/16, over the filter's range of Iz
 .include ../cells/sqdiv.spice
 .include fixture.spice
 
@@ -22,7 +22,7 @@ xqo qo qo 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12
 .control
 set num_threads=1
 dc iz 1.6u 10u 0.1u
-let target = (i(vz) - 62.5n)^2/i(vx)
+let target = (i(vz) - 250n)^2/i(vx)
 let sd_err_pct = 100*vecmax(abs(i(vq)/target - 1))
 print sd_err_pct
 .endc

@@ -95,6 +95,6 @@ and minor where a bench or budget contradicted itself.
      - The GM law is judged over the filter's range, Ix = I0 and Iy/Ix = 0.4 to 2.5, and must be
        monotonic beyond.
      - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 14.5 % over the range,
-       against 3 %. ``review_sqdiv_law`` at tt: 41.6 % over Iz/Ix = 0.4 to 2.5. The errors of the
+       against 3 %. ``review_sqdiv_law`` at tt: 83.6 % over Iz/Ix = 0.4 to 2.5. The errors of the
        divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.5 % from
        2 to 6 uA (``review_headroom``). Open as a single-cell budget.
