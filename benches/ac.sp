@@ -1,6 +1,7 @@
 * tavsqrtfilter ac response, fast and slow range
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * tavsqrtfilter supply-pin current, active (fast range, 4 uA DC input) and in power-down
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vb vb 0 {vdd}

@@ -1,6 +1,7 @@
 * tavsqrtfilter dark start: lit at 4 uA, dark for 1 ms, then lit again, fast range
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

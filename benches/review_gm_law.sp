@@ -1,4 +1,5 @@
 * gm_core law against sqrt(Ix Iy), its monotonicity, and the level shift at Iy = Ix = I0
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}
@@ -14,7 +15,8 @@ xlb i0b i0b 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=1
 vx i0a x 0
 iy 0 ym dc 4u
 vy ym y 0
-xdut x y s vdd 0 nb pb pd gm_core
+xdut x y s d3 d4 n3 n4 vdd 0 nb pb pd gm_core
+xload x y d3 d4 n3 n4 vdd 0 gm_core_load
 vs s so 0
 xso so so 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2
 
@@ -23,7 +25,7 @@ set num_threads=1
 
 * level shift at Iy = I0
 op
-let shift_err_mv = 1000*(v(y) - v(xdut.d3) - @m.xdut.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vth])
+let shift_err_mv = 1000*(v(y) - v(d3) - @m.xdut.xq.xm3.msky130_fd_pr__nfet_01v8_lvt[vth])
 print shift_err_mv
 
 * law over the filter's range, 0.4 to 2.5 I0, and monotonic from 0.1 to 4 I0

@@ -1,6 +1,7 @@
 * tavsqrtfilter headroom: least Vds - Vdsat of the saturated devices at 2, 4 and 6 uA DC input, fast range
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

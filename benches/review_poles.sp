@@ -1,6 +1,7 @@
 * tavsqrtfilter fast-range cutoff against gm(MF)/(2 pi C), C the whole capacitance on vcap
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}
@@ -25,8 +26,10 @@ xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc bias
 xintc iinc ioutc s1zc s1xc s2zc s2xc vcapc znc rng vdd 0 pbc pd pdbc integrator
 xsd1c s1xc s1zc q1c vdd 0 nbc pbc pd sqdiv
 xsd2c s2xc s2zc q2c vdd 0 nbc pbc pd sqdiv
-xgm1c i0ac q1c vcapc vdd 0 nbc pbc pd gm_core
-xgm2c i0bc q2c znc vdd 0 nbc pbc pd gm_core
+xgm1c i0ac q1c vcapc g1d3 g1d4 g1n3 g1n4 vdd 0 nbc pbc pd gm_core
+xld1c i0ac q1c g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
+xgm2c i0bc q2c znc g2d3 g2d4 g2n3 g2n4 vdd 0 nbc pbc pd gm_core
+xld2c i0bc q2c g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
 voutc loadc ioutc 0
 xldc loadc vb output_load
 icap 0 vcapc dc 0 ac 1

@@ -1,6 +1,7 @@
 * tavsqrtfilter range toggle under 4 uA DC input: fast to slow at 2 us, back to fast at 42 us
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

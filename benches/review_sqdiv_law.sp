@@ -1,5 +1,6 @@
 * sqdiv law against (Iz - b)^2/Ix, b = I0/16, over the filter's range of Iz
 .include ../cells/sqdiv.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * tavsqrtfilter loop gains of the divider and isolator loops at the filter's operating point
 .include ../cells/gm_core.spice
 .include ../cells/sqdiv.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 * Each loop is opened where a high-impedance drain feeds a low-impedance node: a 0 V meter

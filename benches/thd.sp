@@ -1,6 +1,7 @@
 * tavsqrtfilter THD, 4 uA p-p on 4 uA at 100 kHz, fast range
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 * tavsqrtfilter wake-up, slow range: from a zero state and from power-down release, 4 uA DC input
 .include ../cells/sqdiv.spice
 .include ../cells/tavsqrtfilter.spice
+.include ../cells/gm_core_load.spice
 .include fixture.spice
 
 vb vb 0 {vdd}

@@ -1,4 +1,5 @@
 * Geometric-mean core: s sources (I3 + I4)/2 = sqrt(Ix Iy)
+.include vth_shift.spice
 
 * translinear quad, one p-well at vss
 .subckt gm_quad x y d3 d4 vss
@@ -6,10 +7,6 @@ xm1 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12 
 xm2 y y vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12  $ same as M1
 xm3 d3 x vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12  $ triode or saturation, same as M1
 xm4 d4 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=12 ps=12  $ triode or saturation, same as M1
-cwx x vss 10f
-cwy y vss 10f
-cwd3 d3 vss 5f
-cwd4 d4 vss 5f
 .ends gm_quad
 
 * isolator: shunt feeds d from its own gate f, half-size copy sources into s
@@ -18,19 +15,14 @@ xsh d f r vdd sky130_fd_pr__pfet_01v8 w=25 l=2 ad=3.6 as=3.6 pd=26 ps=26  $ 2 un
 xcp s f r vdd sky130_fd_pr__pfet_01v8 w=12.5 l=2 ad=3.6 as=3.6 pd=26 ps=26  $ 1 unit: half of the shunt current
 xsw r pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down for shunt and copy together
 xcc f d sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF Miller: loop margin
-cws s vdd 5f
 .ends isolator
 
-.subckt gm_core x y s vdd vss nb pb pd
+.subckt gm_core x y s d3 d4 n3 n4 vdd vss nb pb pd
 xq x y d3 d4 vss gm_quad
 
 * drain targets d3 = Vg2 - Vth, d4 = Vg1 - Vth
-xsa y d3 f3 vdd vss nb pb pd vth_shift
-xsb x d4 f4 vdd vss nb pb pd vth_shift
+xsa y d3 f3 n3 vdd vss nb pb pd vth_shift
+xsb x d4 f4 n4 vdd vss nb pb pd vth_shift
 xi3 d3 f3 s vdd pd isolator
 xi4 d4 f4 s vdd pd isolator
-
-* deep n-well of the quad and both shifters
-xpwq vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60  $ quad p-well to deep n-well
-xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=600 perim=100  $ deep n-well to substrate
 .ends gm_core

@@ -15,6 +15,7 @@ cwz z vdd 10f
 .ends sqdiv_out
 
 .subckt sqdiv x z q vdd vss nb pb pd
-xcore x yq z vdd vss nb pb pd gm_core
+xcore x yq z d3 d4 n3 n4 vdd vss nb pb pd gm_core
+xload x yq d3 d4 n3 n4 vdd vss gm_core_load
 xout z yq q vdd pb pd sqdiv_out
 .ends sqdiv

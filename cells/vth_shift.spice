@@ -1,5 +1,5 @@
 * Vth level shifter: out = in - Vth while ML3 carries Ib
-.subckt vth_shift in out fb vdd vss nb pb pd
+.subckt vth_shift in out fb n2 vdd vss nb pb pd
 
 * top node, one unit above in
 xib1 t pb s1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ib unit: 1 uA, |Vgs| 1.08 V, Vdsat 0.09 V (pfet L2 tt)
@@ -26,13 +26,4 @@ xswf sf pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4
 xib4t out nb c4 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ takes ML3 current back out of d3
 xib4b c4 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode half
 
-* p-wells in deep n-well
-cpw1 in vdd 12f  $ p-well junction, about 35 um2
-cpw2 n2 vdd 14f  $ p-well junction
-cpw3 out vdd 14f  $ p-well junction
-
-* wire loads
-cw1 t vss 5f
-cw2 n2 vss 5f
-cw3 fb vss 5f
 .ends vth_shift
