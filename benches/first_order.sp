@@ -44,7 +44,7 @@ icap 0 vcapc dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 1k 300meg
+ac dec 40 1k 10g
 let gain = abs(i(vout))
 let phase = 180/pi*cph(i(vout))
 meas ac g0 find gain at=1k
@@ -52,9 +52,20 @@ let third = 0.70711*g0
 meas ac fc when gain=third
 meas ac phase_fc_deg find phase at=fc
 
-* C from the vcap admittance at 100 MHz, where the loop's own conductance, about gm(MF), is under 1 % of wC
-let cap = imag(1/v(vcapc))/(2*pi*frequency)
-meas ac c_vcap find cap at=100meg
+* C from the vcap admittance. At 10 GHz only the gate and wiring capacitance is seen, because the
+* series resistor isolates the MIM. At 30 MHz the MIM branch is what remains once the gates are taken
+* off, and the loop's own conductance there is a few percent of it.
+let yvcap = 1/v(vcapc)
+let yvcap_real = real(yvcap)
+let yvcap_imag = imag(yvcap)
+meas ac y_gates find yvcap_imag at=10g
+let c_gates = y_gates/(2*pi*10g)
+meas ac y_real find yvcap_real at=30meg
+meas ac y_imag find yvcap_imag at=30meg
+let omega = 2*pi*30meg
+let branch_imag = y_imag - omega*c_gates
+let z_imag = -branch_imag/(y_real^2 + branch_imag^2)
+let c_vcap = c_gates - 1/(omega*z_imag)
 let gm_mf = @m.xdut.xint.xmf.msky130_fd_pr__nfet_01v8_lvt[gm]
 let fc_ratio = fc/(gm_mf/(2*pi*c_vcap))
 let c_vcap_pf = c_vcap*1e12

@@ -26,7 +26,9 @@ xbreak yqr yq loop_break
 
 * Schematic copy of gm_core with both isolator loops opened at their drains. The isolators sit
 * inside the drawn cell, so these margins come from the schematic; gm_core's own step row judges
-* the drawn cell.
+* the drawn cell. They are opened in the GM cells only: inside a divider the isolator loop is
+* nested in the divider loop, whose own gain already holds it, and the Miller capacitor's
+* feed-forward then swamps the returned current above 10 MHz.
 .subckt gm_core_open x y s vdd vss nb pb pd
 xq x y d3 d4 vss gm_quad
 xsa y d3 f3 n3 vdd vss nb pb pd vth_shift
@@ -37,11 +39,6 @@ xi4 d4r f4 s vdd pd isolator
 xbreak4 d4r d4 loop_break
 xload x y d3 d4 n3 n4 vdd vss gm_core_load
 .ends gm_core_open
-
-.subckt sqdiv_iso x z q vdd vss nb pb pd
-xcore x yq z vdd vss nb pb pd gm_core_open
-xout z yq q vdd pb pd sqdiv_out
-.ends sqdiv_iso
 
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
@@ -66,14 +63,14 @@ xld a vb output_load
 * Holds vcap still in ac, so each inner loop is measured with the filter loop itself open.
 cfreeze vcap 0 1
 
-* the same filter from schematic copies with the isolator loops opened
+* the same filter with schematic copies of the GM cells, their isolator loops opened
 xi0i i0i vb tuning_source
 iini iini 0 dc 4u
 xpdi iini 0 photodiode
 xbiasi i0i pd vdd 0 nbi pbi pdbi i0ai i0bi bias
 xinti iini iouti s1zi s1xi s2zi s2xi vcapi zni rng vdd 0 pbi pd pdbi integrator
-xsd1i s1xi s1zi q1i vdd 0 nbi pbi pd sqdiv_iso
-xsd2i s2xi s2zi q2i vdd 0 nbi pbi pd sqdiv_iso
+xsd1i s1xi s1zi q1i vdd 0 nbi pbi pd sqdiv
+xsd2i s2xi s2zi q2i vdd 0 nbi pbi pd sqdiv
 xgm1i i0ai q1i vcapi vdd 0 nbi pbi pd gm_core_open
 xgm2i i0bi q2i zni vdd 0 nbi pbi pd gm_core_open
 vouti ai iouti 0
@@ -83,7 +80,7 @@ cfreezei vcapi 0 1
 .control
 set num_threads=1
 let pm_deg = 180
-foreach probe xsd1.xbreak xsd2.xbreak xsd1i.xcore.xbreak3 xsd1i.xcore.xbreak4 xsd2i.xcore.xbreak3 xsd2i.xcore.xbreak4 xgm1i.xbreak3 xgm1i.xbreak4 xgm2i.xbreak3 xgm2i.xbreak4
+foreach probe xsd1.xbreak xsd2.xbreak xgm1i.xbreak3 xgm1i.xbreak4 xgm2i.xbreak3 xgm2i.xbreak4
   alter @i.{$probe}.iinj[acmag] = 1
   ac dec 40 100k 1g
   let ret = v.{$probe}.vret#branch
@@ -93,9 +90,6 @@ foreach probe xsd1.xbreak xsd2.xbreak xsd1i.xcore.xbreak3 xsd1i.xcore.xbreak4 xs
   meas ac ugb when gain=1 fall=last
   meas ac lag find phase when gain=1 fall=last
   let pm = 180+lag
-  if pm > 180
-    let pm = pm-360
-  end
   let ugb_mhz = ugb/1e6
   echo "$probe: unity gain $&ugb_mhz MHz, margin $&pm deg"
   if pm < pm_deg

@@ -4,23 +4,23 @@
 * top node, one unit above in
 xib1 t pb s1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ib unit: 1 uA, |Vgs| 1.08 V, Vdsat 0.09 V (pfet L2 tt)
 xsw1 s1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down; 5 mV at 1 uA
-xml1a t t in in sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8  $ unit finger, Vov 0.3 V at 1 uA
+xml1a t t in in sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ unit finger, Vov 0.3 V at 1 uA
 xib2t in nb c2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ Ib sink returns ML1 current, not the diode
 xib2b c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode half of the self-cascode
 
 * first follower, three units
-xml2a s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8  $ 3 units: with ML3 at 4, cancels moderate inversion
-xml2b s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
-xml2c s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
+xml2a s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ 3 units: with ML3 at 4, cancels moderate inversion
+xml2b s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xml2c s2 t n2 n2 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsw2 s2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xib3t n2 nb c3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ Ib sink
 xib3b c3 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode half
 
 * second follower, four units; its drain fb closes the isolator loop
-xml3a fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8  $ 4 units, source on d3: FVF input
-xml3b fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
-xml3c fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
-xml3d fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.6 l=6 ad=0.17 as=0.17 pd=1.8 ps=1.8
+xml3a fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ 4 units, source on d3: FVF input
+xml3b fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xml3c fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xml3d fb n2 out out sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xibf fb pb sf vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ FVF bias Ib
 xswf sf pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xib4t out nb c4 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ takes ML3 current back out of d3
