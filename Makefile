@@ -4,8 +4,10 @@ CONFIG := signoff/tavsqrtfilter.toml
 RUN := build/signoff/tavsqrtfilter
 SIM := build/signoff/tavsqrtfilter.sim
 PYTHON ?= python3
+# KLayout's Python module, for pictures of the layout
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review sizing table clean
+.PHONY: test pytest signoff pending sim review sizing table layout layout-png clean
 
 # pytest, then the whole sign-off; the pending list is printed whatever the verdict
 test:
@@ -45,6 +47,14 @@ review:
 # gm/ID tables, committed with their generator
 sizing:
 	$(PYTHON) sizing/gmid.py --out sizing/tables --jobs 2
+
+# gm_core layout from its gdstk script (the GDS is built, never committed), and its picture
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/gm_core.py build/gds/gm_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/gm_core.gds doc/gm_core_layout.png 900
 
 # README results table from the last sign-off run
 table:
