@@ -223,45 +223,32 @@ def bbox(rects, grow=0.0):
 def main(out):
     cell = gdstk.Cell("gm_core")
     rows = place()
-    mims = [(name, dev) for name, dev in DEV.items() if dev["model"] == "mim"]
-    mim_nets = [(dev["nets"]["d"], dev["nets"]["g"]) for _, dev in mims]
+    mims = [dev for dev in DEV.values() if dev["model"] == "mim"]
 
     # x of every strap in each channel, and where each MIM drops its plates into the first channel
     chan = [[(net, x) for item in row["items"] for net, x, _ in terminals(item)] for row in rows]
     mim_x, drops = [], []
-    for k, (name, dev) in enumerate(mims):
+    for k, dev in enumerate(mims):
         for side in (-1, 1):
             x_in = side * (MIM_GAP / 2 + k * (dev["w"] + MIM_GAP))
-            x_out = x_in + side * dev["w"]
-            top, bottom = dev["nets"]["d"], dev["nets"]["g"]
-            top, bottom = (top, bottom) if side < 0 else (mirror(top), mirror(bottom))
-            mim_x.append((min(x_in, x_out), max(x_in, x_out), top, bottom))
-            drops += [(bottom, x_in + side * 1.0, "m3"), (top, x_in + side * 2.6, "m4")]
+            top, bottom = (dev["nets"]["d"], dev["nets"]["g"]) if side < 0 else map(mirror, (dev["nets"]["d"], dev["nets"]["g"]))
+            mim_x.append((min(x_in, x_in + side * dev["w"]), max(x_in, x_in + side * dev["w"]), top, bottom, dev))
+            drops += [(bottom, x_in + side * 1.0, -1), (top, x_in + side * 2.6, 0)]
     chan[0] += [(net, x) for net, x, _ in drops]
 
-    # met3 columns: nets in more than one channel; a MIM drop fixes its net's column
+    # met3 columns: (x, first channel, last channel) of each net in more than one channel; a MIM's bottom
+    # plate drops into the first channel on its own column (first channel -1), its top plate on met4
     where = {}
     for k, c in enumerate(chan):
         for net, x in c:
             where.setdefault(net, {}).setdefault(k, []).append(x)
-    links = {net: [min(ks), max(ks)] for net, ks in where.items() if len(ks) > 1}
-    fixed = {net: x for net, x, _ in drops}
-    placed = []  # (x, k0, k1)
-    for net, x, kind in drops:
-        k1 = links[net][1] if net in links else 0
-        placed.append((x, -1 if kind == "m3" else 0, k1))
-        links[net] = (x, -1 if kind == "m3" else 0, k1)
-    for net in sorted(links, key=lambda n: -len(where[n])):
-        if net in fixed:
-            continue
-        k0, k1 = links[net]
+    reach = {net: (min(ks), max(ks)) for net, ks in where.items() if len(ks) > 1}
+    links = {net: (x, k0, reach.get(net, (0, 0))[1]) for net, x, k0 in drops}
+    for net in sorted(set(reach) - set(links), key=lambda n: -len(where[n])):
+        k0, k1 = reach[net]
         xs = [x for k in where[net] for x in where[net][k]]
-        want = snap(sum(xs) / len(xs))
-        for step in range(400):
-            x = snap(want + (step + 1) // 2 * LP * (1 if step % 2 else -1))
-            if all(abs(x - p) >= LP or b < k0 or a > k1 for p, a, b in placed):
-                break
-        placed.append((x, k0, k1))
+        tries = (snap(sum(xs) / len(xs) + (i + 1) // 2 * LP * (1 if i % 2 else -1)) for i in range(1000))
+        x = next(x for x in tries if all(abs(x - p) >= LP or b < k0 or a > k1 for p, a, b in links.values()))
         links[net] = (x, k0, k1)
 
     # tracks of each channel
@@ -317,18 +304,15 @@ def main(out):
 
     # MIM capacitors over the PMOS row: met3 bottom plate, capm, via3 array, met4 top plate, drops to the tracks
     p_bottom = tops[0] - rows[0]["h"]
-    for (x0, x1, top_net, bottom_net), (name, dev) in zip(mim_x, [m for m in mims for _ in (0, 1)]):
-        y0 = p_bottom + 1.6
-        y1 = y0 + dev["l"]
+    for x0, x1, top_net, bottom_net, dev in mim_x:
+        y0, y1 = p_bottom + 1.6, p_bottom + 1.6 + dev["l"]
         rect(cell, "capm", x0, y0, x1, y1)
         rect(cell, "m3", x0 - MIM_M3, y0 - MIM_M3, x1 + MIM_M3, y1 + MIM_M3)
         rect(cell, "m4", x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
-        n = int((dev["w"] - 0.6) // MIM_V3) + 1
-        for i in range(n):
+        for i in range(int((dev["w"] - 0.6) // MIM_V3) + 1):
             for j in range(int((dev["l"] - 0.6) // MIM_V3) + 1):
-                vx, vy = x0 + 0.3 + i * MIM_V3, y0 + 0.3 + j * MIM_V3
-                rect(cell, "via3", vx, vy, vx + 0.2, vy + 0.2)
-        xb, _, _ = links[bottom_net]
+                rect(cell, "via3", x0 + 0.3 + i * MIM_V3, y0 + 0.3 + j * MIM_V3, x0 + 0.5 + i * MIM_V3, y0 + 0.5 + j * MIM_V3)
+        xb = links[bottom_net][0]
         rect(cell, "m3", xb - LINK / 2, track_y[0][bottom_net], xb + LINK / 2, y0)
         xt = links[top_net][0]
         yt = track_y[0][top_net]
