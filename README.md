@@ -10,8 +10,11 @@ of each pair in triode and one in saturation (section 3.1).
 
 The circuit is hand-written SPICE in `cells/`, one block a file. The first cut is complete at
 transistor level and is judged on its schematic. Range and power-down are pins with transistor-level
-inverters, and there is no synthesised logic, so the design has no logic bench, flow or logic fault. The layout of `gm_core` and the Verilog-A model are
-the next steps and stand in `signoff/pending`.
+inverters, and there is no synthesised logic, so the design has no logic bench, flow or logic fault. `gm_core` is
+drawn (`layout/gm_core.py`, a short gdstk script) and signed off on its own in `signoff/gm_core.toml`:
+Magic DRC and KLayout's deck, netgen LVS, the capacitance extraction, a closed-loop step on the extracted
+cell and a planted layout fault. The filter's benches do not simulate that extracted cell yet; that step and
+the Verilog-A model stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -74,7 +77,7 @@ are not met, and parts not built, are listed with their reasons in `signoff/pend
 
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen, KLayout and
 `signoff`, the project's sign-off command. Python 3.11 with numpy, matplotlib and pytest runs the
-measurement code.
+measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_EXE`) its picture.
 
 | command | what it does |
 |---|---|
@@ -82,6 +85,8 @@ measurement code.
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
 | `make table` | the results table above, from the last sign-off run |
+| `make layout` | `build/gds/gm_core.gds` from `layout/gm_core.py`; the GDS is built, never committed. `signoff run signoff/gm_core.toml` then checks it |
+| `make layout-png` | the picture `doc/gm_core_layout.png` of that layout, drawn by KLayout |
 | `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps; the tables are committed, each file saying that `sizing/gmid.py` made it |
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
@@ -95,8 +100,9 @@ list. The sign-off also plants one fault, a copy of the negative-half mirror dra
 |---|---|
 | `cells/` | vth_shift, gm_core, sqdiv, integrator, bias and the top tavsqrtfilter |
 | `benches/` | ngspice decks for every row, the own review benches and their post scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the filter's and gm_core's), the locked limits and the pending list |
+| `layout/` | the gdstk script of the gm_core layout and the script of its picture |
 | `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, worst corner |
 | `sizing/` | gm/ID sweep script, lookup and its generated tables |
 | `doc/` | datasheet, design review table, design notes |
-| `tests/` | pytest tests and the planted fault |
+| `tests/` | pytest tests and the planted faults |
