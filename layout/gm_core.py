@@ -74,6 +74,7 @@ STUB, TRACK, TP = 0.26, 0.3, 0.46      # met1 strap width, met2 track width, tra
 LINK, LP = 0.34, 0.8                   # met3 column width and pitch (0.4 from wide plate metal, met3.3c)
 MIM_GAP, MIM_M3, MIM_V3 = 2.0, 0.2, 1.0  # between the two capm, met3 plate past capm, via3 pitch on capm
 PAD_TOP = 0.6      # a row's gate contacts reach this far above its diffusion
+TRACK_END = 0.45   # first track below a row's diffusion
 
 
 def snap(v):
@@ -164,12 +165,12 @@ def place():
 
 
 def terminals(item):
-    """(net, x, kind) of an item's straps: source, gate, drain of a finger, or a tap's body."""
+    """(net, x) of an item's straps: source, gate, drain of a finger, or a tap's body."""
     x0 = item["x0"]
     if item["kind"] == "tap":
-        return [(item["body"], x0 + TAPW / 2, "sd")]
+        return [(item["body"], x0 + TAPW / 2)]
     n = item["nets"]
-    return [(n["s"], x0 + SD / 2, "sd"), (n["g"], x0 + SD + item["l"] / 2, "g"), (n["d"], x0 + 1.5 * SD + item["l"], "sd")]
+    return [(n["s"], x0 + SD / 2), (n["g"], x0 + SD + item["l"] / 2), (n["d"], x0 + 1.5 * SD + item["l"])]
 
 
 def contact_column(cell, x, y0, y1, enclosure):
@@ -226,7 +227,7 @@ def main(out):
     mims = [dev for dev in DEV.values() if dev["model"] == "mim"]
 
     # x of every strap in each channel, and where each MIM drops its plates into the first channel
-    chan = [[(net, x) for item in row["items"] for net, x, _ in terminals(item)] for row in rows]
+    chan = [[(net, x) for item in row["items"] for net, x in terminals(item)] for row in rows]
     mim_x, drops = [], []
     for k, dev in enumerate(mims):
         for side in (-1, 1):
@@ -265,10 +266,10 @@ def main(out):
     tops, track_y, y = [], [], 0.0
     for k, row in enumerate(rows):
         tops.append(y)
-        first = y - row["h"] - 0.45
+        first = y - row["h"] - TRACK_END
         n = max(tracks[k][0].values()) + 1
         track_y.append({net: first - i * TP for net, i in tracks[k][0].items()})
-        gap = 0.45 + (n - 1) * TP + 0.9
+        gap = TRACK_END + (n - 1) * TP + 0.3 + PAD_TOP  # 0.3: a strap's end below its track, and met1 spacing
         if k + 1 < len(rows):
             pair = (row["well"], rows[k + 1]["well"])
             gap = max(gap, {("nwell", "dnw"): 0.5 + DNW_IN + HOLE, ("dnw", "psub"): HOLE + DNW_IN + NW_OUT + HOLE,
@@ -288,7 +289,7 @@ def main(out):
                     lvt.setdefault(item["body"], []).append(shape)
             if row["well"] == "nwell":
                 pmos.append(shape)
-            for (net, x, _), (sx, ytop) in zip(terminals(item), sorted(straps.items())):
+            for (net, x), ytop in zip(terminals(item), [straps[sx] for sx in sorted(straps)]):
                 yt = track_y[k][net]
                 rect(cell, "m1", x - STUB / 2, yt - 0.16, x + STUB / 2, ytop)
                 rect(cell, "via1", x - 0.075, yt - 0.075, x + 0.075, yt + 0.075)
