@@ -5,7 +5,7 @@ RUN := build/signoff/tavsqrtfilter
 SIM := build/signoff/tavsqrtfilter.sim
 PYTHON ?= python3
 
-.PHONY: test pytest signoff pending sim review sizing table clean
+.PHONY: test pytest signoff pending sim review crossings sizing table clean
 
 # pytest, then the whole sign-off; the pending list is printed whatever the verdict
 test:
@@ -41,6 +41,12 @@ review:
 	signoff sim $(CONFIG) review_dark --corner ff_hot
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
 	signoff sim $(CONFIG) review_poles --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI; the page is written even when a row misses
+crossings:
+	mkdir -p build
+	$(PYTHON) scripts/crossings.py > build/crossings.rst; status=$$?; \
+		test -s build/crossings.rst && cp build/crossings.rst doc/crossings.rst; exit $$status
 
 # gm/ID tables, committed with their generator
 sizing:

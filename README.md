@@ -82,6 +82,7 @@ measurement code.
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
 | `make table` | the results table above, from the last sign-off run |
+| `make crossings` | each block's shortest bench once at the corner crossings, outside CI, into `doc/crossings.rst` |
 | `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps; the tables are committed, each file saying that `sizing/gmid.py` made it |
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
@@ -96,7 +97,8 @@ list. The sign-off also plants one fault, a copy of the negative-half mirror dra
 | `cells/` | vth_shift, gm_core, sqdiv, integrator, bias and the top tavsqrtfilter |
 | `benches/` | ngspice decks for every row, the own review benches and their post scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the corner crossings, a configuration that CI does not run |
 | `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, worst corner |
 | `sizing/` | gm/ID sweep script, lookup and its generated tables |
-| `doc/` | datasheet, design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, corner crossings |
 | `tests/` | pytest tests and the planted fault |
