@@ -6,7 +6,6 @@ import datetime
 import os
 import pathlib
 import re
-import signal
 import subprocess
 import sys
 import time
@@ -116,21 +115,17 @@ def run_once(bench, crossing, timeout):
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--samples", "0", "-j", "1", "--out", out]
     start = time.monotonic()
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                               start_new_session=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                               env={**os.environ, "OMP_NUM_THREADS": "1"})
     try:
         text, _ = process.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
-        stop(process)
-        return Run(bench, crossing, problems=[f"time-out after {timeout:.0f} s"], seconds=time.monotonic() - start)
-    run = parse_output(text, bench, crossing)
+        text = stop(process)
+        run = Run(bench, crossing, problems=[f"time-out after {timeout:.0f} s"])
+    else:
+        run = parse_output(text, bench, crossing)
+        run.problems += exit_problems(process.returncode, run)
     run.seconds = time.monotonic() - start
-    missed = any(status == "missed" for status, _ in run.rows.values())
-    if process.returncode not in (0, 1):
-        run.problems.append(f"signoff sim exited with status {process.returncode}")
-    elif process.returncode == 1 and not (missed or run.problems):
-        run.problems.append("signoff sim exited with status 1 although every row was met")
-    elif process.returncode == 0 and missed:
-        run.problems.append("signoff sim exited with status 0 although a row was missed")
+
     (ROOT / out).mkdir(parents=True, exist_ok=True)
     (ROOT / out / "crossings.log").write_text(text)
     print(f"{bench} at {crossing}: {run.seconds:.0f} s" + f", {'; '.join(run.problems)}" * bool(run.problems),
@@ -138,14 +133,25 @@ def run_once(bench, crossing, timeout):
     return run
 
 
+def exit_problems(status, run):
+    missed = any(verdict == "missed" for verdict, _ in run.rows.values())
+    if status not in (0, 1):
+        return [f"signoff sim exited with status {status}"]
+    if status == 1 and not (missed or run.problems):
+        return ["signoff sim exited with status 1 although every row was met"]
+    if status == 0 and missed:
+        return ["signoff sim exited with status 0 although a row was missed"]
+    return []
+
+
 def stop(process):
-    # signoff's own SIGTERM handler takes its ngspice process groups down with it
-    os.killpg(process.pid, signal.SIGTERM)
+    # SIGTERM, not SIGKILL, first: signoff's handler then takes its ngspice process groups down with it
+    process.terminate()
     try:
-        process.communicate(timeout=30)
+        return process.communicate(timeout=30)[0]
     except subprocess.TimeoutExpired:
-        os.killpg(process.pid, signal.SIGKILL)
-        process.communicate()
+        process.kill()
+        return process.communicate()[0]
 
 
 # Rows and their limits
@@ -176,7 +182,7 @@ def judge(entry, run):
         figure = run.figures.get(quantity)
         if figure is None:
             return "no figure", f"{run.bench} at {run.crossing}: no figure {quantity} for row {name}"
-        value = figure[0]
+        value = min(figure, key=lambda number: margin(number, entry.get("min"), entry.get("max")))
     met = margin(value, entry.get("min"), entry.get("max")) >= 0
     cell = f"{value:.4g} " + ("met" if met else "**MISSED**")
     if status is None:
