@@ -87,6 +87,7 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 | `make table` | the results table above, from the last sign-off run |
 | `make layout` | `build/gds/gm_core.gds` from `layout/gm_core.py`; the GDS is built, never committed. `signoff run signoff/gm_core.toml` then checks it |
 | `make layout-png` | the picture `doc/gm_core_layout.png` of that layout, drawn by KLayout |
+| `make crossings` | each block's shortest bench once at the corner crossings, outside CI, into `doc/crossings.rst` |
 | `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps; the tables are committed, each file saying that `sizing/gmid.py` made it |
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
@@ -101,8 +102,9 @@ list. The sign-off also plants one fault, a copy of the negative-half mirror dra
 | `cells/` | vth_shift, gm_core, sqdiv, integrator, bias and the top tavsqrtfilter |
 | `benches/` | ngspice decks for every row, the own review benches and their post scripts |
 | `signoff/` | the sign-off configurations (the filter's and gm_core's), the locked limits and the pending list |
+| `crossings/` | the corner crossings, a configuration that CI does not run |
 | `layout/` | the gdstk script of the gm_core layout and the script of its picture |
 | `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, worst corner |
 | `sizing/` | gm/ID sweep script, lookup and its generated tables |
-| `doc/` | datasheet, design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, corner crossings |
 | `tests/` | pytest tests and the planted faults |
