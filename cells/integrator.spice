@@ -2,8 +2,8 @@
 .subckt integrator iin iout s1z s1x s2z s2x zp zn rng vdd vss pb pd pdb
 
 * photodiode input mirror, Iin into s1z
-xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ |Vgs| 1.14 V at 4 uA, 28 um2 (pfet L2 tt)
-xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ 1:1 copy
+xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ |Vgs| 1.14 V at 4 uA, 28 um2 (pfet L2 tt)
+xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ 1:1 copy
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 8
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 2
@@ -16,10 +16,10 @@ xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=
 xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ Iout copy for the x inputs and z2
 
 * Iout copies: both divider x inputs, and the second z through the same pair as the input
-xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ diode for the Iout copies
-xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ x of the first divider
-xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ x of the second divider
-xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ z of the second divider, matches xpin2
+xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ diode for the Iout copies
+xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ x of the first divider
+xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ x of the second divider
+xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ z of the second divider, matches xpin2
 xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xnint
 xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xninb
 xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ into the second divider sum
@@ -33,9 +33,9 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * integrating capacitor C and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=4.4
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=6.6
 xc zc vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ 7.2 pF: sets the fast cutoff with the chain lag
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=4.4
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=6.6
 xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range: three units of C
 xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
