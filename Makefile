@@ -9,15 +9,18 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: test pytest signoff pending sim review crossings sizing table layout layout-png clean
 
-# pytest, then the whole sign-off; the pending list is printed whatever the verdict
-test:
+# pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
+test: layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; \
+	signoff run signoff/gm_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:

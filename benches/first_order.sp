@@ -26,25 +26,24 @@ xstep iins iouts i0s rng pd vdd 0 tavsqrtfilter
 vouts as iouts 0
 xlds as vb output_load
 
-* the top cell's instances again, vcap brought out for a test current
+* the integrator alone for the capacitance on vcap: mirror outputs into fixed voltages, vcap held
+* near its operating point through 1 Gohm, so the chains add no conductance
 xi0c i0c vb tuning_source
 iinc iinc 0 dc 4u
 xpdc iinc 0 photodiode
 xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc bias
-xintc iinc ioutc s1zc s1xc s2zc s2xc vcapc znc rng vdd 0 pbc pd pdbc integrator
-xsd1c s1xc s1zc q1c vdd 0 nbc pbc pd sqdiv
-xsd2c s2xc s2zc q2c vdd 0 nbc pbc pd sqdiv
-xgm1c i0ac q1c vcapc g1d3 g1d4 g1n3 g1n4 vdd 0 nbc pbc pd gm_core
-xld1c i0ac q1c g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
-xgm2c i0bc q2c znc g2d3 g2d4 g2n3 g2n4 vdd 0 nbc pbc pd gm_core
-xld2c i0bc q2c g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
+xintc iinc ioutc mid mid mid mid vcapc znc rng vdd 0 pbc pd pdbc integrator
+vmid mid 0 0.6
+izn vdd znc dc 4u
+rhold vcapc vhold 1g
+vhold vhold 0 0.7
 voutc loadc ioutc 0
 xldc loadc vb output_load
 icap 0 vcapc dc 0 ac 1
 
 .control
 set num_threads=1
-ac dec 40 1k 10g
+ac dec 40 1k 100meg
 let gain = abs(i(vout))
 let phase = 180/pi*cph(i(vout))
 meas ac g0 find gain at=1k
@@ -52,20 +51,9 @@ let third = 0.70711*g0
 meas ac fc when gain=third
 meas ac phase_fc_deg find phase at=fc
 
-* C from the vcap admittance. At 10 GHz only the gate and wiring capacitance is seen, because the
-* series resistor isolates the MIM. At 30 MHz the MIM branch is what remains once the gates are taken
-* off, and the loop's own conductance there is a few percent of it.
-let yvcap = 1/v(vcapc)
-let yvcap_real = real(yvcap)
-let yvcap_imag = imag(yvcap)
-meas ac y_gates find yvcap_imag at=10g
-let c_gates = y_gates/(2*pi*10g)
-meas ac y_real find yvcap_real at=30meg
-meas ac y_imag find yvcap_imag at=30meg
-let omega = 2*pi*30meg
-let branch_imag = y_imag - omega*c_gates
-let z_imag = -branch_imag/(y_real^2 + branch_imag^2)
-let c_vcap = c_gates - 1/(omega*z_imag)
+* C from the admittance at 100 kHz, where the series resistor is under 0.1 % of the capacitor's reactance
+let cap = imag(1/v(vcapc))/(2*pi*frequency)
+meas ac c_vcap find cap at=100k
 let gm_mf = @m.xdut.xint.xmf.msky130_fd_pr__nfet_01v8_lvt[gm]
 let fc_ratio = fc/(gm_mf/(2*pi*c_vcap))
 let c_vcap_pf = c_vcap*1e12

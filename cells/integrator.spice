@@ -33,9 +33,9 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * integrating capacitor C and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=6.6
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9
 xc zc vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ 7.2 pF: sets the fast cutoff with the chain lag
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=6.6
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9
 xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range: three units of C
 xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range

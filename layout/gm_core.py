@@ -19,11 +19,11 @@ import gdstk
 # A MIM (model mim) lists its top plate as drain and its bottom plate as gate.
 DEVICES = """
 # name      model  w     l    units  drain    gate     source   body
-xq.xm1      nlvt   4.8   6    1      x        x        vss      vss
-xq.xm4      nlvt   4.8   6    1      d4       y        vss      vss
-xsb.xml1a   nlvt   0.6   6    1      xsb.t    xsb.t    x        x
-xsb.xml2    nlvt   0.6   6    3      xsb.s2   xsb.t    n4       n4
-xsb.xml3    nlvt   0.6   6    4      f4       n4       d4       d4
+xq.xm1      nlvt   4.8   6     1      x        x        vss      vss
+xq.xm4      nlvt   4.8   6     1      d4       y        vss      vss
+xsb.xml1a   nlvt   0.42  3    1      xsb.t    xsb.t    x        x
+xsb.xml2    nlvt   0.42  3    3      xsb.s2   xsb.t    n4       n4
+xsb.xml3    nlvt   0.42  3    4      f4       n4       d4       d4
 xsb.xib1    pfet   8     2    1      xsb.t    pb       xsb.s1   vdd
 xsb.xsw1    pfet   2     0.5  1      xsb.s1   pd       vdd      vdd
 xsb.xsw2    pfet   2     0.5  1      xsb.s2   pd       vdd      vdd
@@ -38,7 +38,7 @@ xsb.xib4b   nfet   2     4    1      xsb.c4   nb       vss      vss
 xi4.xsh     pfet   25    2    1      d4       f4       xi4.r    vdd
 xi4.xcp     pfet   12.5  2    1      s        f4       xi4.r    vdd
 xi4.xsw     pfet   10    0.5  1      xi4.r    pd       vdd      vdd
-xi4.xcc     mim    10    10   1      f4       d4       -        -
+xi4.xcc     mim    7     7    1      f4       d4       -        -
 """
 MIRROR = {"x": "y", "d4": "d3", "f4": "f3", "n4": "n3", "xq.xm1": "xq.xm2", "xq.xm4": "xq.xm3", "xsb": "xsa", "xi4": "xi3"}
 
@@ -66,6 +66,7 @@ ENDCAP = 0.13      # poly past diffusion (poly.8)
 PADC = 0.32        # gate contact centre above the diffusion: 0.235 to p-diffusion (licon.9) plus half a licon
 HOLE = 0.34        # p-well edge to n-diffusion (difftap.9)
 STRIP = 0.84       # n-well strip between p-wells (nwell.1)
+NW_SPACE = 1.27    # a p-well is a hole in the n-well, so it is at least the n-well spacing wide (nwell.2a)
 DNW_IN = 1.1       # deep n-well past a p-well (nwell.6: 1.03)
 NW_OUT = 0.4       # n-well past the deep n-well (nwell.5a)
 NW_P = 0.2         # n-well past p-diffusion and n-tap (difftap.8, difftap.10: 0.18)
@@ -92,6 +93,13 @@ def column(cell, layer, x, y0, y1, size, space):
     for i in range(n):
         rect(cell, layer, x - size / 2, start + i * (size + space), x + size / 2, start + i * (size + space) + size)
     return start, start + n * size + (n - 1) * space
+
+
+def widen(box, least):
+    """The box grown about its centre to at least least in each direction."""
+    x0, y0, x1, y1 = box
+    dx, dy = max(0, least - (x1 - x0)) / 2, max(0, least - (y1 - y0)) / 2
+    return snap(x0 - dx), snap(y0 - dy), snap(x1 + dx), snap(y1 + dy)
 
 
 def mirror(name):
@@ -323,7 +331,7 @@ def main(out):
         rect(cell, "via2", xt - 0.1, yt - 0.1, xt + 0.1, yt + 0.1)
 
     # wells: one p-well per body net inside one deep n-well, n-well everywhere else above the substrate row
-    hole = {net: bbox(r, HOLE) for net, r in holes.items()}
+    hole = {net: widen(bbox(r, HOLE), NW_SPACE) for net, r in holes.items()}
     names = sorted(hole)
     for i, a in enumerate(names):
         for b in names[i + 1:]:
