@@ -137,3 +137,82 @@ it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB a
 span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
 6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept; the sink
 stays open as R1 in the design review.
+
+Second-order shape from the chains' lag
+---------------------------------------
+
+Symptom: on the fast range the phase at the -3 dB point was -90.7 deg at tt, the 2 to 6 uA step
+overshot by 7.7 % and the cutoff sat at 1.59 times gm(MF)/(2 pi C) (``first_order``). Cause: the
+group delay from vcap round the loop to the chains' outputs was about 80 ns, measured node by node
+with a test current on vcap. Each diode and mirror node added about 10 ns, the first divider about
+45 ns behind its 0.8 pF sum-node capacitor and the GM cells about 25 ns. Together they act as one lag
+pole near 2 MHz, twice the cutoff.
+
+We made three attempts, each judged by ``first_order`` at tt:
+
+#. The integrator's mirrors at higher overdrive (PMOS 14/2 to 5/2 um, the NMOS self-cascodes 8 um to
+   2 um wide). Phase -83.7 deg, ratio 1.39, and the step no longer overshoots.
+#. Quad and shifter units at L = 3 um, the divider capacitor at 0.2 pF and the isolator's Miller
+   capacitor at 0.1 pF. Phase -66.9 deg, ratio 1.16. A smaller divider capacitor took the divider
+   loop's margin under 45 deg. Twice the shifter current gained half a degree and doubled the
+   shift error, so it was not kept.
+#. A lead zero. A kit poly resistor (res_high_po) in series with C, with RC near the residual lag,
+   cancels the equivalent lag pole to first order. The 3C bank has its own resistor of a third of the
+   value, so both ranges keep the same zero. This gave -54.8 deg at tt with C back at 6.4 pF of MIM.
+
+The lead zero is what closed the budget. With it we could return the quad to 4.8/6 um (for
+matching) and the divider capacitor to 0.8 pF (for margin). The resistor grew to 0.35/9 um, about
+9 kohm, which cancels about 60 ns of lag. The shape then holds at every locked corner.
+
+Isolator loops nested in a divider
+----------------------------------
+
+Symptom: with the isolator loops opened inside a divider, one loop reported a margin of 445 deg, with
+a loop gain of 0.18 at low frequency and 1.9 at 0 deg above 100 MHz. Cause: inside the divider the
+isolator loop is nested in the divider loop, which holds its low-frequency gain down. Above 10 MHz
+the Miller capacitor couples the injected current straight into the returned one. Fix: ``stab``
+opens the isolator loops in schematic copies of the two GM cells only, and the divider loops around
+the real gm_core at its y port. gm_core's own step row judges the drawn cell's isolator loops.
+
+Series resistor hides C from the admittance
+-------------------------------------------
+
+Symptom: once the lead resistor was in, ``first_order`` read 0.39 pF on vcap. Cause: the bench took
+C from the vcap admittance at 100 MHz, where the resistor isolates the MIM and only the gates remain.
+Fix: C is measured on an integrator instance alone, with vcap held near its operating point through
+1 Gohm, at 100 kHz. There the resistor is under 0.1 % of the capacitor's reactance, and the chains add
+no conductance.
+
+Narrow p-well breaks the n-well spacing
+---------------------------------------
+
+Symptom: with the shifter units at 0.42 um, Magic and KLayout both reported nwell.2a (n-well spacing
+under 1.27 um) at the one-finger p-wells of ML1. Cause: every shifter p-well is a hole in the n-well
+that fills the deep n-well. A one-finger hole of 0.42 um plus 0.34 um each side is only 1.1 um wide.
+Fix: the layout script grows each p-well to at least 1.27 um in both directions.
+
+Gain mismatch, second round
+---------------------------
+
+The variance study (``scripts/variance_study.py``, the 30 samples at tt, schematic) after the
+speed changes put 25 % of the variance in the quads at L = 3 um, 18 % in the Iout copies, 14 % in the
+input and matched z mirrors, 11 % in the isolators and 12 % in the shifters, with a pooled sigma of
+4.63 %. Attempts on the 30 samples at tt, with sigma given as fast and slow instance:
+
+#. Quad at 3.6/4.5 um and the integrator's PMOS mirrors at 7.5/3 um: 3.8 % and 4.2 % (kept for a
+   while). The shares then came out even: quad 16 %, Iout copies 14 %, isolators 13 %, shifter
+   devices 12 %, input and z mirrors 11 %.
+#. Quad at 4.8/6 um: 3.8 % and 4.0 %, but the divider loop's margin fell to 41 deg with the
+   0.45 pF divider capacitor. Kept once the lead resistor allowed 0.8 pF there (63 deg).
+#. Shifter units at 0.6/6 um: 3.7 % and 3.9 %, divider margin 32 deg. Not kept.
+#. Isolator shunt and copy as repeated 18.75/3 um units: 5.2 % and 4.4 %, divider margin 36 deg.
+   Not kept.
+#. Integrator mirrors at twice the length: 3.6 % and 5.1 %, and the fast cutoff at ff_cold rose to
+   1397 kHz. Not kept.
+#. Shifters at 2 uA in every branch, units twice as wide: 3.8 % and 3.9 %. Not kept for 32 uA.
+
+On the extracted gm_core the same circuit draws other samples, because the devices come in another
+order. There the two instances read 4.7 % and 4.9 %. The spread between the schematic and extracted
+runs shows how loosely 30 samples pin sigma down. The true sigma is about 4.3 %, against the 3.5 %
+that would meet both rows with room. The slow-range row stays in ``signoff/pending`` with its figure
+from the last sign-off run.
