@@ -41,6 +41,7 @@ review:
 	signoff sim $(CONFIG) review_dark --corner ff_hot
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
 	signoff sim $(CONFIG) review_poles --corner tt
+	signoff sim $(CONFIG) deep_modulation --corner tt
 
 # gm/ID tables, committed with their generator
 sizing:

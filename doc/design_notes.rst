@@ -137,3 +137,27 @@ it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB a
 span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
 6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept; the sink
 stays open as R1 in the design review.
+
+Input dips starve the first divider
+-----------------------------------
+
+Symptom: light pulses from dark to 4 uA made the output jump to 13.7 uA at every rising edge, and
+a 4 +- 3.6 uA sine at 100 kHz gave -32.3 dB of THD (``deep_modulation`` at tt). Cause: with the
+input under the I0/16 bleed the first divider's sum input is close to zero, its core starves and q1
+rails, so the two chains no longer balance until the input is back. Fix: one Ib unit (Ioff, 1 uA)
+is placed into the input mirror's NMOS diode, so the first sum node sinks Iin + Ioff and the filter
+settles at Iout = Iin + Ioff. The Iout copies carry Ioff on to the second chain by themselves. A
+matched unit sources Ioff into MF's drain, so the pin carries Iin again. The smallest current in
+either chain is now Ioff, four times the bleed, and the output follows the input linearly from
+zero (37 nA at Iin = 0, 132 nA at 0.1 uA, 533 nA at 0.5 uA at tt). The pulses now settle at
+4.08 uA with no overshoot.
+
+The two units match only as well as any two Ib units. Their difference, and the chains' gain
+error acting on Ioff, reach the pin as a DC offset rather than a small-signal gain error, so the
+ac gain rows do not see them.
+
+The sine still peaks above the input by 0.10 to 0.22 uA over tt, ss_cold, ff_cold and ff_hot,
+with no spike. This is the static gain of 1.017 to 1.024 (``step``), which the 100 kHz
+attenuation of 0.5 % does not cover. Most of it comes from two drain voltages that differ: MF
+drains to the pin (0.65 V) while its copy drains to the Iout diode (0.52 V), and GM1 drives vcap
+(0.66 V) while GM2 drives the zn diode (0.87 V), worth 0.7 % and 0.6 % at tt.
