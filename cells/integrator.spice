@@ -44,12 +44,11 @@ xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range: three units
 xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 
-* range switch, and the plate held at quiescent vcap while open
+* range switch, and the plate held at a replica of vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
 xsh p3 rngb vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ holds the open plate at vrep
-xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ MF replica at I0
-xirep vrep pb rr vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6  $ 4 Ib units
-xswr rr pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ power-down
+xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ MF replica at Iout
+xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ replica leg of the Iout mirror, so vrep follows vcap
 
 * range inverters
 xir1p rngb rng vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ range inverter

@@ -161,3 +161,21 @@ with no spike. This is the static gain of 1.017 to 1.024 (``step``), which the 1
 attenuation of 0.5 % does not cover. Most of it comes from two drain voltages that differ: MF
 drains to the pin (0.65 V) while its copy drains to the Iout diode (0.52 V), and GM1 drives vcap
 (0.66 V) while GM2 drives the zn diode (0.87 V), worth 0.7 % and 0.6 % at tt.
+
+Range change moves Iout away from 4 uA
+--------------------------------------
+
+Symptom: on a change to the slow range Iout jumped by +1.25 uA at 2 uA DC and by -1.71 uA at
+6 uA DC, and took 3.0 and 2.4 us to settle (``review_rng_toggle`` at tt, before Ioff). With Ioff
+added the jump was there at every input, 0.56 to 2.49 uA. Cause: while the fast range is on, the
+open 3C plate is held at the replica's voltage, and the replica ran at I0, so the plate matched
+vcap only when Iout was I0. Fix: the replica takes one more leg of the Iout mirror (a PMOS copy
+from nx), so it carries Iout like MF and the plate follows vcap at any input. Its 4 uA source from
+pb is gone. At tt the plate now sits within 0.2 to 2.2 mV of vcap before the change. Over tt,
+ss_cold and ff_hot, Iout moves by at most 0.24 uA and settles in at most 1.22 us. The
+extra gate on nx lifts the fast cutoff slightly, from 868 to 875 kHz at tt.
+
+Each edge of rng still gives a glitch of 13 to 20 uA at the pin for a few nanoseconds, before
+and after this change. The range switch's gate edge kicks vcap by about 70 mV, and C sits behind
+the lead resistor, so only the gate capacitance on vcap takes the charge at first. The bench
+reports it apart from the step.
