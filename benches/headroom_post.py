@@ -17,7 +17,7 @@ from tavmeas.oppoint import instance, least_headroom, read_mos, read_show  # noq
 NOT_SATURATED = [
     "*.xsw*", "*.xsp*", "*.xpk*", "*.xinv*", "*.xir*", "*.xint.xsr", "*.xint.xsh",
     "*.xq.xm3", "*.xq.xm4",
-    "*.xn0b*", "*.xn1b*", "*.xib2b", "*.xib3b", "*.xib4b", "*.xninb", "*.xnin2b",
+    "*.xn0b*", "*.xn1b*", "*.xib2b", "*.xib3b", "*.xninb", "*.xnin2b",
     "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b",
 ]
 

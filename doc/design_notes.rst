@@ -135,8 +135,16 @@ Vds - Vdsat = -34.5 mV (``review_headroom``); d3 is near 0.13 V there. Attempt: 
 and each divider's bleed raised by one Ib unit, so ML3's current returns through M3 and the offset
 it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB and the static gain
 span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
-6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept; the sink
-stays open as R1 in the design review.
+6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept.
+
+Ioff then raised the smallest quad current at 2 uA input from 2 to 3 uA, which lifts d3 and took
+the old sink from -30.1 to -5.2 mV. Fix: the sink is a single nfet_01v8 of 20/4 um near weak
+inversion, mirrored from its own diode of the same size, which one Ib unit from pb feeds. Its
+current is then one Ib unit like the follower bias xibf, and its compliance falls from about
+0.13 V (the self-cascode's triode drop plus the top device's Vdsat) to about 50 mV. At ss_cold the
+least headroom is now 73.6 mV, still in this sink of GM1 at 2 uA. The next device is MF's copy
+xmfa at 6 uA, with 95.9 mV. Each shifter draws one more Ib unit (8 uA in all), and the least loop
+margin at tt fell from 60.3 to 58.8 deg with the larger drain on d3 (``stab``).
 
 Input dips starve the first divider
 -----------------------------------
