@@ -28,9 +28,9 @@ and minor where a bench or budget contradicted itself.
        isolator's PMOS shunt feeds the triode/saturation drain and a half-size copy of it gives the
        output. PMOS diodes run wide. Power-down switches sit at PMOS sources with a few millivolts of
        drop.
-     - ``review_headroom`` at ss_cold, Iin = 2, 4 and 6 uA: least Vds - Vdsat is -34.5 mV, in the
-       shifter's output sink (xib4t) of GM1 when Iin is 2 uA. Every other saturated device has at
-       least 139 mV. Open: that sink needs a lower compliance.
+     - ``review_headroom`` at ss_cold, Iin = 2, 4 and 6 uA: least Vds - Vdsat is 73.6 mV, in the
+       shifter's output sink (xib4) of GM1 when Iin is 2 uA, met. The next device is MF's copy xmfa
+       at 6 uA, with 95.9 mV. The sink runs near weak inversion on its own diode.
    * - R2
      - critical
      - A plain cascode isolator with its gate at the shifter output (about 0.2 V) is off, so I3 = I4 = 0
@@ -67,9 +67,10 @@ and minor where a bench or budget contradicted itself.
      - The 3C plate holder as a PMOS passing 0.7 V is never on, so the plate floats and a range
        change dumps charge.
      - NMOS range switches driven by the integrator's own two inverters. While rng = 0 an NMOS switch
-       holds the plate at a replica of the quiescent vcap (an MF-like diode at I0).
-     - ``review_rng_toggle`` at tt with 4 uA DC: settles in 1.04 us after a change to the slow range and
-       0.24 us after a change back (limits of the wake rows: 20 and 5 us).
+       holds the plate at a replica of vcap (an MF-like diode on one more leg of the Iout mirror).
+     - ``review_rng_toggle`` at 2, 4 and 6 uA DC, at tt, ss_cold and ff_hot: Iout moves by at most
+       0.24 uA once the 20 ns switching glitch is over, and settles in at most 1.22 us (limits of the
+       wake rows: 20 and 5 us).
    * - R6
      - major
      - About twenty current ratios lie in the gain path; with small devices 3 sigma of the gain is
