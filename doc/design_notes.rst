@@ -216,3 +216,56 @@ order. There the two instances read 4.7 % and 4.9 %. The spread between the sche
 runs shows how loosely 30 samples pin sigma down. The true sigma is about 4.3 %, against the 3.5 %
 that would meet both rows with room. The slow-range row stays in ``signoff/pending`` with its figure
 from the last sign-off run.
+
+6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept.
+
+Ioff then raised the smallest quad current at 2 uA input from 2 to 3 uA, which lifts d3 and took
+the old sink from -30.1 to -5.2 mV. Fix: the sink is a single nfet_01v8 of 20/4 um near weak
+inversion, mirrored from its own diode of the same size, which one Ib unit from pb feeds. Its
+current is then one Ib unit like the follower bias xibf, and its compliance falls from about
+0.13 V (the self-cascode's triode drop plus the top device's Vdsat) to about 50 mV. At ss_cold the
+least headroom is now 73.6 mV, still in this sink of GM1 at 2 uA. The next device is MF's copy
+xmfa at 6 uA, with 95.9 mV. Each shifter draws one more Ib unit (8 uA in all), and the least loop
+margin at tt fell from 60.3 to 58.8 deg with the larger drain on d3 (``stab``).
+
+Input dips starve the first divider
+-----------------------------------
+
+Symptom: light pulses from dark to 4 uA made the output jump to 13.7 uA at every rising edge, and
+a 4 +- 3.6 uA sine at 100 kHz gave -32.3 dB of THD (``deep_modulation`` at tt). Cause: with the
+input under the I0/16 bleed the first divider's sum input is close to zero, its core starves and q1
+rails, so the two chains no longer balance until the input is back. Fix: one Ib unit (Ioff, 1 uA)
+is placed into the input mirror's NMOS diode, so the first sum node sinks Iin + Ioff and the filter
+settles at Iout = Iin + Ioff. The Iout copies carry Ioff on to the second chain by themselves. A
+matched unit sources Ioff into MF's drain, so the pin carries Iin again. The smallest current in
+either chain is now Ioff, four times the bleed, and the output follows the input linearly from
+zero (37 nA at Iin = 0, 132 nA at 0.1 uA, 533 nA at 0.5 uA at tt). The pulses now settle at
+4.08 uA with no overshoot.
+
+The two units match only as well as any two Ib units. Their difference, and the chains' gain
+error acting on Ioff, reach the pin as a DC offset rather than a small-signal gain error, so the
+ac gain rows do not see them.
+
+The sine still peaks above the input by 0.10 to 0.22 uA over tt, ss_cold, ff_cold and ff_hot,
+with no spike. This is the static gain of 1.017 to 1.024 (``step``), which the 100 kHz
+attenuation of 0.5 % does not cover. Most of it comes from two drain voltages that differ: MF
+drains to the pin (0.65 V) while its copy drains to the Iout diode (0.52 V), and GM1 drives vcap
+(0.66 V) while GM2 drives the zn diode (0.87 V), worth 0.7 % and 0.6 % at tt.
+
+Range change moves Iout away from 4 uA
+--------------------------------------
+
+Symptom: on a change to the slow range Iout jumped by +1.25 uA at 2 uA DC and by -1.71 uA at
+6 uA DC, and took 3.0 and 2.4 us to settle (``review_rng_toggle`` at tt, before Ioff). With Ioff
+added the jump was there at every input, 0.56 to 2.49 uA. Cause: while the fast range is on, the
+open 3C plate is held at the replica's voltage, and the replica ran at I0, so the plate matched
+vcap only when Iout was I0. Fix: the replica takes one more leg of the Iout mirror (a PMOS copy
+from nx), so it carries Iout like MF and the plate follows vcap at any input. Its 4 uA source from
+pb is gone. At tt the plate now sits within 0.2 to 2.2 mV of vcap before the change. Over tt,
+ss_cold and ff_hot, Iout moves by at most 0.24 uA and settles in at most 1.22 us. The
+extra gate on nx lifts the fast cutoff slightly, from 868 to 875 kHz at tt.
+
+Each edge of rng still gives a glitch of 13 to 20 uA at the pin for a few nanoseconds, before
+and after this change. The range switch's gate edge kicks vcap by about 70 mV, and C sits behind
+the lead resistor, so only the gate capacitance on vcap takes the charge at first. The bench
+reports it apart from the step.
