@@ -2,11 +2,11 @@
 .subckt integrator iin iout s1z s1x s2z s2x zp zn rng vdd vss pb pd pdb
 
 * photodiode input mirror, Iin into s1z
-xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ |Vgs| 1.14 V at 4 uA, 28 um2 (pfet L2 tt)
+xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
 xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ 1:1 copy
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
-xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 8
-xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 2
+xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 2: higher overdrive, faster node
+xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
 xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ioff: one Ib unit, four times the bleed
 xswoff roff pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ copy into the first divider sum
@@ -37,9 +37,9 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * integrating capacitor C and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ 7.2 pF: sets the fast cutoff with the chain lag
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9  $ about 9 kohm: RC cancels the chains' residual lag of about 60 ns
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ 6.4 pF: wc = sqrt(2 beta I0)/C with the gates on vcap
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9  $ a third of xrz, so the slow range keeps the same zero
 xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range: three units of C
 xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
@@ -48,7 +48,7 @@ xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
 xsh p3 rngb vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ holds the open plate at vrep
 xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ MF replica at Iout
-xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  $ replica leg of the Iout mirror, so vrep follows vcap
+xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ replica leg of the Iout mirror, so vrep follows vcap
 
 * range inverters
 xir1p rngb rng vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ range inverter

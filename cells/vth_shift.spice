@@ -4,7 +4,7 @@
 * top node, one unit above in
 xib1 t pb s1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ib unit: 1 uA, |Vgs| 1.08 V, Vdsat 0.09 V (pfet L2 tt)
 xsw1 s1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down; 5 mV at 1 uA
-xml1a t t in in sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ unit finger, Vov 0.3 V at 1 uA
+xml1a t t in in sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ unit finger 0.42/3: short for the isolator loop's speed
 xib2t in nb c2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ Ib sink returns ML1 current, not the diode
 xib2b c2 nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode half of the self-cascode
 

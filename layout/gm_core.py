@@ -33,8 +33,10 @@ xsb.xib2t   nfet   2     1    1      x        nb       xsb.c2   vss
 xsb.xib2b   nfet   2     4    1      xsb.c2   nb       vss      vss
 xsb.xib3t   nfet   2     1    1      n4       nb       xsb.c3   vss
 xsb.xib3b   nfet   2     4    1      xsb.c3   nb       vss      vss
-xsb.xib4t   nfet   2     1    1      d4       nb       xsb.c4   vss
-xsb.xib4b   nfet   2     4    1      xsb.c4   nb       vss      vss
+xsb.xib4    nfet   20    4    1      d4       xsb.g4   vss      vss
+xsb.xib4d   nfet   20    4    1      xsb.g4   xsb.g4   vss      vss
+xsb.xib5    pfet   8     2    1      xsb.g4   pb       xsb.s4   vdd
+xsb.xsw5    pfet   2     0.5  1      xsb.s4   pd       vdd      vdd
 xi4.xsh     pfet   25    2    1      d4       f4       xi4.r    vdd
 xi4.xcp     pfet   12.5  2    1      s        f4       xi4.r    vdd
 xi4.xsw     pfet   10    0.5  1      xi4.r    pd       vdd      vdd
@@ -45,10 +47,10 @@ MIRROR = {"x": "y", "d4": "d3", "f4": "f3", "n4": "n3", "xq.xm1": "xq.xm2", "xq.
 # Rows from top to bottom: (well, left half from the axis outward). "a+b" interleaves the units of a and b;
 # "|" is an n-well strip between two p-wells of the deep n-well. Body taps are added where the rules need them.
 ROWS = [
-    ("nwell", "xi4.xsh+xi4.xcp xi4.xsw xsb.xibf+xsb.xib1 xsb.xswf xsb.xsw2 xsb.xsw1"),
+    ("nwell", "xi4.xsh+xi4.xcp xi4.xsw xsb.xibf+xsb.xib1+xsb.xib5 xsb.xswf xsb.xsw5 xsb.xsw2 xsb.xsw1"),
     ("dnw", "xq.xm1 | xsb.xml1a | xsb.xml2"),
     ("dnw", "xq.xm4 | xsb.xml3"),
-    ("psub", "xsb.xib4t xsb.xib4b xsb.xib3t xsb.xib3b xsb.xib2t xsb.xib2b"),
+    ("psub", "xsb.xib4+xsb.xib4d xsb.xib3t xsb.xib3b xsb.xib2t xsb.xib2b"),
 ]
 PORTS = "x y s d3 d4 n3 n4 vdd vss nb pb pd".split()
 
