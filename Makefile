@@ -45,7 +45,7 @@ review:
 	signoff sim $(CONFIG) review_sqdiv_law --corner tt
 	signoff sim $(CONFIG) review_dark --corner ff_hot
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
-	signoff sim $(CONFIG) review_poles --corner tt
+	signoff sim $(CONFIG) first_order --corner tt,ss_cold,ff_cold
 	signoff sim $(CONFIG) deep_modulation --corner tt
 
 # each block's shortest bench at the corner crossings, outside CI; the page is written even when a row misses

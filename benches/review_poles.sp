@@ -1,54 +1,0 @@
-* tavsqrtfilter fast-range cutoff against gm(MF)/(2 pi C), C the whole capacitance on vcap
-.include ../cells/sqdiv.spice
-.include ../cells/tavsqrtfilter.spice
-.include ../cells/gm_core_load.spice
-.include fixture.spice
-
-vdd vdd 0 {vdd}
-vb vb 0 {vdd}
-vpd pd 0 0
-vlo lo 0 0
-rrng lo rng 1k
-
-* filter for the cutoff and gm(MF)
-xi0 i0 vb tuning_source
-iin iin 0 dc 4u ac 1
-xpd iin 0 photodiode
-xdut iin iout i0 rng pd vdd 0 tavsqrtfilter
-vout a iout 0
-xld a vb output_load
-
-* the top cell's instances again, with vcap brought out for a test current
-xi0c i0c vb tuning_source
-iinc iinc 0 dc 4u
-xpdc iinc 0 photodiode
-xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc bias
-xintc iinc ioutc s1zc s1xc s2zc s2xc vcapc znc rng vdd 0 pbc pd pdbc integrator
-xsd1c s1xc s1zc q1c vdd 0 nbc pbc pd sqdiv
-xsd2c s2xc s2zc q2c vdd 0 nbc pbc pd sqdiv
-xgm1c i0ac q1c vcapc g1d3 g1d4 g1n3 g1n4 vdd 0 nbc pbc pd gm_core
-xld1c i0ac q1c g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
-xgm2c i0bc q2c znc g2d3 g2d4 g2n3 g2n4 vdd 0 nbc pbc pd gm_core
-xld2c i0bc q2c g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
-voutc loadc ioutc 0
-xldc loadc vb output_load
-icap 0 vcapc dc 0 ac 1
-
-.control
-set num_threads=1
-ac dec 40 1k 300meg
-let gain = abs(i(vout))
-meas ac g0 find gain at=1k
-let third = 0.70711*g0
-meas ac fc when gain=third
-
-* C from the vcap admittance at 100 MHz, where the loop's own conductance, about gm(MF), is under 1 % of wC.
-let cap = imag(1/v(vcapc))/(2*pi*frequency)
-meas ac c_vcap find cap at=100meg
-let gm_mf = @m.xdut.xint.xmf.msky130_fd_pr__nfet_01v8_lvt[gm]
-let fc_ratio = fc/(gm_mf/(2*pi*c_vcap))
-let c_vcap_pf = c_vcap*1e12
-let fc_khz = fc/1000
-print fc_khz c_vcap_pf fc_ratio
-.endc
-.end
