@@ -40,8 +40,8 @@ sim:
 
 # own benches answering the design review, each at its corner
 review:
-	signoff sim $(CONFIG) review_headroom --corner ss_cold
-	signoff sim $(CONFIG) review_gm_law --corner tt
+	signoff sim $(CONFIG) review_headroom --corner ss_cold --schematic
+	signoff sim $(CONFIG) review_gm_law --corner tt --schematic
 	signoff sim $(CONFIG) review_sqdiv_law --corner tt
 	signoff sim $(CONFIG) review_dark --corner ff_hot
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
@@ -68,7 +68,7 @@ layout-png: layout
 
 # README results table from the last sign-off run
 table:
-	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --run "signoff run $(CONFIG), $$(date +%F)" > build/results.md
+	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --extracted gm_core --run "signoff run $(CONFIG), $$(date +%F)" > build/results.md
 	$(PYTHON) scripts/splice.py README.md build/results.md
 
 clean:

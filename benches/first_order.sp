@@ -54,8 +54,11 @@ meas ac phase_fc_deg find phase at=fc
 * C from the admittance at 100 kHz, where the series resistor is under 0.1 % of the capacitor's reactance
 let cap = imag(1/v(vcapc))/(2*pi*frequency)
 meas ac c_vcap find cap at=100k
+* MF carries Iout plus the offset current, so its gm is taken back to I0 by the square law: wc = sqrt(2 beta I0)/C
 let gm_mf = @m.xdut.xint.xmf.msky130_fd_pr__nfet_01v8_lvt[gm]
-let fc_ratio = fc/(gm_mf/(2*pi*c_vcap))
+let id_mf = @m.xdut.xint.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+let gm_i0 = gm_mf*sqrt(4u/id_mf)
+let fc_ratio = fc/(gm_i0/(2*pi*c_vcap))
 let c_vcap_pf = c_vcap*1e12
 let fc_khz = fc/1000
 print fc_khz phase_fc_deg c_vcap_pf fc_ratio

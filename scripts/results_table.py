@@ -59,13 +59,15 @@ def number(value):
     return f"{value:.4g}"
 
 
-def figures(spec, entries):
+def figures(spec, entries, extracted=""):
     """(tt figure, worst figure, within limits, source) of one row's entries."""
     low, high = spec.get("min"), spec.get("max")
     if spec.get("figure", "").split(".")[0] == "model":
         source = "model"
     else:
-        source = ", ".join(dict.fromkeys(SOURCES.get(netlist, netlist) for _, _, netlist in entries))
+        drawn = f"schematic, {extracted} extracted"
+        sources = {**SOURCES, "schematic": drawn, "configured": drawn} if extracted else SOURCES
+        source = ", ".join(dict.fromkeys(sources.get(netlist, netlist) for _, _, netlist in entries))
     if spec.get("samples"):
         samples = [value for where, value, _ in entries if re.search(r"\bsample \d+", where)]
         if len(samples) >= 2:
@@ -88,11 +90,11 @@ def figures(spec, entries):
     return tt, f"{number(value)} ({where})", margin(value, low, high) >= 0, source
 
 
-def table(specs, values, pending):
+def table(specs, values, pending, extracted=""):
     lines = ["| Row | Limit | tt | Worst (where) | Status | Source |", "|---|---|---|---|---|---|"]
     for spec in specs:
         entries = values.get(spec["name"], [])
-        tt, worst_text, within, source = figures(spec, entries) if entries else ("", "", False, "")
+        tt, worst_text, within, source = figures(spec, entries, extracted) if entries else ("", "", False, "")
         status = "met" if entries and within else "pending" if pending(spec["name"]) else \
             "missing" if not entries else "missed"
         name = spec["name"] + " (stretch)" * bool(spec.get("stretch"))
@@ -108,12 +110,13 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/tavsqrtfilter.limits.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--name", default="tavsqrtfilter", help="the design's name in pending keys")
+    parser.add_argument("--extracted", default="", help="drawn blocks the schematic runs simulated as extracted")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
         with open(args.limits, "rb") as stream:
             specs = tomllib.load(stream).get("spec", [])
-        text = table(specs, values, read_pending(args.pending, args.name))
+        text = table(specs, values, read_pending(args.pending, args.name), args.extracted)
     except (OSError, ValueError, tomllib.TOMLDecodeError, csv.Error) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 2

@@ -177,3 +177,12 @@ def test_results_table_refuses_bad_values(tmp_path, values):
 def test_results_table_needs_values_csv(tmp_path):
     done = run(["scripts/results_table.py", tmp_path / "absent.csv"])
     assert done.returncode != 0 and "absent.csv" in done.stderr
+
+
+def test_results_table_names_extracted_block(tmp_path):
+    done = results(tmp_path, VALUES, "", "--extracted", "gm_core")
+    assert done.returncode == 0, done.stderr
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in done.stdout.splitlines() if line.startswith("| ") and "---" not in line}
+    assert rows["thd"][-1] == "schematic, gm_core extracted"
+    assert rows["cutoff_fast"][-1] == "extracted layout"
