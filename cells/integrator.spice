@@ -7,8 +7,7 @@ xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 2: higher overdrive, faster node
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
-xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ioff: two Ib units, eight times the bleed
-xpoffb nin pb roff vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ioff: one Ib unit, four times the bleed
 xswoff roff pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ copy into the first divider sum
 xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
@@ -17,7 +16,6 @@ xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 xmf mfd zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
 xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ power-down at the output
 xpret mfd pb rret vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ returns Ioff at the pin, matches xpoff
-xpretb mfd pb rret vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xswret rret pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ Iout copy for the x inputs and z2
 
