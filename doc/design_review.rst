@@ -3,7 +3,8 @@ Design review
 
 The plan of tavsqrtfilter was reviewed before any design work by reading the specification, the plan
 and the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found
-(R1 to R8). The table gives each failing case, how severe it is, what the design does about it and the
+(R1 to R8). The first cut was then read and measured as a whole (netlists, waveforms, the sign-off
+run, three crossings), which found ten more (R9 to R18). The table gives each failing case, how severe it is, what the design does about it and the
 test or run that covers it. Figures name the run that made them: ``signoff sim
 signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
 ``signoff run``.
@@ -38,8 +39,8 @@ and minor where a bench or budget contradicted itself.
      - The isolator is a flipped voltage follower. The shifter's last follower (ML3) has its source on
        the drain node d3 and its drain on the shunt gate f, so the loop holds d3 at the shifter's
        target while the shunt carries I3. A 0.2 pF Miller capacitor from f to d3 sets its margin.
-     - ``stab`` (locked row, every corner): least phase margin 55.6 deg at ss_cold over the ten
-       divider and isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
+     - ``stab`` (locked row, every corner): least phase margin 59.1 deg at ff_cold over the two
+       divider loops and four GM isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
        14.5 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
        is not, see R3.
    * - R3
@@ -59,9 +60,9 @@ and minor where a bench or budget contradicted itself.
      - A bleed of I0/16 into each divider's sum node, equal in both chains. The first bleed of I0/64
        still let one mismatch sample settle at a false point (vcap 0.45 V, Iout near 0.2 uA), which
        I0/16 removes.
-     - ``wake_fast`` and ``wake_slow`` from a zero state and from power-down release: 2.41 us and
-       6.37 us at the worst corner (ss_cold), met. ``review_dark`` at ff_hot (1 ms dark, then 4 uA):
-       settles in 1.82 us. The 30 mismatch samples of ``ac`` all find the right operating point.
+     - ``wake_fast`` and ``wake_slow`` from a zero state and from power-down release: 2.79 us and
+       5.61 us at the worst corner (ss_cold), met. ``review_dark`` at ff_hot (1 ms dark, then 4 uA):
+       settles in 0.91 us. The 30 mismatch samples of ``ac`` all find the right operating point.
    * - R5
      - major
      - The 3C plate holder as a PMOS passing 0.7 V is never on, so the plate floats and a range
@@ -78,18 +79,20 @@ and minor where a bench or budget contradicted itself.
      - Gain-path devices have at least 25 um2 of gate: quad and MF devices 4.8/6 um, PMOS mirrors
        14/2 um, isolator shunts and copies 25/2 and 12.5/2 um. Ratios are built from repeated
        instances.
-     - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.876 (fast-range instance, met) and
-       0.823 (slow-range instance, sigma 5.2 %, pending). Four sizing attempts are recorded in the
+     - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.896 (fast-range instance) and
+       0.902 (slow-range instance), both met (see R11). The sizing attempts are recorded in the
        design notes.
    * - R7
      - major
      - The loop's inner poles and the gate capacitance on vcap move the cutoff; a model of beta, Vth
        and the DSM scale alone misses the 5 % model row.
-     - C is sized for the measured cutoff rather than for gm/C: 60 x 60 um of MIM, 7.6 pF on vcap in
-       all. The slow range adds three equal MIM units.
-     - ``review_poles`` at tt: the cutoff is 1.60 times gm(MF)/(2 pi C_vcap), so the chain lag is large
-       and the 10 MHz budget per node is not met. ``ac`` (locked rows): fast cutoff 1219 to 1287 kHz,
-       slow 215 to 219 kHz over the three corners, met. The model's lag terms come with the model.
+     - C counts the whole capacitance on vcap (6.6 pF at tt with the gates). The lag of the inner
+       poles is cancelled by the lead resistor of R9 rather than hidden in a larger C. The slow range
+       adds three equal MIM units.
+     - ``first_order`` (see R9) replaced the first cut's ``review_poles``, where the cutoff was 1.60
+       times gm(MF)/(2 pi C_vcap). Now it is 0.88 to 1.06 times sqrt(2 beta I0)/(2 pi C_vcap)
+       over the four corners. ``ac`` (locked rows): fast cutoff 819 to 1240 kHz, slow 208 to
+       301 kHz, met. The model's lag terms come with the model.
    * - R8
      - minor
      - A GM-law budget over 1 to 16 uA contradicts the shift budget and the headroom.
@@ -99,3 +102,75 @@ and minor where a bench or budget contradicted itself.
        against 3 %. ``review_sqdiv_law`` at tt: 83.6 % over Iz/Ix = 0.4 to 2.5. The errors of the
        divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.5 % from
        2 to 6 uA (``review_headroom``). Open as a single-cell budget.
+   * - R9
+     - major
+     - The fast range was second order: -90.7 deg at the -3 dB point, 7.7 % overshoot on the 2 to 6 uA
+       step, cutoff 1.59 times gm(MF)/(2 pi C). About 80 ns of lag in the chains acted as one pole
+       near twice the cutoff.
+     - Mirrors at higher overdrive, quad and shifter at shorter length where matching allowed, and
+       a lead zero: a kit poly resistor in series with C (about 9 kohm, a third of that with the 3C
+       bank) cancels the remaining lag. C is 6.4 pF of MIM again. Three attempts are in the design
+       notes.
+     - ``first_order``, gm_core extracted: phase at fc -53.2, -48.4, -57.3 and -59.0 deg at tt,
+       ss_cold, ff_cold and ff_hot; no overshoot; cutoff 0.88 to 1.06 times sqrt(2 beta I0)/(2 pi C).
+       Met.
+   * - R10
+     - major
+     - The fast cutoff left its window at cold with low capacitors (1739 kHz at ff, 1.89 V, -20 C).
+     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. C sits at 6.4 pF, which centres the four
+       corners. ff_cold is a locked corner.
+     - ``signoff run``: 819 to 1240 kHz fast and 208 to 301 kHz slow over the four corners, inside
+       650..1300 and 165..325. The crossings are in ``doc/crossings.rst``.
+   * - R11
+     - major
+     - Gain mismatch of the slow-range instance missed (mean - 3 sigma 0.823, sigma 5.2 %).
+     - Quad and integrator mirrors longer where the speed allowed. A variance study by device group
+       (``scripts/variance_study.py``) guided six attempts, recorded in the design notes.
+     - ``signoff run``, 30 samples at tt, gm_core extracted: 0.896..1.136 fast (sigma 4.0 %) and
+       0.902..1.122 slow (sigma 3.7 %). Both rows are met. The budget of about 3.5 % is not, and the
+       true sigma is about 4.3 %.
+   * - R12
+     - major
+     - The shifter's output sink left saturation at ss_cold with 2 uA input (-34.5 mV).
+     - The sink is a single 20/4 um NMOS near weak inversion on its own diode, fed by an Ib unit like
+       the follower's source. The offset current of R13 also raises d3.
+     - ``review_headroom`` at ss_cold (schematic names): least Vds - Vdsat 60.5 mV. Met.
+   * - R13
+     - major
+     - An input dip below the bleed railed the dividers, and the output spiked to 17 uA every cycle.
+     - A 1 uA offset current from the pb line is added to the input mirror and taken back at the output
+       pin, so every translinear current stays at 1 uA or more.
+     - ``deep_modulation`` at tt: no spike, THD -39.9 dB on 4 +- 3.6 uA. The sine peaks 0.13 uA above
+       the input (the +2 % static gain) and a 0 to 4 uA light pulse overshoots by 1.0 uA, because the
+       chains are slow at the 1 uA floor. Open in ``signoff/pending``.
+   * - R14
+     - critical
+     - Estimated loads and deep n-well diodes inside gm_core would fail LVS.
+     - They sit in ``gm_core_load`` beside each gm_core instance, sized from the wells that the layout
+       script draws. gm_core brings out its p-well nodes for it.
+     - ``signoff run signoff/gm_core.toml``: DRC clean, LVS match, C extraction. Met.
+   * - R15
+     - major
+     - ``stab`` built its own schematic copies, so it would never see the drawn cell.
+     - The divider loops are opened outside the cell, at gm_core's y port, around the extracted cell.
+       The isolator loops are opened in schematic copies of the GM cells. gm_core's own step row judges
+       the drawn cell.
+     - ``stab`` (locked row): least margin 59.1 deg at ff_cold. ``gm_core_step`` on the extracted cell:
+       overshoot 9.5, 8.0 and 9.8 % at tt, ss_cold and ff_hot (limit 10 %).
+   * - R16
+     - major
+     - A model fitted as planned would miss the 5 % cutoff row.
+     - Comes with the model.
+     - Not run yet. The model is open in ``signoff/pending``.
+   * - R17
+     - minor
+     - The datasheet said the capacitor keeps its charge in power-down.
+     - The pin description says that vcap discharges and that every wake starts from zero.
+     - Datasheet.
+   * - R18
+     - minor
+     - The range replica was right only at 4 uA.
+     - The replica takes one more leg of the Iout mirror, so the open plate follows vcap at every
+       input.
+     - ``review_rng_toggle`` at tt with 2, 4 and 6 uA DC: settles to 1 % within 0.70, 0.22 and 0.19 us
+       of either change (3.0 us at 2 uA before). Met.
