@@ -2,28 +2,28 @@
 .subckt integrator iin iout s1z s1x s2z s2x zp zn rng vdd vss pb pd pdb
 
 * photodiode input mirror, Iin into s1z
-xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
-xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ 1:1 copy
+xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
+xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ 1:1 copy
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 2: higher overdrive, faster node
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
-xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ Ioff: one Ib unit, four times the bleed
+xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ Ioff: two Ib units wide, eight times the bleed
 xswoff roff pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ copy into the first divider sum
 xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * MF and its copies, one p-well at vss
-xmf mfd zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
-xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ power-down at the output
-xpret mfd pb rret vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ returns Ioff at the pin, matches xpoff
+xmf mfd zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
+xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ power-down at the output
+xpret mfd pb rret vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ returns Ioff at the pin, matches xpoff
 xswret rret pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
-xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ Iout copy for the x inputs and z2
+xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs and z2
 
 * Iout copies: both divider x inputs, and the second z through the same pair as the input
-xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ diode for the Iout copies
-xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ x of the first divider
-xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ x of the second divider
-xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ z of the second divider, matches xpin2
+xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ diode for the Iout copies, W/L 4: nx near MF's drain voltage
+xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the first divider
+xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the second divider
+xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ z of the second divider, matches xpin2
 xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xnint
 xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xninb
 xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ into the second divider sum
@@ -31,24 +31,24 @@ xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 
 * negative half of Ic
-xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top
-xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
-xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ sinks GM2 current from vcap
-xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
+xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees
+xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
+xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ sinks GM2 current from vcap
+xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C and the slow-range bank 3C
 xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9  $ about 9 kohm: RC cancels the chains' residual lag of about 60 ns
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ 6.4 pF: wc = sqrt(2 beta I0)/C with the gates on vcap
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ 6.6 pF: wc = sqrt(2 beta I0)/C with the gates on vcap
 xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9  $ a third of xrz, so the slow range keeps the same zero
-xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range: three units of C
-xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
-xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5  $ slow range
+xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range: three units of C
+xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range
+xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range
 
 * range switch, and the plate held at a replica of vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
-xsh p3 rngb vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ holds the open plate at vrep
-xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2  $ MF replica at Iout
-xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.2 as=2.2 pd=15.6 ps=15.6  $ replica leg of the Iout mirror, so vrep follows vcap
+xsh p3 rngb vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ holds the open plate at vrep
+xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ MF replica at Iout
+xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ replica leg of the Iout mirror, so vrep follows vcap
 
 * range inverters
 xir1p rngb rng vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ range inverter

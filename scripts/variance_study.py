@@ -26,7 +26,8 @@ GROUPS = {
     "shifter sources and sinks": ("vth_shift.spice", r"xib\w+"),
     "isolator shunts and copies": ("isolator.spice", r"x(sh|cp)\w*"),
     "input and matched z mirrors": ("integrator.spice", r"x(pin|pin2|nint|ninb|nin2t|nin2b|px3|not|nob|no2t|no2b)"),
-    "Iout copies": ("integrator.spice", r"x(mf|mfa|px|px1|px2|pxo|offo|offi)"),
+    "Iout copies": ("integrator.spice", r"x(mf|mfa|px|px1|px2)"),
+    "offset units": ("integrator.spice", r"x(poff|pret)"),
     "zn mirror": ("integrator.spice", r"xnz\w+"),
     "divider output pair and bleed": ("sqdiv.spice", r"x(mq|mq2|bl)"),
     "bias": ("bias.spice", r"x(n0|n1|p0|pa|pb)\w+"),
@@ -52,7 +53,8 @@ def run(name, pattern, folder):
             raise ValueError(f"{name}: no instance matches {instances} in {file}")
         path.write_text("\n".join(lines) + "\n")
     result = subprocess.run(
-        ["signoff", "sim", "signoff/tavsqrtfilter.toml", "ac", "--corner", "tt", "--samples", "30", "-j", "2"],
+        ["signoff", "sim", "signoff/tavsqrtfilter.toml", "ac", "--corner", "tt", "--samples", "30", "-j", "2",
+         "--schematic"],
         cwd=work, capture_output=True, text=True, timeout=900)
     sigmas = {}
     for row, _count, low, high in SPREAD.findall(result.stdout):
