@@ -29,9 +29,9 @@ and minor where a bench or budget contradicted itself.
        isolator's PMOS shunt feeds the triode/saturation drain and a half-size copy of it gives the
        output. PMOS diodes run wide. Power-down switches sit at PMOS sources with a few millivolts of
        drop.
-     - ``review_headroom`` at ss_cold, Iin = 2, 4 and 6 uA: least Vds - Vdsat is 73.6 mV, in the
-       shifter's output sink (xib4) of GM1 when Iin is 2 uA, met. The next device is MF's copy xmfa
-       at 6 uA, with 95.9 mV. The sink runs near weak inversion on its own diode.
+     - ``review_headroom`` at ss_cold, Iin = 2, 4 and 6 uA: least Vds - Vdsat is 78.3 mV (schematic
+       names), in the shifter's output sink (xib4) of GM1 when Iin is 2 uA, met. The sink runs near
+       weak inversion on its own diode.
    * - R2
      - critical
      - A plain cascode isolator with its gate at the shifter output (about 0.2 V) is off, so I3 = I4 = 0
@@ -39,7 +39,7 @@ and minor where a bench or budget contradicted itself.
      - The isolator is a flipped voltage follower. The shifter's last follower (ML3) has its source on
        the drain node d3 and its drain on the shunt gate f, so the loop holds d3 at the shifter's
        target while the shunt carries I3. A 0.2 pF Miller capacitor from f to d3 sets its margin.
-     - ``stab`` (locked row, every corner): least phase margin 59.1 deg at ff_cold over the two
+     - ``stab`` (locked row, every corner): least phase margin 59.0 deg at ff_cold over the two
        divider loops and four GM isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
        14.5 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
        is not, see R3.
@@ -50,8 +50,8 @@ and minor where a bench or budget contradicted itself.
      - The units are one finger of nfet_01v8_lvt (0.6/6 um) and Ib is 1 uA. The followers are three
        and four units (1:3:4), which gives back the shift that moderate inversion takes away. The top
        node keeps 139 mV to the supply at ss_cold, 1.71 V and 6 uA.
-     - ``review_gm_law`` at tt: shift error +12.6 mV against M3's Vth, outside the +-10 mV budget.
-       ``thd`` (locked row): -48.0 dB at the worst corner (ff_hot), met. The shift was chosen for
+     - ``review_gm_law`` at tt: shift error +15.8 mV against M3's Vth, outside the +-10 mV budget.
+       ``thd`` (locked row): -46.4 dB at the worst corner (ff_cold), met. The shift was chosen for
        the whole chain's THD, so the single-cell budgets of R3 and R8 are left open.
    * - R4
      - major
@@ -60,9 +60,9 @@ and minor where a bench or budget contradicted itself.
      - A bleed of I0/16 into each divider's sum node, equal in both chains. The first bleed of I0/64
        still let one mismatch sample settle at a false point (vcap 0.45 V, Iout near 0.2 uA), which
        I0/16 removes.
-     - ``wake_fast`` and ``wake_slow`` from a zero state and from power-down release: 2.79 us and
-       5.61 us at the worst corner (ss_cold), met. ``review_dark`` at ff_hot (1 ms dark, then 4 uA):
-       settles in 0.91 us. The 30 mismatch samples of ``ac`` all find the right operating point.
+     - ``wake_fast`` and ``wake_slow`` from a zero state and from power-down release: 2.89 us and
+       5.89 us at the worst corner (ss_cold), met. ``review_dark`` at ff_hot (1 ms dark, then 4 uA):
+       settles in 0.93 us. The 30 mismatch samples of ``ac`` all find the right operating point.
    * - R5
      - major
      - The 3C plate holder as a PMOS passing 0.7 V is never on, so the plate floats and a range
@@ -79,29 +79,29 @@ and minor where a bench or budget contradicted itself.
      - Gain-path devices have at least 25 um2 of gate: quad and MF devices 4.8/6 um, PMOS mirrors
        14/2 um, isolator shunts and copies 25/2 and 12.5/2 um. Ratios are built from repeated
        instances.
-     - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.896 (fast-range instance) and
-       0.902 (slow-range instance), both met (see R11). The sizing attempts are recorded in the
+     - ``ac`` with 30 fixed-seed samples at tt: mean - 3 sigma is 0.888 (fast-range instance) and
+       0.892 (slow-range instance), both met (see R11). The sizing attempts are recorded in the
        design notes.
    * - R7
      - major
      - The loop's inner poles and the gate capacitance on vcap move the cutoff; a model of beta, Vth
        and the DSM scale alone misses the 5 % model row.
-     - C counts the whole capacitance on vcap (6.6 pF at tt with the gates). The lag of the inner
+     - C counts the whole capacitance on vcap (6.9 pF at tt with the gates). The lag of the inner
        poles is cancelled by the lead resistor of R9 rather than hidden in a larger C. The slow range
        adds three equal MIM units.
      - ``first_order`` (see R9) replaced the first cut's ``review_poles``, where the cutoff was 1.60
-       times gm(MF)/(2 pi C_vcap). Now it is 0.88 to 1.06 times sqrt(2 beta I0)/(2 pi C_vcap)
-       over the four corners. ``ac`` (locked rows): fast cutoff 819 to 1240 kHz, slow 208 to
-       301 kHz, met. The model's lag terms come with the model.
+       times gm(MF)/(2 pi C_vcap). Now it is 0.89 to 1.11 times sqrt(2 beta I0)/(2 pi C_vcap)
+       over the four corners. ``ac`` (locked rows): fast cutoff 800 to 1259 kHz, slow 202 to
+       300 kHz, met. The model's lag terms come with the model.
    * - R8
      - minor
      - A GM-law budget over 1 to 16 uA contradicts the shift budget and the headroom.
      - The GM law is judged over the filter's range, Ix = I0 and Iy/Ix = 0.4 to 2.5, and must be
        monotonic beyond.
-     - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 14.5 % over the range,
-       against 3 %. ``review_sqdiv_law`` at tt: 83.6 % over Iz/Ix = 0.4 to 2.5. The errors of the
-       divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.5 % from
-       2 to 6 uA (``review_headroom``). Open as a single-cell budget.
+     - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 13.6 % over the range,
+       against 3 %. ``review_sqdiv_law`` at tt: 74.7 % over Iz/Ix = 0.4 to 2.5. The errors of the
+       divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.7 % from
+       2 to 6 uA at ss_cold (``review_headroom``). Open as a single-cell budget.
    * - R9
      - major
      - The fast range was second order: -90.7 deg at the -3 dB point, 7.7 % overshoot on the 2 to 6 uA
@@ -109,40 +109,41 @@ and minor where a bench or budget contradicted itself.
        near twice the cutoff.
      - Mirrors at higher overdrive, quad and shifter at shorter length where matching allowed, and
        a lead zero: a kit poly resistor in series with C (about 9 kohm, a third of that with the 3C
-       bank) cancels the remaining lag. C is 6.4 pF of MIM again. Three attempts are in the design
+       bank) cancels the remaining lag. C is 6.6 pF of MIM. Three attempts are in the design
        notes.
-     - ``first_order``, gm_core extracted: phase at fc -53.2, -48.4, -57.3 and -59.0 deg at tt,
-       ss_cold, ff_cold and ff_hot; no overshoot; cutoff 0.88 to 1.06 times sqrt(2 beta I0)/(2 pi C).
+     - ``first_order``, gm_core extracted: phase at fc -52.0, -47.3, -56.2 and -57.7 deg at tt,
+       ss_cold, ff_cold and ff_hot; no overshoot; cutoff 0.89 to 1.11 times sqrt(2 beta I0)/(2 pi C).
        Met.
    * - R10
      - major
      - The fast cutoff left its window at cold with low capacitors (1739 kHz at ff, 1.89 V, -20 C).
-     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. C sits at 6.4 pF, which centres the four
-       corners. ff_cold is a locked corner.
-     - ``signoff run``: 819 to 1240 kHz fast and 208 to 301 kHz slow over the four corners, inside
+     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. C sits at 6.6 pF of MIM, which centres the
+       four corners. ff_cold is a locked corner.
+     - ``signoff run``: 800 to 1259 kHz fast and 202 to 300 kHz slow over the four corners, inside
        650..1300 and 165..325. The crossings are in ``doc/crossings.rst``.
    * - R11
      - major
      - Gain mismatch of the slow-range instance missed (mean - 3 sigma 0.823, sigma 5.2 %).
      - Quad and integrator mirrors longer where the speed allowed. A variance study by device group
-       (``scripts/variance_study.py``) guided six attempts, recorded in the design notes.
-     - ``signoff run``, 30 samples at tt, gm_core extracted: 0.896..1.136 fast (sigma 4.0 %) and
-       0.902..1.122 slow (sigma 3.7 %). Both rows are met. The budget of about 3.5 % is not, and the
-       true sigma is about 4.3 %.
+       (``scripts/variance_study.py``) guided the attempts recorded in the design notes.
+     - ``signoff run``, 30 samples at tt, gm_core extracted: 0.888..1.119 fast (sigma 3.85 %) and
+       0.892..1.109 slow (sigma 3.6 %). Both rows are met. The pooled sigma is 3.7 %, just over the
+       budget of about 3.5 %.
    * - R12
      - major
      - The shifter's output sink left saturation at ss_cold with 2 uA input (-34.5 mV).
      - The sink is a single 20/4 um NMOS near weak inversion on its own diode, fed by an Ib unit like
        the follower's source. The offset current of R13 also raises d3.
-     - ``review_headroom`` at ss_cold (schematic names): least Vds - Vdsat 60.5 mV. Met.
+     - ``review_headroom`` at ss_cold (schematic names): least Vds - Vdsat 78.3 mV, in the same sink. Met.
    * - R13
      - major
      - An input dip below the bleed railed the dividers, and the output spiked to 17 uA every cycle.
-     - A 1 uA offset current from the pb line is added to the input mirror and taken back at the output
-       pin, so every translinear current stays at 1 uA or more.
-     - ``deep_modulation`` at tt: no spike, THD -39.9 dB on 4 +- 3.6 uA. The sine peaks 0.13 uA above
-       the input (the +2 % static gain) and a 0 to 4 uA light pulse overshoots by 1.0 uA, because the
-       chains are slow at the 1 uA floor. Open in ``signoff/pending``.
+     - A 2 uA offset current from the pb line is added to the input mirror and taken back at the output
+       pin, so every translinear current stays at 2 uA or more. At 1 uA the chains were slow enough at
+       the floor that a light pulse overshot by 1.0 uA.
+     - ``deep_modulation`` at tt: no spike, THD -39.8 dB on 4 +- 3.6 uA. The output peaks 0.03 uA above
+       the sine's peak and 0.04 uA above the pulse's, from the static gain of 1.01 to 1.02. The
+       bench asks for none, so the item is open in ``signoff/pending``.
    * - R14
      - critical
      - Estimated loads and deep n-well diodes inside gm_core would fail LVS.
@@ -155,7 +156,7 @@ and minor where a bench or budget contradicted itself.
      - The divider loops are opened outside the cell, at gm_core's y port, around the extracted cell.
        The isolator loops are opened in schematic copies of the GM cells. gm_core's own step row judges
        the drawn cell.
-     - ``stab`` (locked row): least margin 59.1 deg at ff_cold. ``gm_core_step`` on the extracted cell:
+     - ``stab`` (locked row): least margin 59.0 deg at ff_cold. ``gm_core_step`` on the extracted cell:
        overshoot 9.5, 8.0 and 9.8 % at tt, ss_cold and ff_hot (limit 10 %).
    * - R16
      - major
@@ -172,5 +173,5 @@ and minor where a bench or budget contradicted itself.
      - The range replica was right only at 4 uA.
      - The replica takes one more leg of the Iout mirror, so the open plate follows vcap at every
        input.
-     - ``review_rng_toggle`` at tt with 2, 4 and 6 uA DC: settles to 1 % within 0.70, 0.22 and 0.19 us
+     - ``review_rng_toggle`` at tt with 2, 4 and 6 uA DC: settles to 1 % within 0.75, 0.23 and 0.19 us
        of either change (3.0 us at 2 uA before). Met.
