@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review crossings sizing table layout layout-png clean
+.PHONY: test pytest signoff pending sim review crossings variance sizing table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -27,16 +27,18 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-# the filter at typical: figures and Bode plot
-sim:
+# the filter at typical, gm_core extracted: figures, Bode plot, step response and wake-up
+sim: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
-	signoff sim $(CONFIG) step --corner tt
 	$(PYTHON) scripts/bode.py $(SIM).ac/spec/ac/tt/ac.raw doc/bode_tt.png \
-		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, schematic"
+		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, gm_core extracted"
+	signoff sim $(CONFIG) first_order --corner tt
+	$(PYTHON) scripts/plot_wake.py $(SIM).first_order/spec/first_order/tt/first_order.raw doc/step_tt.png \
+		'i(vouts)=2 to 6 uA input step at 4 us' --title "step response, fast range, tt, gm_core extracted"
 	signoff sim $(CONFIG) wake_fast --corner tt
 	$(PYTHON) scripts/plot_wake.py $(SIM).wake_fast/spec/wake_fast/tt/wake_fast.raw doc/wake_tt.png \
 		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)=power-down released at 2 us' \
-		--title "wake-up, fast range, 4 uA input, tt, schematic"
+		--title "wake-up, fast range, 4 uA input, tt, gm_core extracted" --ymax 30
 
 # own benches answering the design review, each at its corner
 review:
@@ -53,6 +55,10 @@ crossings:
 	mkdir -p build
 	$(PYTHON) scripts/crossings.py > build/crossings.rst; status=$$?; \
 		test -s build/crossings.rst && cp build/crossings.rst doc/crossings.rst; exit $$status
+
+# share of the gain variance by device group, 30 samples at tt, schematic
+variance:
+	$(PYTHON) scripts/variance_study.py --jobs 3
 
 # gm/ID tables, committed with their generator
 sizing:

@@ -63,7 +63,9 @@ let c_vcap_pf = c_vcap*1e12
 let fc_khz = fc/1000
 print fc_khz phase_fc_deg c_vcap_pf fc_ratio
 
+set filetype=binary
 tran 5n 12u
+write first_order.raw i(vouts)
 meas tran iout_peak max i(vouts) from=4u to=12u
 meas tran iout_end avg i(vouts) from=11u to=12u
 let overshoot_pct = 100*(iout_peak - iout_end)/(iout_end - 2u)

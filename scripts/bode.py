@@ -28,7 +28,9 @@ def draw(frequency, traces, out, title):
         phase = np.degrees(np.unwrap(np.angle(response)))
         top.semilogx(frequency, magnitude, color=color, label=f"{label}: -3 dB at {fc / 1e3:.4g} kHz")
         top.plot([fc], [magnitude[0] - 20 * math.log10(math.sqrt(2))], "o", color=color)
-        bottom.semilogx(frequency, phase, color=color)
+        phase_fc = np.interp(math.log(fc), np.log(frequency), phase)
+        bottom.semilogx(frequency, phase, color=color, label=f"{label}: {phase_fc:.1f} deg at the -3 dB point")
+        bottom.plot([fc], [phase_fc], "o", color=color)
         for axes in (top, bottom):
             axes.axvline(fc, color=color, linestyle=":", linewidth=1)
     top.set_ylabel("magnitude (dB)")
@@ -36,6 +38,7 @@ def draw(frequency, traces, out, title):
     top.legend(loc="lower left")
     top.set_title(title)
     bottom.set_ylabel("phase (deg)")
+    bottom.legend(loc="lower left")
     bottom.set_xlabel("frequency (Hz)")
     for axes in (top, bottom):
         axes.grid(True, which="both", linewidth=0.3)

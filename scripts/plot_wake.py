@@ -1,4 +1,4 @@
-"""Plot of the wake bench's output currents against time.
+"""Plot of output currents against time, from the wake and first_order benches.
 
     python3 scripts/plot_wake.py FILE.raw OUT.png VECTOR=LABEL ... [--title T]
 """
@@ -23,6 +23,7 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("vectors", nargs="+", metavar="VECTOR=LABEL")
     parser.add_argument("--title", default="")
+    parser.add_argument("--ymax", type=float, help="top of the current axis in uA")
     args = parser.parse_args(argv)
     try:
         time, vectors = read(args.file)
@@ -34,6 +35,8 @@ def main(argv=None):
             axes.plot(time * 1e6, vectors[name.lower()].real * 1e6, label=label or name)
         axes.set_xlabel("time (us)")
         axes.set_ylabel("Iout (uA)")
+        if args.ymax is not None:
+            axes.set_ylim(top=args.ymax)
         axes.grid(True, linewidth=0.3)
         axes.legend()
         axes.set_title(args.title)

@@ -8,13 +8,13 @@ from 1.71 to 1.89 V over -20 to 85 C. The translinear cells follow the geometric
 Farshidi and Kaiedi, "A New Current-Mode Geometric-Mean Structure for SRD Filters", with one device
 of each pair in triode and one in saturation (section 3.1).
 
-The circuit is hand-written SPICE in `cells/`, one block a file. The first cut is complete at
-transistor level and is judged on its schematic. Range and power-down are pins with transistor-level
-inverters, and there is no synthesised logic, so the design has no logic bench, flow or logic fault. `gm_core` is
-drawn (`layout/gm_core.py`, a short gdstk script) and signed off on its own in `signoff/gm_core.toml`:
-Magic DRC and KLayout's deck, netgen LVS, the capacitance extraction, a closed-loop step on the extracted
-cell and a planted layout fault. The filter's benches do not simulate that extracted cell yet; that step and
-the Verilog-A model stand in `signoff/pending`.
+The circuit is hand-written SPICE in `cells/`, one block a file. Range and power-down are pins with
+transistor-level inverters, and there is no synthesised logic, so the design has no logic bench,
+flow or logic fault. `gm_core` is drawn (`layout/gm_core.py`, a short gdstk script) and signed off on
+its own in `signoff/gm_core.toml`: Magic DRC and KLayout's deck, netgen LVS, the capacitance
+extraction, a closed-loop step on the extracted cell and a planted layout fault. Every bench of the
+filter simulates that extracted cell inside the schematic of the other blocks. The Verilog-A model
+is the next step and stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -70,8 +70,10 @@ Every row of the specification, from the last whole sign-off run. The table is w
 Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
 <!-- end of results -->
 
-Figures come from the schematic with estimated wire loads; no layout is extracted yet. Rows that
-are not met, and parts not built, are listed with their reasons in `signoff/pending`, which CI prints.
+Figures come from the extracted gm_core inside the schematic of the other blocks, which carry
+estimated wire loads. Rows and design budgets that are not met, and parts not built, are listed with
+their reasons in `signoff/pending`, which CI prints. The corner crossings are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Use
 
@@ -81,25 +83,28 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 
 | command | what it does |
 |---|---|
-| `make sim` | the filter at typical: ac and step figures, and the Bode plot `doc/bode_tt.png` |
+| `make sim` | the filter at typical with gm_core extracted: the Bode plot, step response and wake-up in `doc/` |
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
 | `make table` | the results table above, from the last sign-off run |
 | `make layout` | `build/gds/gm_core.gds` from `layout/gm_core.py`; the GDS is built, never committed. `signoff run signoff/gm_core.toml` then checks it |
 | `make layout-png` | the picture `doc/gm_core_layout.png` of that layout, drawn by KLayout |
+| `make variance` | the share of the gain mismatch that each device group carries, from the 30 samples at tt |
 | `make crossings` | each block's shortest bench once at the corner crossings, outside CI, into `doc/crossings.rst` |
 | `make sizing` | the gm/ID tables in `sizing/tables` from ngspice sweeps; the tables are committed, each file saying that `sizing/gmid.py` made it |
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list. The sign-off also plants one fault, a copy of the negative-half mirror drawn at twice its width
-(`tests/faults/zn_mirror_ratio.patch`), and checks that the typical gain row catches it.
+list. The sign-off also plants two faults and checks that each is caught: a copy of the
+negative-half mirror drawn at twice its width (`tests/faults/zn_mirror_ratio.patch`, caught by the
+typical gain row), and a strap in the layout script that ties M3's drain to M4's
+(`tests/faults/gm_core_drain_strap.patch`, caught by LVS).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | vth_shift, gm_core, sqdiv, integrator, bias and the top tavsqrtfilter |
+| `cells/` | gm_quad, vth_shift, isolator, gm_core and its load beside each instance, sqdiv, integrator, bias and the top tavsqrtfilter |
 | `benches/` | ngspice decks for every row, the own review benches and their post scripts |
 | `signoff/` | the sign-off configurations (the filter's and gm_core's), the locked limits and the pending list |
 | `crossings/` | the corner crossings, a configuration that CI does not run |
