@@ -120,7 +120,9 @@ and minor where a bench or budget contradicted itself.
      - With R9 done, the cutoff follows sqrt(2 beta I0)/C. C sits at 6.6 pF of MIM, which centres the
        four corners. ff_cold is a locked corner.
      - ``signoff run``: 800 to 1259 kHz fast and 202 to 300 kHz slow over the four corners, inside
-       650..1300 and 165..325. The crossings are in ``doc/crossings.rst``.
+       650..1300 and 165..325. ``make crossings``: every locked row met at the eleven crossings
+       (``doc/crossings.rst``), but ss_hot reads 612 and 153 kHz, under the budget windows. That
+       stays open in ``signoff/pending``.
    * - R11
      - major
      - Gain mismatch of the slow-range instance missed (mean - 3 sigma 0.823, sigma 5.2 %).
