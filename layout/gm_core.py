@@ -1,19 +1,11 @@
 #!/usr/bin/env python3
-"""Layout of gm_core (cells/gm_core.spice with cells/vth_shift.spice) on SKY130.
-
-    python3 layout/gm_core.py build/gds/gm_core.gds
-
-Single-finger transistors stand in rows on both sides of a vertical axis; the right half (M2, M3, xsa, xi3)
-is the mirror image of the left half (M1, M4, xsb, xi4), but every finger keeps its source on the left so
-that current flows the same way in all of them. Below each row a channel of horizontal met2 tracks takes a
-vertical met1 strap from every terminal; nets whose spans do not overlap share a track. A met3 column joins
-the tracks of a net that appears in more than one channel. The MIM capacitors sit over the PMOS row.
-Sizes, units and the order of the fingers come from DEVICES and ROWS only; the rest follows from the rules.
-"""
+"""gm_core on SKY130 from a table of devices: gm_core.py OUT.gds"""
 import sys
 
 import gdstk
 
+# The right half mirrors the left, but every finger keeps its source on the left so that current flows
+# the same way in all of them. Sizes, units and finger order come from DEVICES and ROWS alone.
 # Left half of the cell. The right half is the same with the nets of MIRROR swapped. Nets are those of
 # cells/gm_core.spice; inner nets of a subcircuit are written instance.net. "units" repeats an instance.
 # A MIM (model mim) lists its top plate as drain and its bottom plate as gate.

@@ -1,12 +1,4 @@
-"""Share of the gain variance at fc/10 carried by each device group, from the 30 mismatch samples.
-
-    python3 scripts/variance_study.py [--jobs 3]
-
-Each group's Vth mismatch is switched off in a copy of the project by giving its devices
-mult=10000, which in the kit's subcircuits enters only the mismatch term. The seeds are the
-sign-off's own, so the other devices draw the same values and the drop in variance is that
-group's share.
-"""
+"""Share of the gain variance at fc/10 carried by each device group: variance_study.py [--jobs 3]"""
 
 import argparse
 import concurrent.futures
@@ -39,6 +31,9 @@ SPREAD = re.compile(r"row (gain_tenth_\w+)_mismatch, .*?(\d+) values from ([-\d.
 def run(name, pattern, folder):
     work = pathlib.Path(folder) / re.sub(r"\W+", "_", name)
     shutil.copytree(ROOT, work, ignore=shutil.ignore_patterns("build", ".git", "spec", "__pycache__"))
+    # mult=10000 enters only the kit's mismatch term, so it switches the group's mismatch off. The
+    # seeds are the sign-off's own: the other devices draw the same values, and the drop in
+    # variance is the group's share.
     if pattern:
         file, instances = pattern
         path = work / "cells" / file
