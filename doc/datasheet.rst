@@ -69,8 +69,8 @@ An offset current of 2 uA, from the same 1 uA bias units as the shifters, is add
 and taken back at the output pin. Every translinear current therefore stays at 2 uA or more, even with
 no light, and a dark input gives a dark output with no dead zone.
 
-The chains are not infinitely fast. Their lag, about 60 ns at tt, would make the fast range second
-order. A kit poly resistor of about 9 kohm in series with C gives a zero that cancels that lag, and
+The chains are not infinitely fast. Their lag, about 60 ns at tt (the RC that cancels it in ``first_order``), would make the fast
+range second order. A kit poly resistor of about 9 kohm in series with C gives a zero that cancels that lag, and
 the slow range's three extra units of C have a resistor of a third of the value, so both ranges keep
 the same zero. The price is a shelf in the stopband and a fast partial rise at the start of a step
 (see below).
@@ -128,7 +128,7 @@ Characteristics
 Layout of gm_core
 -----------------
 
-``layout/gm_core.py`` draws gm_core in 61 x 68 um (4160 um2). The quad is a 2 x 2 common centroid
+``layout/gm_core.py`` draws gm_core in 61 x 68 um (4162 um2, ``signoff run signoff/gm_core.toml``). The quad is a 2 x 2 common centroid
 with M1, M3 and M2, M4 on the diagonals. The two level shifters are mirror images about the quad's axis,
 each device group in its own p-well, all in one deep n-well. Each isolator's copy sits next to its
 shunt, and the two 7 x 7 um Miller capacitors sit over the PMOS row. The cell passes Magic DRC,

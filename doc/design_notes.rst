@@ -136,8 +136,8 @@ Vds - Vdsat = -34.5 mV (``review_headroom``); d3 is near 0.13 V there. Attempt: 
 and each divider's bleed raised by one Ib unit, so ML3's current returns through M3 and the offset
 it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB and the static gain
 span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
-6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept; the sink
-stays open as R1 in the design review.
+6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept. The sink was
+mended later with a single device near weak inversion (see below).
 
 Second-order shape from the chains' lag
 ---------------------------------------
@@ -145,7 +145,7 @@ Second-order shape from the chains' lag
 Symptom: on the fast range the phase at the -3 dB point was -90.7 deg at tt, the 2 to 6 uA step
 overshot by 7.7 % and the cutoff sat at 1.59 times gm(MF)/(2 pi C) (``first_order``). Cause: the
 group delay from vcap round the loop to the chains' outputs was about 80 ns, measured node by node
-with a test current on vcap. Each diode and mirror node added about 10 ns, the first divider about
+with a test current on vcap in an ac deck used while designing and not kept in the project. Each diode and mirror node added about 10 ns, the first divider about
 45 ns behind its 0.8 pF sum-node capacitor and the GM cells about 25 ns. Together they act as one lag
 pole near 2 MHz, twice the cutoff.
 
