@@ -1,0 +1,35 @@
+* tavsqrtfilter model fit: MF, input diode and vcap network on the integrator block
+.include $header
+.include $netlist
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+vpb pb 0 {vdd}
+vlo lo 0 0
+vhi hi 0 {vdd}
+vs1z s1z 0 0.9
+vs1x s1x 0 0.9
+vs2z s2z 0 0.9
+vs2x s2x 0 0.9
+vzn zn 0 0
+
+* MF current against vcap, offset sources off: the pin carries MF alone
+vzm zm 0 0.7
+voutm ioutm 0 0.9
+iinm iinm 0 dc 4u ac 1
+xm iinm ioutm s1z s1x s2z s2x zm zn lo vdd 0 pb pd pdb integrator
+
+* vcap network at each operating point, fast and slow range
+$network
+.control
+set num_threads=1
+dc vzm 0.2 1.3 0.005
+wrdata mf_iv.txt i(voutm)
+dc iinm 0.5u 16.5u 0.25u
+wrdata in_iv.txt v(iinm)
+ac dec 20 10k 20meg
+wrdata in_ac.txt v(iinm)
+wrdata net_ac.txt $probes
+.endc
+.end

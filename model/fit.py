@@ -1,0 +1,307 @@
+"""Fit the tavsqrtfilter model at one corner from block runs, then compare its cutoff with the transistors'."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
+CURRENTS = (2e-6, 4e-6, 8e-6)
+NOMINAL = 4e-6
+CELLS = "cells/sqdiv.spice cells/gm_core_load.spice benches/fixture.spice"
+
+
+class RunError(Exception):
+    pass
+
+
+def spice_number(value):
+    return f"{value:.6g}"
+
+
+def run_deck(workdir, name, text, outputs):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    for output in outputs:
+        (workdir / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise RunError(f"{name}: ngspice exit {result.returncode}")
+    for line in log.splitlines():
+        if re.match(r"\s*(Error|Fatal)", line, re.I) or "failed!" in line or "singular matrix" in line:
+            raise RunError(f"{name}: {line.strip()}")
+    for output in outputs:
+        path = workdir / output
+        if not path.exists() or path.stat().st_size == 0:
+            raise RunError(f"{name}: no {output}")
+
+
+def read_complex(path, count):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 3 * count:
+        raise RunError(f"{path.name}: {data.shape[1]} columns, expected {3 * count}")
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def read_op(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+# model equations, as in tavsqrtfilter.va
+
+def overdrive(v, n):
+    v = np.asarray(v, dtype=float)
+    return np.where(v / n > 40, v, n * np.log1p(np.exp(np.minimum(v / n, 40))))
+
+
+def square_law(v, beta, vth, n):
+    return 0.5 * beta * overdrive(v - vth, n) ** 2
+
+
+def square_law_fit(v, i, low, high):
+    keep = (i >= low) & (i <= high)
+    slope, intercept = np.polyfit(v[keep], np.sqrt(i[keep]), 1)
+    return 2 * slope**2, -intercept / slope
+
+
+# fits
+
+def second_order(s, f0, q):
+    w0 = 2 * np.pi * f0
+    return 1 / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def lag_fit(freq, data, weight, fmin, fmax):
+    """data ~ gain / (1 + s/(Q w0) + s^2/w0^2), gain real, least squares in the band."""
+    keep = (freq >= fmin) & (freq <= fmax)
+    s = 2j * np.pi * freq[keep]
+    target, w = data[keep], weight[keep]
+    f0_grid = np.geomspace(0.3e6, 100e6, 121)
+    q_grid = np.geomspace(0.2, 5, 81)
+    for _ in range(4):
+        f0, q = np.meshgrid(f0_grid, q_grid, indexing="ij")
+        shape = second_order(s[None, None, :], f0[..., None], q[..., None])
+        gain = np.real(np.sum(np.conj(shape) * target * w, axis=-1)) / np.sum(abs(shape) ** 2 * w, axis=-1)
+        error = np.sum(w * abs(target - gain[..., None] * shape) ** 2, axis=-1)
+        a, b = np.unravel_index(np.argmin(error), error.shape)
+        best = (gain[a, b], f0_grid[a], q_grid[b])
+        f0_grid = np.geomspace(f0_grid[max(a - 2, 0)], f0_grid[min(a + 2, len(f0_grid) - 1)], 41)
+        q_grid = np.geomspace(q_grid[max(b - 2, 0)], q_grid[min(b + 2, len(q_grid) - 1)], 41)
+    rms = np.sqrt(error[a, b] / np.sum(w * abs(target) ** 2))
+    return best + (rms,)
+
+
+def branch_fit(freq, admittance):
+    """admittance / jw ~ cpar + c / (1 + jw tau): tau by search, cpar and c by least squares."""
+    w = 2 * np.pi * freq
+    target = admittance / (1j * w)
+    best = None
+    for tau in np.geomspace(1e-9, 1e-5, 2001):
+        columns = np.stack([np.ones_like(w), 1 / (1 + 1j * w * tau)], axis=1)
+        real = np.concatenate([columns.real, columns.imag])
+        rhs = np.concatenate([target.real, target.imag])
+        coef, *_ = np.linalg.lstsq(real, rhs, rcond=None)
+        error = np.sum((real @ coef - rhs) ** 2)
+        if best is None or error < best[0]:
+            best = (error, coef[0], coef[1], tau)
+    return best[1], best[2], best[3]
+
+
+def cutoff(freq, gain):
+    gain = abs(gain)
+    level = 0.70711 * gain[0]
+    below = np.nonzero(gain < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise RunError("no -3 dB point")
+    i = below[0]
+    x0, x1 = np.log(freq[i - 1]), np.log(freq[i])
+    return float(np.exp(x0 + (level - gain[i - 1]) * (x1 - x0) / (gain[i] - gain[i - 1])))
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    subst = {"header": header, "netlist": netlist, "root": str(ROOT)}
+
+    # open loop at three currents, vcap held
+    loops = {}
+    for current in CURRENTS:
+        tag = f"{current * 1e6:g}u"
+        text = Template((DECKS / "openloop.sp").read_text()).substitute(subst, current=spice_number(current))
+        run_deck(workdir, f"openloop_{tag}", text, ["openloop_ac.txt", "op.txt"])
+        freq, (vin, int_a, gm_a, int_b, gm_b) = read_complex(workdir / "openloop_ac.txt", 5)
+        loops[current] = dict(freq=freq, vin=vin, ic_ff=-(int_a + gm_a), y_total=int_b + gm_b,
+                              op=read_op(workdir / "op.txt"))
+
+    # MF, input diode and the vcap network at each operating point
+    network, probes = [], []
+    for k, current in enumerate(CURRENTS):
+        vcap = loops[current]["op"]["v(vca)"]
+        for rng, level in (("f", "lo"), ("s", "hi")):
+            network += [f"vz{rng}{k} z{rng}{k} 0 dc {vcap:.6f} ac 1",
+                        f"vout{rng}{k} out{rng}{k} 0 0.9",
+                        f"iin{rng}{k} in{rng}{k} 0 {spice_number(current)}",
+                        f"x{rng}{k} in{rng}{k} out{rng}{k} s1z s1x s2z s2x z{rng}{k} zn {level} vdd 0 pb pd pdb integrator"]
+            probes.append(f"i(vz{rng}{k})")
+    text = Template((DECKS / "blocks.sp").read_text()).substitute(subst, network="\n".join(network),
+                                                                   probes=" ".join(probes))
+    run_deck(workdir, "blocks", text, ["mf_iv.txt", "in_iv.txt", "in_ac.txt", "net_ac.txt"])
+
+    # MF square law over the working range
+    mf = np.loadtxt(workdir / "mf_iv.txt", ndmin=2)
+    v_mf, i_mf = mf[:, 0], np.abs(mf[:, 1])
+    beta, vth = square_law_fit(v_mf, i_mf, 2.5e-6, 12e-6)
+    nslope = 1.4
+    smooth = 2 * nslope * 0.02585 * (273.15 + float(os.environ["SIGNOFF_TEMP"])) / 300.15
+
+    # input diode: law through the nominal point, gm and capacitance from ac
+    diode = np.loadtxt(workdir / "in_iv.txt", ndmin=2)
+    i_in, v_in = diode[:, 0], vdd - diode[:, 1]
+    freq_in, (v_in_ac,) = read_complex(workdir / "in_ac.txt", 1)
+    y_in = -1 / v_in_ac
+    gm_in = y_in[0].real
+    vsg = float(np.interp(NOMINAL, i_in, v_in))
+    beta_in = gm_in**2 / (2 * NOMINAL)
+    vth_in = vsg - np.sqrt(2 * NOMINAL / beta_in)
+    c_in = float(np.median((y_in.imag / (2 * np.pi * freq_in))[freq_in < 1e6]))
+
+    # vcap network: fast branch, then the bank from the slow-minus-fast difference
+    freq_net, columns = read_complex(workdir / "net_ac.txt", len(probes))
+    nominal_index = CURRENTS.index(NOMINAL)
+    y_fast = {c: -columns[2 * k] for k, c in enumerate(CURRENTS)}
+    y_slow = {c: -columns[2 * k + 1] for k, c in enumerate(CURRENTS)}
+    cpar, cint, tau_lead = branch_fit(freq_net, y_fast[NOMINAL])
+    _, cbank, tau_bank = branch_fit(freq_net, y_slow[NOMINAL] - y_fast[NOMINAL])
+
+    # chain lags at each current, weighted to the band around the cutoff
+    lags = {}
+    for current in CURRENTS:
+        loop = loops[current]
+        freq = loop["freq"]
+        s = 2j * np.pi * freq
+        gm_here = -1 / loop["vin"][0].real
+        forward = loop["ic_ff"] / (-loop["vin"] * gm_here)
+        feedback = loop["y_total"] - y_fast[current]
+        vcap = loop["op"]["v(vca)"]
+        g_mf = float(np.interp(vcap, v_mf, np.gradient(i_mf, v_mf)))
+        closed = gm_here / (gm_here + s * (c_in + 1e-12)) * forward * g_mf / loop["y_total"]
+        fc_blocks = cutoff(freq, closed)
+        band = (fc_blocks / 3, 2 * fc_blocks)
+        ff = lag_fit(freq, forward, 1 / abs(forward) ** 2, *band)
+        fb = lag_fit(freq, feedback, 1 / abs(loop["y_total"]) ** 2, *band)
+        i0 = loop["op"]["i(vi0a)"]
+        i_out = abs(loop["op"]["i(vouta)"])
+        i_core = float(square_law(vcap, beta, vth, smooth))
+        lags[current] = dict(ff=ff, fb=fb, i0=i0, i_out=i_out, i_core=i_core, vcap=vcap,
+                             v_i0=loop["op"]["v(i0pa)"], idd=abs(loop["op"]["i(vdda)"]),
+                             fc_blocks=fc_blocks)
+
+    nominal = lags[NOMINAL]
+    i0 = nominal["i0"]
+    ioff_ratio = (nominal["i_core"] - nominal["i_out"]) / i0
+    i_core_model = NOMINAL + ioff_ratio * i0
+
+    # chain slope: the loop's admittance is k sqrt(I0/Im) gm(Im)
+    v_model = vth + np.sqrt(2 * i_core_model / beta)
+    for _ in range(20):
+        v_model -= (float(square_law(v_model, beta, vth, smooth)) - i_core_model) / (beta * float(overdrive(v_model - vth, smooth)))
+    gm_model = beta * float(overdrive(v_model - vth, smooth)) / (1 + np.exp(-(v_model - vth) / smooth))
+    kslope = nominal["fb"][0] / (np.sqrt(i0 / i_core_model) * gm_model)
+    k_forward = nominal["ff"][0] / np.sqrt(i0 / nominal["i_core"])
+
+    # how the lags follow I0 and Iout
+    product = np.log([lags[c]["i0"] * lags[c]["i_core"] for c in CURRENTS])
+    slope_ff = np.polyfit(product, np.log([lags[c]["ff"][1] for c in CURRENTS]), 1)[0]
+    slope_fb = np.polyfit(product, np.log([lags[c]["fb"][1] for c in CURRENTS]), 1)[0]
+    lag_exp = float((slope_ff + slope_fb) / 2)
+
+    # tuning input diode
+    beta0, vth0 = square_law_fit(np.array([lags[c]["v_i0"] for c in CURRENTS]),
+                                 np.array([lags[c]["i0"] for c in CURRENTS]), 0, 1)
+
+    params = dict(
+        beta=beta, vth=vth, nslope=nslope,
+        beta0=beta0, vth0=vth0,
+        betain=beta_in, vthin=vth_in, cin=c_in,
+        kslope=kslope, ioff_ratio=ioff_ratio,
+        f0_ff=nominal["ff"][1], q_ff=nominal["ff"][2],
+        f0_fb=nominal["fb"][1], q_fb=nominal["fb"][2],
+        lag_exp=lag_exp, iref0=i0, irefm=i_core_model,
+        cpar=cpar, cint=cint, rlead=tau_lead / cint, cbank=cbank, rbank=tau_bank / cbank,
+        idd_ratio=(nominal["idd"] - NOMINAL) / i0,
+    )
+    (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
+    card = " ".join(f"{name}={value:.6g}" for name, value in params.items())
+    (workdir / "model_params.spice").write_text(f".model tavsqrtfilter_model tavsqrtfilter {card}\n")
+
+    # compile, then the model and the transistors on the same bench
+    osdi = workdir / "tavsqrtfilter.osdi"
+    osdi.unlink(missing_ok=True)
+    compiled = subprocess.run(["openvaf", str(ROOT / "model" / "tavsqrtfilter.va"), "-o", str(osdi)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or not osdi.exists():
+        raise RunError("openvaf: " + (compiled.stdout + compiled.stderr).strip()[-300:])
+    text = Template((DECKS / "model_ac.sp").read_text()).substitute(
+        subst, params=str(workdir / "model_params.spice"), osdi=str(osdi), current=spice_number(NOMINAL))
+    run_deck(workdir, "model_ac", text, ["model_ac.txt"])
+    freq_m, (fast_m, slow_m) = read_complex(workdir / "model_ac.txt", 2)
+
+    bench = (ROOT / "benches" / "ac.sp").read_text()
+    bench = re.sub(r"(?m)^\.include .*\n", "", bench)
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {ROOT / path}" for path in "cells/sqdiv.spice cells/tavsqrtfilter.spice cells/gm_core_load.spice benches/fixture.spice".split()]
+    title, rest = bench.split("\n", 1)
+    bench = title + "\n" + "\n".join(includes) + "\n" + rest
+    bench = bench.replace("write ac.raw i(voutf) i(vouts)", "wrdata transistor_ac.txt i(voutf) i(vouts)")
+    run_deck(workdir, "transistor_ac", bench, ["transistor_ac.txt"])
+    freq_t, (fast_t, slow_t) = read_complex(workdir / "transistor_ac.txt", 2)
+
+    fc = {"fast": (cutoff(freq_m, fast_m), cutoff(freq_t, fast_t)),
+          "slow": (cutoff(freq_m, slow_m), cutoff(freq_t, slow_t))}
+    for name, (model, transistor) in fc.items():
+        print(f"fc_err_{name}_pct = {100 * abs(model / transistor - 1):.3f}")
+        print(f"fc_model_{name}_khz = {model / 1e3:.2f}")
+        print(f"fc_transistor_{name}_khz = {transistor / 1e3:.2f}")
+    print(f"beta_ua_per_v2 = {beta * 1e6:.2f}")
+    print(f"vth_mv = {vth * 1e3:.1f}")
+    print(f"kslope = {kslope:.4f}")
+    print(f"k_forward = {k_forward:.4f}")
+    print(f"ioff_ratio = {ioff_ratio:.4f}")
+    print(f"lag_ff_mhz = {params['f0_ff'] / 1e6:.3f}")
+    print(f"lag_ff_q = {params['q_ff']:.3f}")
+    print(f"lag_fb_mhz = {params['f0_fb'] / 1e6:.3f}")
+    print(f"lag_fb_q = {params['q_fb']:.3f}")
+    print(f"lag_exp = {lag_exp:.3f}")
+    for current in CURRENTS:
+        tag = f"{current * 1e6:g}u"
+        print(f"lag_fb_mhz_{tag} = {lags[current]['fb'][1] / 1e6:.3f}")
+        print(f"lag_ff_mhz_{tag} = {lags[current]['ff'][1] / 1e6:.3f}")
+        print(f"lag_fit_rms_{tag} = {max(lags[current]['ff'][3], lags[current]['fb'][3]):.4f}")
+    print(f"cint_pf = {cint * 1e12:.3f}")
+    print(f"cpar_pf = {cpar * 1e12:.3f}")
+    print(f"rlead_kohm = {tau_lead / cint / 1e3:.3f}")
+    print(f"cbank_pf = {cbank * 1e12:.3f}")
+    print(f"rbank_kohm = {tau_bank / cbank / 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, OSError, ValueError, KeyError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
