@@ -72,10 +72,14 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/gm_core.gds doc/gm_core_layout.png 900
 
-# README results table from the last sign-off run
+# README and datasheet tables from the last sign-off run
 table:
 	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --extracted gm_core --run "signoff run $(CONFIG), $$(date +%F)" > build/results.md
 	$(PYTHON) scripts/splice.py README.md build/results.md
+	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --extracted gm_core --format rst --run "signoff run $(CONFIG), $$(date +%F)" > build/results.rst
+	$(PYTHON) scripts/splice.py doc/datasheet.rst build/results.rst
+	$(PYTHON) scripts/model_table.py $(RUN) --run-name "signoff run $(CONFIG), $$(date +%F)" > build/model.rst
+	$(PYTHON) scripts/splice.py doc/datasheet.rst build/model.rst model
 
 clean:
 	rm -rf build spec

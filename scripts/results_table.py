@@ -1,6 +1,6 @@
-"""Markdown table of the locked rows from a signoff run's values.csv, with status and source.
+"""Table of the locked rows from a signoff run's values.csv, with margin, status and source.
 
-    python3 scripts/results_table.py build/signoff/tavsqrtfilter/spec/values.csv --run NAME
+    python3 scripts/results_table.py build/signoff/tavsqrtfilter/spec/values.csv --run NAME [--format rst]
 """
 
 import argparse
@@ -60,7 +60,7 @@ def number(value):
 
 
 def figures(spec, entries, extracted=""):
-    """(tt figure, worst figure, within limits, source) of one row's entries."""
+    """(tt figure, worst figure, margin or None, source) of one row's entries."""
     low, high = spec.get("min"), spec.get("max")
     if spec.get("figure", "").split(".")[0] == "model":
         source = "model"
@@ -76,30 +76,48 @@ def figures(spec, entries, extracted=""):
             values = [value for _, value, _ in entries]
             mean, spread = (max(values) + min(values)) / 2, (max(values) - min(values)) / 2
             count = (re.search(r"(\d+) samples", entries[0][0]) or ["", "?"])[1]
-        within = low is None and high is None or \
-            min(margin(mean - spread, low, high), margin(mean + spread, low, high)) >= 0
-        return number(mean), f"{number(mean)} +- {number(spread)} ({count} samples)", within, source
+        least = None if low is None and high is None else \
+            min(margin(mean - spread, low, high), margin(mean + spread, low, high))
+        return number(mean), f"{number(mean)} +- {number(spread)} ({count} samples)", least, source
     places = {}
     for where, value, _ in entries:
         places[where if where not in places else f"{where} ({len(places)})"] = value
     typical = [value for where, value in places.items() if where.replace(",", " ").split()[:1] == ["tt"]]
     if low is None and high is None:
-        return ", ".join(map(number, typical)), "", True, source
+        return ", ".join(map(number, typical)), "", None, source
     tt = number(worst(dict(enumerate(typical)), low, high)[1]) if typical else ""
     where, value = worst(places, low, high)
-    return tt, f"{number(value)} ({where})", margin(value, low, high) >= 0, source
+    return tt, f"{number(value)} ({where})", margin(value, low, high), source
 
 
-def table(specs, values, pending, extracted=""):
-    lines = ["| Row | Limit | tt | Worst (where) | Status | Source |", "|---|---|---|---|---|---|"]
+HEADINGS = ["Row", "Limit", "tt", "Worst (where)", "Margin", "Status", "Source"]
+
+
+def rows(specs, values, pending, extracted=""):
     for spec in specs:
         entries = values.get(spec["name"], [])
-        tt, worst_text, within, source = figures(spec, entries, extracted) if entries else ("", "", False, "")
+        tt, worst_text, least, source = figures(spec, entries, extracted) if entries else ("", "", None, "")
+        within = least is None or least >= 0
         status = "met" if entries and within else "pending" if pending(spec["name"]) else \
             "missing" if not entries else "missed"
         name = spec["name"] + " (stretch)" * bool(spec.get("stretch"))
-        cells = [name, limit_text(spec), tt, worst_text, status, source]
+        room = "" if least is None else f"{number(least)} {spec.get('unit', '')}".strip()
+        yield [name, limit_text(spec), tt, worst_text, room, status, source]
+
+
+def table(specs, values, pending, extracted=""):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    for cells in rows(specs, values, pending, extracted):
         lines.append("| " + " | ".join(cell.replace("|", r"\|") for cell in cells) + " |")
+    return "\n".join(lines)
+
+
+def rst_table(specs, values, pending, extracted=""):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADINGS, *rows(specs, values, pending, extracted)]:
+        for k, cell in enumerate(cells):
+            lines.append(f"   {'*' if k == 0 else ' '} - {cell}".rstrip() if cell else
+                         f"   {'*' if k == 0 else ' '} -")
     return "\n".join(lines)
 
 
@@ -111,12 +129,14 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--name", default="tavsqrtfilter", help="the design's name in pending keys")
     parser.add_argument("--extracted", default="", help="drawn blocks the schematic runs simulated as extracted")
+    parser.add_argument("--format", choices=["md", "rst"], default="md")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
         with open(args.limits, "rb") as stream:
             specs = tomllib.load(stream).get("spec", [])
-        text = table(specs, values, read_pending(args.pending, args.name), args.extracted)
+        write = rst_table if args.format == "rst" else table
+        text = write(specs, values, read_pending(args.pending, args.name), args.extracted)
     except (OSError, ValueError, tomllib.TOMLDecodeError, csv.Error) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 2

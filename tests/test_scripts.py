@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import shutil
@@ -149,12 +150,12 @@ def test_results_table(tmp_path):
     assert done.returncode == 0, done.stderr
     rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
             for line in done.stdout.splitlines() if line.startswith("| ") and "---" not in line}
-    assert rows["cutoff_fast"] == ["600..1400 kHz", "1005", "720 (ss_cold)", "met", "extracted layout"]
-    assert rows["thd"] == ["<= -40 dB", "-47.25", "-41.5 (ff_hot)", "met", "schematic"]
-    assert rows["gain_tenth_fast_mismatch"][2:] == ["1 +- 0.06 (30 samples)", "met", "schematic"]
-    assert rows["stability"] == [">= 45 deg", "52", "41 (ss_cold)", "pending", "schematic"]
-    assert rows["model_cutoff_fast"][3:] == ["met", "model"]
-    assert rows["wake_pd_fast"] == ["<= 5 us", "", "", "missing", ""]
+    assert rows["cutoff_fast"] == ["600..1400 kHz", "1005", "720 (ss_cold)", "120 kHz", "met", "extracted layout"]
+    assert rows["thd"] == ["<= -40 dB", "-47.25", "-41.5 (ff_hot)", "1.5 dB", "met", "schematic"]
+    assert rows["gain_tenth_fast_mismatch"][2:] == ["1 +- 0.06 (30 samples)", "0.09 A/A", "met", "schematic"]
+    assert rows["stability"] == [">= 45 deg", "52", "41 (ss_cold)", "-4 deg", "pending", "schematic"]
+    assert rows["model_cutoff_fast"][3:] == ["3.5 %", "met", "model"]
+    assert rows["wake_pd_fast"] == ["<= 5 us", "", "", "", "missing", ""]
     assert done.stdout.rstrip().endswith("Run: signoff run, 2026-12-24")
 
 
@@ -165,7 +166,7 @@ def test_results_table_from_samples(tmp_path):
     done = results(tmp_path, "row,where,value,unit,netlist\n" + lines)
     cells = [line for line in done.stdout.splitlines() if "mismatch" in line][0].split("|")
     spread = 3 * float(np.std(samples, ddof=1))
-    assert cells[4].strip() == f"1 +- {spread:.4g} (11 samples)" and cells[5].strip() == "met"
+    assert cells[4].strip() == f"1 +- {spread:.4g} (11 samples)" and cells[6].strip() == "met"
 
 
 @pytest.mark.parametrize("values", ["", "row,value\ncutoff_fast,1\n", "row,where,value,unit,netlist\nthd,tt,abc,dB,layout\n"])
@@ -186,3 +187,36 @@ def test_results_table_names_extracted_block(tmp_path):
             for line in done.stdout.splitlines() if line.startswith("| ") and "---" not in line}
     assert rows["thd"][-1] == "schematic, gm_core extracted"
     assert rows["cutoff_fast"][-1] == "extracted layout"
+
+
+def test_results_table_as_rst(tmp_path):
+    done = results(tmp_path, VALUES, "", "--format", "rst")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[:3] == [".. list-table::", "   :header-rows: 1", ""]
+    start = lines.index("   * - cutoff_fast")
+    assert lines[start + 1:start + 7] == ["     - 600..1400 kHz", "     - 1005", "     - 720 (ss_cold)",
+                                          "     - 120 kHz", "     - met", "     - extracted layout"]
+
+
+def test_model_table(tmp_path):
+    names = ["beta", "vth", "kslope", "ioff_ratio", "f0_ff", "q_ff", "f0_fb", "q_fb", "lag_exp", "cint", "rlead",
+             "cpar", "cbank", "rbank", "betain", "vthin", "cin", "beta0", "vth0", "idd_ratio"]
+    for k, corner in enumerate(["tt", "ss_cold", "ff_hot", "ff_cold"]):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        fit = dict.fromkeys(names, 1.0)
+        fit["beta"] = (180 + k) * 1e-6
+        (folder / "model_params.json").write_text(json.dumps(fit))
+    done = run(["scripts/model_table.py", tmp_path, "--run-name", "signoff run, 2026-12-24"])
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    start = lines.index("   * - ``beta``")
+    assert lines[start + 1:start + 7] == ["     - MF beta", "     - uA/V2", "     - 180", "     - 181",
+                                          "     - 182", "     - 183"]
+
+
+def test_model_table_needs_every_corner(tmp_path):
+    (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
+    done = run(["scripts/model_table.py", tmp_path])
+    assert done.returncode != 0 and "model_params.json" in done.stderr
