@@ -326,3 +326,16 @@ about two thirds of a 2 to 6 uA step appears within 0.1 us and the rest follows 
 with no overshoot. Wake-up from a zero state or from power-down peaks at 23.8 uA for about 0.2 us on
 a 4 uA input, against a budget of twice the final value. That peak is 28 uA without the resistor. It
 comes from the chains slewing out of the zero state, not from the zero.
+
+Model cutoff sensitive to the lag fit
+-------------------------------------
+
+When the chains' lags were first fitted to every point of the open-loop responses up to 5 MHz, the
+loop rebuilt from the fitted sections had its fast cutoff 6 % below that of the loop rebuilt from
+the raw block responses at tt. With the band up to 2 MHz it was 1.2 % low. The closed loop is very sensitive to the phase of the lag near the cutoff, because the
+lead zero cancels most of it there, so a small misfit that a plain least-squares fit spreads over
+the whole band moves the cutoff by several percent. We now fit each path only from a third to twice
+the cutoff of the loop rebuilt from the same block runs, and weight the feedback path by the whole
+admittance at vcap rather than by its own size. The ``model`` bench reads 0.52 to 1.32 % on the fast
+range and 0.16 % or less on the slow range at the four corners. The fitted lags are a curve fit near
+the cutoff and do not describe the stopband above 3 MHz.

@@ -163,8 +163,14 @@ and minor where a bench or budget contradicted itself.
    * - R16
      - major
      - A model fitted as planned would miss the 5 % cutoff row.
-     - Comes with the model.
-     - Not run yet. The model is open in ``signoff/pending``.
+     - The model takes k from the chains' small-signal slope (the loop admittance at vcap), not from
+       their DC scale, and each chain's residual lag as a second-order section whose corner follows
+       I0 times the MF current. The lags are fitted from the filter built from its blocks with vcap
+       held for ac, at 2, 4 and 8 uA, gm_core extracted, weighted to the band around the cutoff.
+       The lead resistor of R9 is in the model as Rlead in series with C.
+     - ``model`` in ``signoff run``: model_cutoff_fast 0.52 to 1.32 % and model_cutoff_slow 0.001 to
+       0.16 % over the four corners, k from 0.928 (ss_cold) to 1.046 (ff_cold). The model's THD
+       against ``thd`` at 4 uA p-p and tt is printed by ``make record-thd``: MODEL_THD_REVIEW
    * - R17
      - minor
      - The datasheet said the capacitor keeps its charge in power-down.

@@ -62,10 +62,10 @@ def number(value):
 def figures(spec, entries, extracted=""):
     """(tt figure, worst figure, margin or None, source) of one row's entries."""
     low, high = spec.get("min"), spec.get("max")
+    drawn = f"schematic, {extracted} extracted"
     if spec.get("figure", "").split(".")[0] == "model":
-        source = "model"
+        source = f"model against the {drawn}" if extracted else "model"
     else:
-        drawn = f"schematic, {extracted} extracted"
         sources = {**SOURCES, "schematic": drawn, "configured": drawn} if extracted else SOURCES
         source = ", ".join(dict.fromkeys(sources.get(netlist, netlist) for _, _, netlist in entries))
     if spec.get("samples"):
