@@ -13,8 +13,10 @@ transistor-level inverters, and there is no synthesised logic, so the design has
 flow or logic fault. `gm_core` is drawn (`layout/gm_core.py`, a short gdstk script) and signed off on
 its own in `signoff/gm_core.toml`: Magic DRC and KLayout's deck, netgen LVS, the capacitance
 extraction, a closed-loop step on the extracted cell and a planted layout fault. Every bench of the
-filter simulates that extracted cell inside the schematic of the other blocks. The Verilog-A model
-is the next step and stands in `signoff/pending`.
+filter simulates that extracted cell inside the schematic of the other blocks. A Verilog-A model
+(`model/tavsqrtfilter.va`, compiled with OpenVAF) is fitted at every corner from block simulations by
+the sign-off bench `model`, which also checks its cutoff against the transistors' on both ranges.
+The records that are too long for transistors (THD against amplitude, cutoff against I0) use it.
 
 ## Block diagram
 
@@ -95,10 +97,13 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 
 `make test` is what CI runs (`.ci/run`). Its verdict is signoff's last line, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list. The sign-off also plants two faults and checks that each is caught: a copy of the
+list. The sign-off also plants three faults and checks that each is caught: a copy of the
 negative-half mirror drawn at twice its width (`tests/faults/zn_mirror_ratio.patch`, caught by the
-typical gain row), and a strap in the layout script that ties M3's drain to M4's
-(`tests/faults/gm_core_drain_strap.patch`, caught by LVS).
+typical gain row), MF and its copies drawn at 4 um instead of 6 um (`tests/faults/mf_length.patch`,
+which moves the model's fitted beta from 180 to 262 uA/V2 and its cutoff from 873 to 1078 kHz at tt
+in `signoff sim ... model --corner tt` on a patched copy,
+caught by the fast cutoff row at ff_cold), and a strap in the layout script that ties M3's drain to
+M4's (`tests/faults/gm_core_drain_strap.patch`, caught by LVS).
 
 ## Layout of the repository
 
@@ -109,6 +114,7 @@ typical gain row), and a strap in the layout script that ties M3's drain to M4's
 | `signoff/` | the sign-off configurations (the filter's and gm_core's), the locked limits and the pending list |
 | `crossings/` | the corner crossings, a configuration that CI does not run |
 | `layout/` | the gdstk script of the gm_core layout and the script of its picture |
+| `model/` | the Verilog-A model, its fit and check (`fit.py`, the `model` bench), its block decks and the record scripts |
 | `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, worst corner |
 | `sizing/` | gm/ID sweep script, lookup and its generated tables |
 | `doc/` | datasheet, design review table, design notes, corner crossings |
