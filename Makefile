@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review crossings variance sizing table layout layout-png clean
+.PHONY: test pytest signoff pending sim review crossings variance sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -63,6 +63,13 @@ variance:
 # gm/ID tables, committed with their generator
 sizing:
 	$(PYTHON) sizing/gmid.py --out sizing/tables --jobs 2
+
+# the Verilog-A model against transistor points at tt, outside CI; CSV and PNG are committed with their generators
+record-thd: layout
+	$(PYTHON) model/record_thd.py
+
+record-tuning: layout
+	$(PYTHON) model/record_tuning.py
 
 # gm_core layout from its gdstk script (the GDS is built, never committed), and its picture
 layout:

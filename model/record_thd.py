@@ -1,0 +1,116 @@
+"""THD of the model against input amplitude, with transistor points, as doc/records/thd_amplitude.csv and doc/thd_amplitude.png."""
+
+import argparse
+import math
+import sys
+import time
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from records import ROOT, ModelRun, RunError, comment_line, run_all  # noqa: E402
+from tavmeas.raw import RawFileError, read  # noqa: E402
+from tavmeas.thd import thd_db  # noqa: E402
+
+AMPLITUDES = (0.5, 1, 2, 3, 4, 5, 6, 6.4, 7, 7.6)
+TRANSISTOR_AMPLITUDES = (4, 6.4)
+CHECK = 4
+FREQUENCY = 100e3
+PERIODS = 4
+POINTS = 4096
+LIMIT = -40
+CSV = ROOT / "doc" / "records" / "thd_amplitude.csv"
+PNG = ROOT / "doc" / "thd_amplitude.png"
+WORK = ROOT / "build" / "records" / "thd"
+
+
+def tag(amplitude):
+    return f"{amplitude:g}u".replace(".", "p")
+
+
+def measure(raw):
+    time_axis, vectors = read(raw)
+    if "i(vout)" not in vectors:
+        raise RunError(f"{raw.name}: no i(vout)")
+    return thd_db(time_axis, vectors["i(vout)"], FREQUENCY, PERIODS, points=POINTS)
+
+
+def draw(model, transistors, run, out):
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    amplitudes = sorted(model)
+    axes.plot(amplitudes, [model[a] for a in amplitudes], "o-", markersize=4, label="Verilog-A model")
+    points = sorted(transistors)
+    axes.plot(points, [transistors[a] for a in points], "s", markersize=8, markerfacecolor="none",
+              markeredgewidth=1.5, label=f"transistors, {run.gm_core}")
+    axes.axhline(LIMIT, color="C3", linestyle="--", linewidth=1, label=f"limit {LIMIT} dB")
+    axes.set_xlabel("input amplitude (uA p-p, on 4 uA DC)")
+    axes.set_ylabel("THD of Iout (dB)")
+    axes.set_xlim(0, 8)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right")
+    axes.set_title(f"THD at 100 kHz, fast range, {run.corner} (make record-thd)", fontsize=11)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+
+    run = ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
+
+    # transistor decks first, they take longest
+    jobs = []
+    for kind, amplitudes in (("transistors", TRANSISTOR_AMPLITUDES), ("model", AMPLITUDES)):
+        for amplitude in amplitudes:
+            name = f"{kind}_{tag(amplitude)}"
+            text = run.deck("record_thd.sp", kind, peak=f"{amplitude / 2:g}u", raw=f"{name}.raw")
+            jobs.append((name, text, [f"{name}.raw"]))
+    print(f"{len(jobs)} transient runs in {WORK.relative_to(ROOT)}", flush=True)
+    run_all(WORK, jobs)
+
+    model = {a: measure(WORK / f"model_{tag(a)}.raw") for a in AMPLITUDES}
+    transistors = {a: measure(WORK / f"transistors_{tag(a)}.raw") for a in TRANSISTOR_AMPLITUDES}
+
+    # the check before the record is published
+    difference = model[CHECK] - transistors[CHECK]
+    print(f"thd at {CHECK} uA p-p, model minus transistors: {difference:+.2f} dB "
+          f"(model {model[CHECK]:.2f} dB, transistors {transistors[CHECK]:.2f} dB)")
+    for amplitude in TRANSISTOR_AMPLITUDES:
+        if abs(model[amplitude] - transistors[amplitude]) > 3:
+            print(f"note: the model misses the transistors by more than 3 dB at {amplitude:g} uA p-p")
+
+    print("amplitude_ua_pp  model_thd_db  transistor_thd_db")
+    rows = []
+    for amplitude in AMPLITUDES:
+        measured = f"{transistors[amplitude]:.2f}" if amplitude in transistors else ""
+        rows.append(f"{amplitude:g},{model[amplitude]:.2f},{measured}")
+        print(f"{amplitude:15g}  {model[amplitude]:12.2f}  {measured:>17}")
+
+    if not all(math.isfinite(value) for value in [*model.values(), *transistors.values()]):
+        raise RunError("a THD figure is not finite")
+    CSV.parent.mkdir(parents=True, exist_ok=True)
+    lines = [comment_line("record-thd", "model/record_thd.py", argv, run),
+             f"# sine at 100 kHz on 4 uA DC, fast range, tran 5n 110u, thd_db over the last {PERIODS} periods, "
+             f"{POINTS} points",
+             "amplitude_ua_pp,model_thd_db,transistor_thd_db", *rows]
+    CSV.write_text("\n".join(lines) + "\n")
+    draw(model, transistors, run, PNG)
+    print(f"wrote {CSV.relative_to(ROOT)} and {PNG.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, RawFileError, ValueError, OSError) as error:
+        print(f"record_thd: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+"""Cutoff of the model against I0 in both ranges, with transistor points, as doc/records/tuning.csv and doc/tuning.png."""
+
+import argparse
+import math
+import sys
+import time
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from fit import cutoff, read_complex  # noqa: E402
+from records import ROOT, ModelRun, RunError, comment_line, run_all  # noqa: E402
+
+CURRENTS = (1, 1.4, 2, 2.8, 4, 5.7, 8, 11.3, 16)
+TRANSISTOR_CURRENTS = (2, 4, 8)
+NOMINAL = 4
+RANGES = ("fast", "slow")
+LIMIT_PCT = 5
+KHZ_TICKS = (100, 150, 200, 300, 500, 700, 1000, 1500, 2000)
+CSV = ROOT / "doc" / "records" / "tuning.csv"
+PNG = ROOT / "doc" / "tuning.png"
+WORK = ROOT / "build" / "records" / "tuning"
+
+
+def tag(current):
+    return f"{current:g}u".replace(".", "p")
+
+
+def measure(data):
+    freq, responses = read_complex(data, 2)
+    return {name: cutoff(freq, response) / 1e3 for name, response in zip(RANGES, responses)}
+
+
+def cell(value):
+    return "" if value is None else f"{value:.2f}"
+
+
+def draw(model, transistors, law, run, out):
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    for number, name in enumerate(RANGES):
+        color = f"C{number}"
+        axes.loglog(CURRENTS, [model[c][name] for c in CURRENTS], "o-", color=color, markersize=4,
+                    label=f"model, {name} range")
+        axes.loglog(CURRENTS, [law[c][name] for c in CURRENTS], ":", color=color, linewidth=1.2,
+                    label=f"sqrt(I0) law through the model at {NOMINAL} uA, {name}")
+        points = sorted(transistors)
+        axes.loglog(points, [transistors[c][name] for c in points], "s", color=color, markersize=8,
+                    markerfacecolor="none", markeredgewidth=1.5, label=f"transistors, {name} range")
+    axes.set_xlabel("I0 = input DC (uA)")
+    axes.set_ylabel("cutoff, -3 dB from the 1 kHz gain (kHz)")
+    axes.set_xticks(CURRENTS, [f"{c:g}" for c in CURRENTS])
+    axes.set_yticks(KHZ_TICKS, [f"{k:g}" for k in KHZ_TICKS])
+    axes.minorticks_off()
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    axes.set_title(f"cutoff against I0, {run.corner}, {run.gm_core} (make record-tuning)", fontsize=11)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+
+    run = ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
+
+    jobs = []
+    for kind, currents in (("transistors", TRANSISTOR_CURRENTS), ("model", CURRENTS)):
+        for current in currents:
+            name = f"{kind}_{tag(current)}"
+            text = run.deck("record_tuning.sp", kind, current=f"{current:g}u", data=f"{name}.txt")
+            jobs.append((name, text, [f"{name}.txt"]))
+    print(f"{len(jobs)} ac runs in {WORK.relative_to(ROOT)}", flush=True)
+    run_all(WORK, jobs)
+
+    model = {c: measure(WORK / f"model_{tag(c)}.txt") for c in CURRENTS}
+    transistors = {c: measure(WORK / f"transistors_{tag(c)}.txt") for c in TRANSISTOR_CURRENTS}
+    law = {c: {name: model[NOMINAL][name] * math.sqrt(c / NOMINAL) for name in RANGES} for c in CURRENTS}
+
+    for current in TRANSISTOR_CURRENTS:
+        for name in RANGES:
+            error = 100 * (model[current][name] / transistors[current][name] - 1)
+            note = f", more than {LIMIT_PCT} %" if abs(error) > LIMIT_PCT else ""
+            print(f"cutoff at I0 = {current:g} uA, {name} range: model {model[current][name]:.1f} kHz, "
+                  f"transistors {transistors[current][name]:.1f} kHz, model {error:+.2f} %{note}")
+
+    header = ["i0_ua", "model_fast_khz", "model_slow_khz", "transistor_fast_khz", "transistor_slow_khz",
+              "sqrt_law_fast_khz", "sqrt_law_slow_khz"]
+    print("  ".join(header))
+    rows = []
+    for current in CURRENTS:
+        measured = transistors.get(current, {})
+        values = [f"{current:g}", cell(model[current]["fast"]), cell(model[current]["slow"]),
+                  cell(measured.get("fast")), cell(measured.get("slow")),
+                  cell(law[current]["fast"]), cell(law[current]["slow"])]
+        rows.append(",".join(values))
+        print("  ".join(value.rjust(len(title)) for value, title in zip(values, header)))
+
+    CSV.parent.mkdir(parents=True, exist_ok=True)
+    lines = [comment_line("record-tuning", "model/record_tuning.py", argv, run),
+             "# input DC equal to I0, I0 from the fixture's PMOS mirror at each reference current; "
+             "cutoff at -3 dB from the 1 kHz gain, ac dec 40 1k 100meg",
+             ",".join(header), *rows]
+    CSV.write_text("\n".join(lines) + "\n")
+    draw(model, transistors, law, run, PNG)
+    print(f"wrote {CSV.relative_to(ROOT)} and {PNG.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RunError, ValueError, OSError) as error:
+        print(f"record_tuning: {error}", file=sys.stderr)
+        sys.exit(1)
