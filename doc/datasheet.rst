@@ -286,11 +286,25 @@ Characteristics
      - 78 mV
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
 
+The Bode plot shows both ranges at tt, and the step and wake-up are on the fast range. All three
+come from ``make sim`` with gm_core extracted.
+
 .. image:: bode_tt.png
 
 .. image:: step_tt.png
 
 .. image:: wake_tt.png
+
+THD against input amplitude and cutoff against I0 are records from the model fitted at tt, with
+transistor points beside them (``make record-thd`` and ``make record-tuning``, tables in
+``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.8 uA p-p on a 4 uA input. The
+cutoff follows I0 more slowly than the sqrt(I0) law, because the chains' small-signal slope falls
+as their currents rise. Doubling I0 gives 1.23 to 1.28 times the cutoff between 2 and 8 uA on the
+transistors.
+
+.. image:: thd_amplitude.png
+
+.. image:: tuning.png
 
 Layout of gm_core
 -----------------
@@ -493,7 +507,15 @@ the deck's ``.control`` block) and the other two in the deck::
 
 Parameters left out take the defaults in the Verilog-A source, which are near tt.
 
-MODEL_THD_PLACEHOLDER
+The model's distortion comes only from the chain slope exponent k and its level dependence, both
+fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
+-49.0 dB against -50.1 dB from the ``thd`` bench, and at 6.4 uA p-p -41.7 dB against -43.3 dB
+(``make record-thd``), so it is pessimistic by 1.1 to 1.6 dB. Its cutoff is within 1.4 % of the
+transistors' at I0 = 2, 4 and 8 uA at tt (``make record-tuning``). The level laws are fitted from 2
+to 8 uA with the input equal to I0. At ss_cold the chains' slope drops from 0.93 at 4 uA to 0.65 at
+8 uA, and a single power law fits that corner poorly away from 4 uA. The
+model has no mismatch, noise or divider slewing, and its wake-up has not been compared with the
+transistors'.
 
 Open items
 ----------

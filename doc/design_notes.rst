@@ -339,3 +339,17 @@ the cutoff of the loop rebuilt from the same block runs, and weight the feedback
 admittance at vcap rather than by its own size. The ``model`` bench reads 0.52 to 1.32 % on the fast
 range and 0.16 % or less on the slow range at the four corners. The fitted lags are a curve fit near
 the cutoff and do not describe the stopband above 3 MHz.
+
+Model cutoff off the nominal current
+------------------------------------
+
+The first tuning record had the model's cutoff 6.9 % below the transistors' at I0 = 2 uA and 6.2 %
+above at 8 uA on the fast range, while it was within 0.7 % at 4 uA. The model took k from the loop
+admittance at 4 uA alone, but at tt k is 1.043, 0.993 and 0.922 at 2, 4 and 8 uA. k now follows
+(I0 Imf)^k_exp, fitted from the same three runs, and the record reads within 1.4 % at all three
+currents on both ranges.
+
+The first run of that version failed its operating point at ss_cold (timestep too small in the
+model's ac deck). There k_exp is -0.14, and with no MF current at the start of the operating-point
+search the power law sent k to about a hundred. The ratio that drives k and the lags is now held
+between 0.02 and 50, which covers I0 from 1 to 16 uA.

@@ -216,16 +216,23 @@ def main():
     ioff_ratio = (nominal["i_core"] - nominal["i_out"]) / i0
     i_core_model = NOMINAL + ioff_ratio * i0
 
-    # chain slope: the loop's admittance is k sqrt(I0/Im) gm(Im)
-    v_model = vth + np.sqrt(2 * i_core_model / beta)
-    for _ in range(20):
-        v_model -= (float(square_law(v_model, beta, vth, smooth)) - i_core_model) / (beta * float(overdrive(v_model - vth, smooth)))
-    gm_model = beta * float(overdrive(v_model - vth, smooth)) / (1 + np.exp(-(v_model - vth) / smooth))
-    kslope = nominal["fb"][0] / (np.sqrt(i0 / i_core_model) * gm_model)
+    # chain slope: the loop's admittance is k sqrt(I0/Im) gm(Im), at each current
+    def model_gm(current):
+        v = vth + np.sqrt(2 * current / beta)
+        for _ in range(20):
+            v -= (float(square_law(v, beta, vth, smooth)) - current) / (beta * float(overdrive(v - vth, smooth)))
+        return beta * float(overdrive(v - vth, smooth)) / (1 + np.exp(-(v - vth) / smooth))
+
+    for current in CURRENTS:
+        lag = lags[current]
+        lag["i_model"] = current + ioff_ratio * lag["i0"]
+        lag["k"] = lag["fb"][0] / (np.sqrt(lag["i0"] / lag["i_model"]) * model_gm(lag["i_model"]))
+    kslope = nominal["k"]
     k_forward = nominal["ff"][0] / np.sqrt(i0 / nominal["i_core"])
 
     # how the lags follow I0 and Iout
-    product = np.log([lags[c]["i0"] * lags[c]["i_core"] for c in CURRENTS])
+    product = np.log([lags[c]["i0"] * lags[c]["i_model"] for c in CURRENTS])
+    k_exp = float(np.polyfit(product, np.log([lags[c]["k"] for c in CURRENTS]), 1)[0])
     slope_ff = np.polyfit(product, np.log([lags[c]["ff"][1] for c in CURRENTS]), 1)[0]
     slope_fb = np.polyfit(product, np.log([lags[c]["fb"][1] for c in CURRENTS]), 1)[0]
     lag_exp = float((slope_ff + slope_fb) / 2)
@@ -238,7 +245,7 @@ def main():
         beta=beta, vth=vth, nslope=nslope,
         beta0=beta0, vth0=vth0,
         betain=beta_in, vthin=vth_in, cin=c_in,
-        kslope=kslope, ioff_ratio=ioff_ratio,
+        kslope=kslope, k_exp=k_exp, ioff_ratio=ioff_ratio,
         f0_ff=nominal["ff"][1], q_ff=nominal["ff"][2],
         f0_fb=nominal["fb"][1], q_fb=nominal["fb"][2],
         lag_exp=lag_exp, iref0=i0, irefm=i_core_model,
@@ -280,6 +287,7 @@ def main():
     print(f"beta_ua_per_v2 = {beta * 1e6:.2f}")
     print(f"vth_mv = {vth * 1e3:.1f}")
     print(f"kslope = {kslope:.4f}")
+    print(f"k_exp = {k_exp:.4f}")
     print(f"k_forward = {k_forward:.4f}")
     print(f"ioff_ratio = {ioff_ratio:.4f}")
     print(f"lag_ff_mhz = {params['f0_ff'] / 1e6:.3f}")
@@ -292,6 +300,7 @@ def main():
         print(f"lag_fb_mhz_{tag} = {lags[current]['fb'][1] / 1e6:.3f}")
         print(f"lag_ff_mhz_{tag} = {lags[current]['ff'][1] / 1e6:.3f}")
         print(f"lag_fit_rms_{tag} = {max(lags[current]['ff'][3], lags[current]['fb'][3]):.4f}")
+        print(f"kslope_{tag} = {lags[current]['k']:.4f}")
     print(f"cint_pf = {cint * 1e12:.3f}")
     print(f"cpar_pf = {cpar * 1e12:.3f}")
     print(f"rlead_kohm = {tau_lead / cint / 1e3:.3f}")

@@ -27,7 +27,8 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     parameter real cin = 0.4e-12 from [0:inf);
 
     // chains: slope exponent, offset, divider ceiling
-    parameter real kslope = 0.92 from (0:inf);
+    parameter real kslope = 0.99 from (0:inf);
+    parameter real k_exp = 0;
     parameter real ioff_ratio = 0.5 from [0:inf);
     parameter real qmax_ratio = 8 from (0:inf);
 
@@ -58,7 +59,7 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
 
     real half, on, slow, vt, ua;
     real vov, ibias, isig, iin_copy, ioff, imf;
-    real scale, w_ff, w_fb, iz, ix, q, qmax, f1, f2, ic;
+    real ratio, scale, k, w_ff, w_fb, iz, ix, q, qmax, f1, f2, ic;
 
     // smooth overdrive: exponential below threshold, linear above
     analog function real overdrive;
@@ -97,7 +98,9 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         iin_copy = isig + ioff;
 
         // chain lags: w0 follows I0 times the MF current
-        scale = pow((ibias * imf + 1e-26) / (iref0 * irefm), lag_exp);
+        // held within the fitted range, so a dark or waking filter keeps sane lags and slope
+        ratio = min(max(ibias * imf / (iref0 * irefm), 0.02), 50);
+        scale = pow(ratio, lag_exp);
         w_ff = max(`M_TWO_PI * f0_ff * scale, 1e3);
         w_fb = max(`M_TWO_PI * f0_fb * scale, 1e3);
         I(ffy, vss) <+ 1e-12 * ddt(V(ffy, vss)) - 1e-12 * w_ff * V(ffu, vss);
@@ -105,11 +108,12 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         I(fby, vss) <+ 1e-12 * ddt(V(fby, vss)) - 1e-12 * w_fb * V(fbu, vss);
         I(fbu, vss) <+ 1e-12 * ddt(V(fbu, vss)) - 1e-12 * w_fb * (imf / ua - V(fby, vss) - V(fbu, vss) / q_fb);
 
-        // chain 1: q = Ix (Iz/Ix)^(2k), capped at the divider's ceiling
+        // chain 1: q = Ix (Iz/Ix)^(2k), capped at the divider's ceiling; k follows the currents too
+        k = kslope * pow(ratio, k_exp);
         iz = max(V(ffy, vss), 0) * ua + 1e-12;
         ix = max(V(fby, vss), 0) * ua + 1e-12;
         qmax = qmax_ratio * ibias + 1e-9;
-        q = ix * pow(iz / ix, 2 * kslope);
+        q = ix * pow(iz / ix, 2 * k);
         q = q / pow(1 + pow(q / qmax, 4), 0.25);
         f1 = sqrt(ibias * q);
 

@@ -15,6 +15,7 @@ ROWS = [
     ("beta", 1e6, "uA/V2", "MF beta"),
     ("vth", 1e3, "mV", "MF threshold"),
     ("kslope", 1, "", "chain slope exponent"),
+    ("k_exp", 1, "", "its exponent on I0 Iout"),
     ("ioff_ratio", 1, "", "offset current over I0"),
     ("f0_ff", 1e-6, "MHz", "input-path lag, corner"),
     ("q_ff", 1, "", "input-path lag, Q"),

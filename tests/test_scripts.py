@@ -200,7 +200,7 @@ def test_results_table_as_rst(tmp_path):
 
 
 def test_model_table(tmp_path):
-    names = ["beta", "vth", "kslope", "ioff_ratio", "f0_ff", "q_ff", "f0_fb", "q_fb", "lag_exp", "cint", "rlead",
+    names = ["beta", "vth", "kslope", "k_exp", "ioff_ratio", "f0_ff", "q_ff", "f0_fb", "q_fb", "lag_exp", "cint", "rlead",
              "cpar", "cbank", "rbank", "betain", "vthin", "cin", "beta0", "vth0", "idd_ratio"]
     for k, corner in enumerate(["tt", "ss_cold", "ff_hot", "ff_cold"]):
         folder = tmp_path / "spec" / "model" / corner
