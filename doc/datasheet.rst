@@ -226,16 +226,16 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.624
-     - 1.324 (ff_cold)
-     - 3.676 %
+     - 0.623
+     - 1.349 (ff_cold)
+     - 3.651 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
      - 0.013
-     - 0.155 (ff_cold)
-     - 4.845 %
+     - 0.178 (ff_cold)
+     - 4.822 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -372,6 +372,13 @@ last sign-off run are below.
      - 0.9282
      - 1.032
      - 1.046
+   * - ``k_exp``
+     - its exponent on I0 Iout
+     -
+     - -0.04474
+     - -0.1443
+     - -0.04848
+     - -0.02885
    * - ``ioff_ratio``
      - offset current over I0
      -
@@ -410,10 +417,10 @@ last sign-off run are below.
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.2937
-     - 0.2684
-     - 0.2963
-     - 0.2905
+     - 0.2856
+     - 0.2641
+     - 0.2874
+     - 0.2829
    * - ``cint``
      - integrating capacitor
      - pF

@@ -66,8 +66,8 @@ Every row of the specification, from the last whole sign-off run. The table is w
 | idd_active | <= 400 uA | 162.7 | 162.7 (tt) | 237.3 uA | met | schematic, gm_core extracted |
 | idd_powerdown | <= 500 nA | 0.9365 | 160.6 (ff_hot) | 339.4 nA | met | schematic, gm_core extracted |
 | stability | >= 45 deg | 60.18 | 59.02 (ff_cold) | 14.02 deg | met | schematic, gm_core extracted |
-| model_cutoff_fast | <= 5 % | 0.624 | 1.324 (ff_cold) | 3.676 % | met | model against the schematic, gm_core extracted |
-| model_cutoff_slow | <= 5 % | 0.013 | 0.155 (ff_cold) | 4.845 % | met | model against the schematic, gm_core extracted |
+| model_cutoff_fast | <= 5 % | 0.623 | 1.349 (ff_cold) | 3.651 % | met | model against the schematic, gm_core extracted |
+| model_cutoff_slow | <= 5 % | 0.013 | 0.178 (ff_cold) | 4.822 % | met | model against the schematic, gm_core extracted |
 
 Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
 <!-- end of results -->
