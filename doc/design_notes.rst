@@ -336,8 +336,8 @@ the raw block responses at tt. With the band up to 2 MHz it was 1.2 % low. The c
 lead zero cancels most of it there, so a small misfit that a plain least-squares fit spreads over
 the whole band moves the cutoff by several percent. We now fit each path only from a third to twice
 the cutoff of the loop rebuilt from the same block runs, and weight the feedback path by the whole
-admittance at vcap rather than by its own size. The ``model`` bench reads 0.52 to 1.32 % on the fast
-range and 0.16 % or less on the slow range at the four corners. The fitted lags are a curve fit near
+admittance at vcap rather than by its own size. The ``model`` bench reads 0.51 to 1.35 % on the fast
+range and 0.18 % or less on the slow range at the four corners. The fitted lags are a curve fit near
 the cutoff and do not describe the stopband above 3 MHz.
 
 Model cutoff off the nominal current

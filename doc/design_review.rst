@@ -168,8 +168,8 @@ and minor where a bench or budget contradicted itself.
        I0 times the MF current. The lags are fitted from the filter built from its blocks with vcap
        held for ac, at 2, 4 and 8 uA, gm_core extracted, weighted to the band around the cutoff.
        The lead resistor of R9 is in the model as Rlead in series with C.
-     - ``model`` in ``signoff run``: model_cutoff_fast 0.52 to 1.32 % and model_cutoff_slow 0.001 to
-       0.16 % over the four corners, k from 0.928 (ss_cold) to 1.046 (ff_cold). The model's THD
+     - ``model`` in ``signoff run``: model_cutoff_fast 0.51 to 1.35 % and model_cutoff_slow 0.006 to
+       0.18 % over the four corners, k from 0.928 (ss_cold) to 1.046 (ff_cold). The model's THD
        against ``thd`` at 4 uA p-p and tt is printed by ``make record-thd``: -49.0 against -50.1 dB, and -41.7 against -43.3 dB at 6.4 uA
        p-p. The model is pessimistic because its only distortion is the fitted slope law. With k
        following the currents, its cutoff is within 1.4 % of the transistors' at 2, 4 and 8 uA
