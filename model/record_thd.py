@@ -1,6 +1,5 @@
 """THD of the model against input amplitude, with transistor points, as doc/records/thd_amplitude.csv and doc/thd_amplitude.png."""
 
-import argparse
 import math
 import sys
 import time
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from records import ROOT, ModelRun, RunError, comment_line, run_all  # noqa: E402
+from records import ROOT, RunError, comment_line, model_run, simulate  # noqa: E402
 from tavmeas.raw import RawFileError, read  # noqa: E402
 from tavmeas.thd import thd_db  # noqa: E402
 
@@ -25,10 +24,6 @@ LIMIT = -40
 CSV = ROOT / "doc" / "records" / "thd_amplitude.csv"
 PNG = ROOT / "doc" / "thd_amplitude.png"
 WORK = ROOT / "build" / "records" / "thd"
-
-
-def tag(amplitude):
-    return f"{amplitude:g}u".replace(".", "p")
 
 
 def measure(raw):
@@ -59,26 +54,13 @@ def draw(model, transistors, run, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
-    args = parser.parse_args(argv)
     start = time.monotonic()
+    run = model_run(argv, __doc__)
 
-    run = ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
-
-    # transistor decks first, they take longest
-    jobs = []
-    for kind, amplitudes in (("transistors", TRANSISTOR_AMPLITUDES), ("model", AMPLITUDES)):
-        for amplitude in amplitudes:
-            name = f"{kind}_{tag(amplitude)}"
-            text = run.deck("record_thd.sp", kind, peak=f"{amplitude / 2:g}u", raw=f"{name}.raw")
-            jobs.append((name, text, [f"{name}.raw"]))
-    print(f"{len(jobs)} transient runs in {WORK.relative_to(ROOT)}", flush=True)
-    run_all(WORK, jobs)
-
-    model = {a: measure(WORK / f"model_{tag(a)}.raw") for a in AMPLITUDES}
-    transistors = {a: measure(WORK / f"transistors_{tag(a)}.raw") for a in TRANSISTOR_AMPLITUDES}
+    outputs = simulate(run, WORK, "record_thd.sp", {"transistors": TRANSISTOR_AMPLITUDES, "model": AMPLITUDES},
+                       ".raw", lambda amplitude, raw: {"peak": f"{amplitude / 2:g}u", "raw": raw})
+    model = {a: measure(raw) for a, raw in outputs["model"].items()}
+    transistors = {a: measure(raw) for a, raw in outputs["transistors"].items()}
 
     # the check before the record is published
     difference = model[CHECK] - transistors[CHECK]

@@ -1,6 +1,5 @@
 """Cutoff of the model against I0 in both ranges, with transistor points, as doc/records/tuning.csv and doc/tuning.png."""
 
-import argparse
 import math
 import sys
 import time
@@ -11,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from fit import cutoff, read_complex  # noqa: E402
-from records import ROOT, ModelRun, RunError, comment_line, run_all  # noqa: E402
+from records import ROOT, RunError, comment_line, model_run, simulate  # noqa: E402
 
 CURRENTS = (1, 1.4, 2, 2.8, 4, 5.7, 8, 11.3, 16)
 TRANSISTOR_CURRENTS = (2, 4, 8)
@@ -22,10 +21,6 @@ KHZ_TICKS = (100, 150, 200, 300, 500, 700, 1000, 1500, 2000)
 CSV = ROOT / "doc" / "records" / "tuning.csv"
 PNG = ROOT / "doc" / "tuning.png"
 WORK = ROOT / "build" / "records" / "tuning"
-
-
-def tag(current):
-    return f"{current:g}u".replace(".", "p")
 
 
 def measure(data):
@@ -63,25 +58,13 @@ def draw(model, transistors, law, run, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
-    args = parser.parse_args(argv)
     start = time.monotonic()
+    run = model_run(argv, __doc__)
 
-    run = ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
-
-    jobs = []
-    for kind, currents in (("transistors", TRANSISTOR_CURRENTS), ("model", CURRENTS)):
-        for current in currents:
-            name = f"{kind}_{tag(current)}"
-            text = run.deck("record_tuning.sp", kind, current=f"{current:g}u", data=f"{name}.txt")
-            jobs.append((name, text, [f"{name}.txt"]))
-    print(f"{len(jobs)} ac runs in {WORK.relative_to(ROOT)}", flush=True)
-    run_all(WORK, jobs)
-
-    model = {c: measure(WORK / f"model_{tag(c)}.txt") for c in CURRENTS}
-    transistors = {c: measure(WORK / f"transistors_{tag(c)}.txt") for c in TRANSISTOR_CURRENTS}
+    outputs = simulate(run, WORK, "record_tuning.sp", {"transistors": TRANSISTOR_CURRENTS, "model": CURRENTS},
+                       ".txt", lambda current, data: {"current": f"{current:g}u", "data": data})
+    model = {c: measure(data) for c, data in outputs["model"].items()}
+    transistors = {c: measure(data) for c, data in outputs["transistors"].items()}
     law = {c: {name: model[NOMINAL][name] * math.sqrt(c / NOMINAL) for name in RANGES} for c in CURRENTS}
 
     for current in TRANSISTOR_CURRENTS:

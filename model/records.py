@@ -1,5 +1,6 @@
 """Shared parts of the model records: the model bench's run folder, the decks and their runs."""
 
+import argparse
 import subprocess
 import sys
 import time
@@ -115,3 +116,30 @@ def run_all(workdir, jobs):
                 future.cancel()
             raise failed[0].exception()
     return seconds
+
+
+def tag(value):
+    return f"{value:g}u".replace(".", "p")
+
+
+def model_run(argv, description):
+    """The model bench's run folder that --run names, or a new fit at --corner."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
+    args = parser.parse_args(argv)
+    return ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
+
+
+def simulate(run, workdir, template, points, suffix, values):
+    """One deck a point, {kind: {point: output file}}; values(point, output) fills the template.
+    The transistor decks go first, as they take longest."""
+    jobs, outputs = [], {}
+    for kind in ("transistors", "model"):
+        for point in points[kind]:
+            output = f"{kind}_{tag(point)}{suffix}"
+            jobs.append((output, run.deck(template, kind, **values(point, output)), [output]))
+            outputs.setdefault(kind, {})[point] = workdir / output
+    print(f"{len(jobs)} runs in {workdir.relative_to(ROOT)}", flush=True)
+    run_all(workdir, jobs)
+    return outputs
