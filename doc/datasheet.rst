@@ -512,7 +512,8 @@ the deck's ``.control`` block) and the other two in the deck::
     .model tsf tavsqrtfilter beta=180.1u vth=0.4174 kslope=0.9933 f0_ff=5.319meg f0_fb=3.661meg ...
     nfilter iin iout i0 rng pd vdd vss tsf
 
-Parameters left out take the defaults in the Verilog-A source, which are near tt.
+The values shown are the tt fit of the last sign-off run. Parameters left out take the defaults in
+the Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads

@@ -332,7 +332,8 @@ Model cutoff sensitive to the lag fit
 
 When the chains' lags were first fitted to every point of the open-loop responses up to 5 MHz, the
 loop rebuilt from the fitted sections had its fast cutoff 6 % below that of the loop rebuilt from
-the raw block responses at tt. With the band up to 2 MHz it was 1.2 % low. The closed loop is very sensitive to the phase of the lag near the cutoff, because the
+the raw block responses at tt. With the band up to 2 MHz it was 1.2 % low. Both figures come from a
+one-off numpy fit of the tt block runs made while the bench was written, and that script is not kept. The closed loop is very sensitive to the phase of the lag near the cutoff, because the
 lead zero cancels most of it there, so a small misfit that a plain least-squares fit spreads over
 the whole band moves the cutoff by several percent. We now fit each path only from a third to twice
 the cutoff of the loop rebuilt from the same block runs, and weight the feedback path by the whole

@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 CURRENTS = (2e-6, 4e-6, 8e-6)
 NOMINAL = 4e-6
-CELLS = "cells/sqdiv.spice cells/gm_core_load.spice benches/fixture.spice"
+TRANSISTOR_FILES = ("cells/sqdiv.spice", "cells/tavsqrtfilter.spice", "cells/gm_core_load.spice",
+                    "benches/fixture.spice")
 
 
 class RunError(Exception):
@@ -182,7 +183,6 @@ def main():
 
     # vcap network: fast branch, then the bank from the slow-minus-fast difference
     freq_net, columns = read_complex(workdir / "net_ac.txt", len(probes))
-    nominal_index = CURRENTS.index(NOMINAL)
     y_fast = {c: -columns[2 * k] for k, c in enumerate(CURRENTS)}
     y_slow = {c: -columns[2 * k + 1] for k, c in enumerate(CURRENTS)}
     cpar, cint, tau_lead = branch_fit(freq_net, y_fast[NOMINAL])
@@ -271,7 +271,7 @@ def main():
     bench = (ROOT / "benches" / "ac.sp").read_text()
     bench = re.sub(r"(?m)^\.include .*\n", "", bench)
     includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {ROOT / path}" for path in "cells/sqdiv.spice cells/tavsqrtfilter.spice cells/gm_core_load.spice benches/fixture.spice".split()]
+    includes += [f".include {ROOT / path}" for path in TRANSISTOR_FILES]
     title, rest = bench.split("\n", 1)
     bench = title + "\n" + "\n".join(includes) + "\n" + rest
     bench = bench.replace("write ac.raw i(voutf) i(vouts)", "wrdata transistor_ac.txt i(voutf) i(vouts)")

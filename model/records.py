@@ -12,14 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
-from fit import RunError, run_deck  # noqa: E402
+from fit import TRANSISTOR_FILES, RunError, run_deck  # noqa: E402
 
 CONFIG = "signoff/tavsqrtfilter.toml"
 DECKS = ROOT / "model" / "decks"
 RUNS = ROOT / "build" / "signoff" / "tavsqrtfilter.sim.model" / "spec" / "model"
 RUN_FILES = ("header.spice", "cells.spice", "model_params.spice", "tavsqrtfilter.osdi")
-TRANSISTOR_FILES = ("cells/sqdiv.spice", "cells/tavsqrtfilter.spice", "cells/gm_core_load.spice",
-                    "benches/fixture.spice")
 # the machine is shared
 WORKERS = 2
 
