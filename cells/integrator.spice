@@ -1,5 +1,5 @@
-* Integrator: MF on vcap, its copies, the input mirror and the range capacitor
-.subckt integrator iin iout s1z s1x s2z s2x zp zn rng vdd vss pb pd pdb
+* Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss pb pd pdb
 
 * photodiode input mirror, Iin into s1z
 xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
@@ -7,28 +7,32 @@ xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 2: higher overdrive, faster node
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
-xpoff nin pb roff vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ Ioff: two Ib units wide, eight times the bleed
-xswoff roff pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
 xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ copy into the first divider sum
 xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
-* MF and its copies, one p-well at vss
-xmf mfd zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
+* MF reads the capacitor plate behind the lead resistor, so the output carries no lead
+xmf mfd zc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
 xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ power-down at the output
-xpret mfd pb rret vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ returns Ioff at the pin, matches xpoff
-xswret rret pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down
-xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs and z2
 
-* Iout copies: both divider x inputs, and the second z through the same pair as the input
+* copies on vcap: the feedback chain sees the lead
+xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs
+xmc1 c1 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
+xmc2 c2 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
+
+* Iout copies into both divider x inputs
 xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ diode for the Iout copies, W/L 4: nx near MF's drain voltage
 xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the first divider
 xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the second divider
-xpx3 nout nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ z of the second divider, matches xpin2
+xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
+
+* second z input, the same mirrors as the photodiode input
+xpz iz2 iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin
+xpz2 nout iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin2
+xswz rz pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xnint
 xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xninb
 xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ into the second divider sum
 xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
-xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 
 * negative half of Ic
 xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees
@@ -36,7 +40,7 @@ xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=1
 xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ sinks GM2 current from vcap
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
-* integrating capacitor C and the slow-range bank 3C
+* integrating capacitor C behind the lead resistor, and the slow-range bank 3C
 xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9  $ about 9 kohm: RC cancels the chains' residual lag of about 60 ns
 xc zc vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ 6.6 pF: wc = sqrt(2 beta I0)/C with the gates on vcap
 xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9  $ a third of xrz, so the slow range keeps the same zero
@@ -57,13 +61,15 @@ xir2p rngi rngb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xir2n rngi rngb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ range buffer
 
 * deep n-well of MF, its copies and the replica
-xpwf vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=150 perim=50  $ MF p-well to deep n-well
-xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80  $ deep n-well to substrate
+xpwf vss vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=250 perim=70  $ MF p-well: five lvt units at 50 um2
+xdnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=560 perim=100  $ deep n-well to substrate
 
 * wire loads
 cwin iin vss 20f
+cwz2 iz2 vss 20f
 cwv zp vss 30f
 cwx nx vss 10f
 cwn nin vss 10f
+cwo nout vss 10f
 cwz zn vss 10f
 .ends integrator

@@ -18,7 +18,7 @@ vzn zn 0 0
 vzm zm 0 0.7
 voutm ioutm 0 0.9
 iinm iinm 0 dc 4u ac 1
-xm iinm ioutm s1z s1x s2z s2x zm zn lo vdd 0 pb pd pdb integrator
+xm iinm z2m ioutm ninm zm z2m 0 s1z s1x s2z s2x zn lo vdd 0 pb pd pdb integrator
 
 * vcap network at each operating point, fast and slow range
 $network
