@@ -36,17 +36,17 @@ xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 
 * negative half of Ic
 xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees
-xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
+xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ sinks GM2 current from vcap
-xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
+xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9  $ about 9 kohm: RC cancels the chains' residual lag of about 60 ns
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ 6.6 pF: wc = sqrt(2 beta I0)/C with the gates on vcap
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.05 l=9  $ a third of xrz, so the slow range keeps the same zero
-xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range: three units of C
-xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range
-xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  $ slow range
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ about 9.2 kohm: RC near the feedback chain's lag of 45 ns
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6  $ 4.9 pF: fast cutoff centred on the corners
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.28 l=9  $ xrz scaled by the bank, so the slow range keeps the same lead
+xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=55.6 l=55.6  $ slow range: three units, 3.6 C in all against the fast range's lag
+xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=55.6 l=55.6  $ slow range
+xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=55.6 l=55.6  $ slow range
 
 * range switch, and the plate held at a replica of vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
