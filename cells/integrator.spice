@@ -36,9 +36,9 @@ xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 
 * negative half of Ic
 xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees
-xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
+xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ sinks GM2 current from vcap
-xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
+xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
 xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=9.2  $ about 9.2 kohm: RC near the feedback chain's lag of 45 ns

@@ -354,3 +354,59 @@ The first run of that version failed its operating point at ss_cold (timestep to
 model's ac deck). There k_exp is -0.14, and with no MF current at the start of the operating-point
 search the power law sent k to about a hundred. The ratio that drives k and the lags is now held
 between 0.02 and 50, which covers I0 from 1 to 16 uA.
+
+The lead zero's shelf, moved into the loop
+------------------------------------------
+
+Symptom: with the lead resistor in series with C, the fast range had a shelf in its stopband
+(-9.7 dB at 5 MHz at tt where a single pole at the same cutoff gives -15.2 dB) and about two thirds
+of a 2 to 6 uA step appeared within 0.1 us. Cause: MF's gate sat on vcap, above the resistor, so
+the zero that cancels the feedback chain's lag also shaped the output, and the chains'
+high-frequency current reached MF through the resistor. Fix: MF's gate moves to the capacitor
+plate below the resistor. The copies of MF that feed the chains stay on vcap, so the lead acts
+inside the loop only, and the output sees vcap through 1/(1 + sRC). The loop is unchanged, and the
+output is a single pole times the forward chain's own lag. ``first_order`` now reads the magnitude
+at or below a single pole of the same cutoff from fc to 10 fc (worst excess -0.002 dB), no
+overshoot and no part of the step ahead of the single pole at tt, ss_cold, ff_hot, ff_cold and
+ss_hot (``signoff sim signoff/tavsqrtfilter.toml first_order`` at each corner).
+
+Forward lag lowers the fast cutoff
+----------------------------------
+
+Symptom: with the output taken below the resistor, the fast cutoff fell from 879 to 704 kHz at tt
+and the slow one from 216 to 207 kHz, so the ratio of the ranges fell from 4.07 to 3.4
+(``ac`` at tt). At ss_hot the cutoffs were 510 and 148 kHz, under the limits. Cause: the zero no
+longer lifts the output, and the forward chain's lag (it carries Iin to vcap) now shows in the
+magnitude. It costs about 0.7 dB at 700 kHz and little at 200 kHz. Fix: C is 49.6 x 49.6 um
+(4.9 pF of MIM) and the slow range's three units are 55.6 x 55.6 um each, 3.8 times C in all,
+which centres both ranges on the five locked corners. The lead resistors follow, 9.2 kohm on C and
+a resistor 3.7 times wider on the bank.
+
+Feedback chain lag
+------------------
+
+The lag that matters for the loop is the group delay of the chains' transconductance from vcap
+back to vcap, which ``first_order`` measures at 100 kHz with the divider outputs free and then
+frozen. It was 54.9 ns at tt and 4 uA, 110 ns at Iin = 0 (every chain at the 2 uA offset) and
+50 ns at 6 uA, against a budget of 40 ns at 4 uA. The x inputs of the two chains share one copy of
+Iout, so their lags nearly cancel, and the lag comes from the second chain's z path, its divider
+loop, GM2 and the zn mirror. Attempts, each judged by ``first_order`` and ``stab`` at tt:
+
+#. Divider capacitor from 0.8 to 0.4 pF: 41.9 ns, but the divider loop's margin fell to 35 deg.
+   Not kept.
+#. 0.4 pF with a poly resistor in series, for a zero near the divider loop's crossover: 42 deg
+   with 30 kohm and 24 deg with 60 kohm, because the zero pushes the crossover into the poles of
+   the quad's input diode and the isolator loops. With 0.6 pF and 15 kohm the lag was 47.8 ns with
+   60 deg of margin (kept). 0.5 pF and 20 kohm gave 44.7 ns with 52.6 deg, under the 55 deg
+   budget. Not kept.
+#. The isolator's Miller capacitor from 0.1 to 0.05 pF (drawn cell redrawn): the lag did not move
+   (47.8 ns), and the divider margin rose to 63 deg. Not kept, so the drawn cell is unchanged.
+#. The zn mirror's triode bottoms from 4 to 2 um long, which halves the gate area on zn: 45.5 ns
+   (kept). The static gain moved from 1.011 to 1.010 at tt.
+
+The lag is now 45.5 ns at tt and 4 uA, 38.9 to 54.0 ns over the five corners at 4 uA, and 80 to
+106 ns at Iin = 0 (``first_order`` at each corner). The least loop margin is 56.9 deg at ff_cold
+(``stab``). The remaining lag sits in the divider loop (about 25 ns near its 6 MHz crossover), the
+quad's input diodes with 29 um2 gates, and the mirror nodes. Shorter quad lengths are the next
+step and would need the mismatch study and the drawn cell redone. The budget stays open in
+``signoff/pending`` with these figures.
