@@ -297,10 +297,32 @@ come from ``make sim`` with gm_core extracted.
 
 THD against input amplitude and cutoff against I0 are records from the model fitted at tt, with
 transistor points beside them (``make record-thd`` and ``make record-tuning``, tables in
-``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.8 uA p-p on a 4 uA input. The
-cutoff follows I0 more slowly than the sqrt(I0) law, because the chains' small-signal slope falls
-as their currents rise. Doubling I0 gives 1.23 to 1.28 times the cutoff between 2 and 8 uA on the
-transistors.
+``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.8 uA p-p on a 4 uA input.
+
+The cutoff follows I0 more slowly than the sqrt(I0) law. The chains' lag and the lead resistor do not
+scale with I0, and the chains' small-signal slope falls as their currents rise (1.04 at 2 uA to 0.90
+at 8 uA at tt), so the fast range is compressed most. The table gives the I0 range over which each
+cutoff stays within 10 % of sqrt(I0) drawn through its own value at 4 uA, with the input DC equal to
+I0 (``make record-tuning``, model and transistors at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Within 10 % of sqrt(I0)
+     - Model, first points outside
+     - Transistors at 2 and 8 uA
+   * - fast
+     - 2.8 to 5.7 uA
+     - +13.6 % at 2 uA, -15.7 % at 8 uA
+     - +12.9 %, -17.1 %
+   * - slow
+     - 1 to 5.7 uA
+     - -13.4 % at 11.3 uA
+     - +3.1 %, -10.3 %
+
+On the slow range the model stays inside up to 8 uA (-8.4 %), but the transistors read -10.3 % there,
+so the range is stated up to 5.7 uA. Below 1 uA nothing was simulated.
 
 .. image:: thd_amplitude.png
 
@@ -323,21 +345,78 @@ Behavioural model
 -----------------
 
 ``model/tavsqrtfilter.va`` is compiled with OpenVAF and loaded by ngspice as an OSDI device. It
-has the pins of the transistor cell and follows its equations. MF gives
-Imf = (beta/2)(vcap - Vth)^2. The input chain gives sqrt(I0 Ix)(Iz/Ix)^k with Iz = Iin + Ioff
-and Ix = Imf, the feedback chain gives sqrt(I0 Imf), and their difference charges the vcap network
-of Cpar in parallel with Rlead in series with C (and Rbank with the bank on the slow range). Each
-chain carries its residual lag as a second-order section whose corner moves with (I0 Imf)^lag_exp.
-The exponent k is the chains' small-signal slope. Their DC scale is exactly 1 by construction, so
-k only sets the loop gain, and the DC gain is unity whatever k is. Power-down turns every current off
-and discharges vcap, and the range pin switches the bank in through a series resistance.
+has the pins of the transistor cell and follows its equations. The chains charge vcap, which carries
+Cpar and, through Rlead, the capacitor plate with C (and Rbank with the bank on the slow range). MF
+reads the plate and gives the output, Iout = (beta/2)(Vplate - Vth)^2 - Ioff. Its copies read vcap,
+Icopy = (beta/2)(vcap - Vth)^2, and feed both chains. The input chain gives
+sqrt(I0 Ix)(Iz/Ix)^k with Iz = Iin + Ioff and Ix = Icopy, with the divider's output held under its
+ceiling qmax, and the feedback chain gives sqrt(I0 Icopy). So the lead zero acts in the loop and
+not at the output, as in the transistors. Each chain carries its residual lag as a second-order
+section whose corner moves with (I0 Icopy)^lag_exp. The exponent k is the chains' small-signal
+slope. Their DC scale is exactly 1 by construction, so k only sets the loop gain, and the DC gain is
+unity whatever k is. Below threshold the square law turns into an exponential with the slope factor
+nslope. Power-down turns every current off and discharges vcap, and the range pin switches the bank
+in through a series resistance.
 
 The bench ``model`` fits the model at each corner and checks it. It simulates the integrator block
-for MF's I-V, the input diode and the vcap network, and the filter built from its blocks with vcap
-held for ac at I0 = Iin = 2, 4 and 8 uA, which gives the chains' slope and lags. gm_core is
-extracted in all of them. The fitted model then runs the ac bench's deck next to the transistor
-filter at the same corner, and the cutoffs are compared on both ranges. The fitted parameters of the
-last sign-off run are below.
+for MF's I-V, the input diode and the vcap network, the first divider with its z input sunk through
+the integrator's input mirror, and the filter built from its blocks with vcap held for ac at
+I0 = Iin = 2, 4 and 8 uA. gm_core is extracted in all of them. Beta and Vth come from the square law
+between 2.5 and 12 uA, nslope from the slope of log(I) between 4 and 40 nA, and qmax is the largest
+divider output while z is swept to 10 I0, where the input mirror runs out of headroom. The chains'
+slope and lags come from the open loop. The fitted model then runs the ac bench's deck next to the
+transistor filter at the same corner, and the cutoffs are compared on both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast cutoff, model / transistors
+     - Error
+     - Slow cutoff, model / transistors
+     - Error
+     - Beta
+     - Lag, input / feedback path
+   * - tt
+     - 701.4 / 703.4 kHz
+     - 0.29 %
+     - 207.7 / 207.4 kHz
+     - 0.17 %
+     - 180.1 uA/V2
+     - 43.0 / 52.9 ns
+   * - ss_cold
+     - 634.1 / 635.8 kHz
+     - 0.28 %
+     - 193.6 / 193.4 kHz
+     - 0.11 %
+     - 232.9 uA/V2
+     - 43.0 / 52.2 ns
+   * - ff_hot
+     - 751.7 / 755.9 kHz
+     - 0.54 %
+     - 214.4 / 214.0 kHz
+     - 0.17 %
+     - 135.9 uA/V2
+     - 43.5 / 54.2 ns
+   * - ff_cold
+     - 957.9 / 962.9 kHz
+     - 0.51 %
+     - 286.8 / 286.4 kHz
+     - 0.12 %
+     - 240.6 uA/V2
+     - 35.7 / 44.8 ns
+   * - ss_hot
+     - 508.0 / 509.6 kHz
+     - 0.30 %
+     - 148.0 / 147.8 kHz
+     - 0.13 %
+     - 131.0 uA/V2
+     - 52.2 / 63.0 ns
+
+Figures from ``signoff sim signoff/tavsqrtfilter.toml model --corner CORNER``, gm_core extracted.
+The lags are the group delays 1/(Q w0) of the fitted sections at 4 uA. The feedback path's 52.9 ns at
+tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the chains at 4 uA
+(``signoff sim signoff/tavsqrtfilter.toml first_order --corner tt``). The fitted parameters are below.
 
 .. model parameters: generated by scripts/model_table.py
 
@@ -351,6 +430,7 @@ last sign-off run are below.
      - ss_cold
      - ff_hot
      - ff_cold
+     - ss_hot
    * - ``beta``
      - MF beta
      - uA/V2
@@ -358,6 +438,7 @@ last sign-off run are below.
      - 232.9
      - 135.9
      - 240.6
+     - 131
    * - ``vth``
      - MF threshold
      - mV
@@ -365,83 +446,111 @@ last sign-off run are below.
      - 474.9
      - 350
      - 436.8
+     - 387.7
+   * - ``nslope``
+     - MF weak-inversion slope factor
+     -
+     - 1.393
+     - 1.479
+     - 1.335
+     - 1.474
+     - 1.338
    * - ``kslope``
      - chain slope exponent
      -
-     - 0.9933
-     - 0.9282
-     - 1.032
-     - 1.046
+     - 0.9906
+     - 0.9291
+     - 1.025
+     - 1.05
+     - 0.9258
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.04474
-     - -0.1443
-     - -0.04848
-     - -0.02885
+     - -0.05051
+     - -0.1892
+     - -0.04649
+     - -0.03296
+     - -0.1619
    * - ``ioff_ratio``
      - offset current over I0
      -
-     - 0.4828
-     - 0.4798
-     - 0.4826
-     - 0.4819
+     - 0.4825
+     - 0.4857
+     - 0.4773
+     - 0.4876
+     - 0.4768
+   * - ``qmax``
+     - divider ceiling
+     - uA
+     - 47.38
+     - 34.81
+     - 59.64
+     - 62.67
+     - 36.15
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
-     - 5.319
-     - 5.329
-     - 5.17
-     - 6.355
+     - 5.309
+     - 5.324
+     - 5.156
+     - 6.322
+     - 4.375
    * - ``q_ff``
      - input-path lag, Q
      -
-     - 0.6989
-     - 0.6978
-     - 0.7126
-     - 0.7113
+     - 0.6965
+     - 0.6953
+     - 0.7093
+     - 0.7042
+     - 0.6964
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 3.661
-     - 3.72
-     - 3.535
-     - 4.266
+     - 4.323
+     - 4.372
+     - 4.17
+     - 5.053
+     - 3.635
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6724
-     - 0.6742
-     - 0.6786
-     - 0.6815
+     - 0.6955
+     - 0.6971
+     - 0.7036
+     - 0.7034
+     - 0.6944
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.2856
-     - 0.2641
-     - 0.2874
-     - 0.2829
+     - 0.2887
+     - 0.2661
+     - 0.2909
+     - 0.2865
+     - 0.2526
    * - ``cint``
      - integrating capacitor
      - pF
-     - 6.65
-     - 7.441
-     - 5.898
-     - 5.899
+     - 6.811
+     - 7.602
+     - 6.055
+     - 6.059
+     - 7.596
    * - ``rlead``
      - lead resistor
      - kohm
-     - 9.89
-     - 10.67
-     - 9.021
-     - 8.575
+     - 9.881
+     - 10.69
+     - 9.034
+     - 8.582
+     - 11.26
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.3691
-     - 0.3756
-     - 0.3642
-     - 0.3704
+     - 0.5741
+     - 0.5914
+     - 0.5685
+     - 0.5789
+     - 0.5752
    * - ``cbank``
      - slow-range bank
      - pF
@@ -449,6 +558,7 @@ last sign-off run are below.
      - 22.32
      - 17.69
      - 17.7
+     - 22.32
    * - ``rbank``
      - bank resistor and switch
      - kohm
@@ -456,6 +566,7 @@ last sign-off run are below.
      - 3.848
      - 3.035
      - 2.818
+     - 4.105
    * - ``betain``
      - input diode beta
      - uA/V2
@@ -463,6 +574,7 @@ last sign-off run are below.
      - 151
      - 109.5
      - 161.7
+     - 103.5
    * - ``vthin``
      - input diode threshold
      - mV
@@ -470,6 +582,7 @@ last sign-off run are below.
      - 1092
      - 892
      - 1074
+     - 910.7
    * - ``cin``
      - input node capacitance
      - pF
@@ -477,6 +590,7 @@ last sign-off run are below.
      - 0.2032
      - 0.1988
      - 0.2068
+     - 0.1965
    * - ``beta0``
      - I0 diode beta
      - uA/V2
@@ -484,6 +598,7 @@ last sign-off run are below.
      - 119.9
      - 192.5
      - 302.8
+     - 138.2
    * - ``vth0``
      - I0 diode threshold
      - mV
@@ -491,15 +606,17 @@ last sign-off run are below.
      - 512.4
      - 466.3
      - 548.6
+     - 478.2
    * - ``idd_ratio``
      - supply current over I0
      -
-     - 39.68
-     - 39.26
-     - 40.11
-     - 39.5
+     - 41.12
+     - 40.68
+     - 41.55
+     - 40.93
+     - 41.34
 
-Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
+Run: signoff sim signoff/tavsqrtfilter.toml model --corner CORNER, one corner at a time, 2026-12-24
 
 .. end of model parameters
 
@@ -509,21 +626,23 @@ model bench's run folder. Then three lines do it, the first in ``.spiceinit`` (o
 the deck's ``.control`` block) and the other two in the deck::
 
     osdi tavsqrtfilter.osdi
-    .model tsf tavsqrtfilter beta=180.1u vth=0.4174 kslope=0.9933 f0_ff=5.319meg f0_fb=3.661meg ...
+    .model tsf tavsqrtfilter beta=180.1u vth=0.4174 kslope=0.9906 f0_ff=5.309meg f0_fb=4.323meg ...
     nfilter iin iout i0 rng pd vdd vss tsf
 
-The values shown are the tt fit of the last sign-off run. Parameters left out take the defaults in
-the Verilog-A source, which are near tt.
+The values shown are the tt fit in the table above. Parameters left out take the defaults in the
+Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
--49.0 dB against -50.1 dB from the ``thd`` bench, and at 6.4 uA p-p -41.7 dB against -43.3 dB
-(``make record-thd``), so it is pessimistic by 1.1 to 1.6 dB. Its cutoff is within 1.4 % of the
-transistors' at I0 = 2, 4 and 8 uA at tt (``make record-tuning``). The level laws are fitted from 2
-to 8 uA with the input equal to I0. At ss_cold the chains' slope drops from 0.93 at 4 uA to 0.65 at
-8 uA, and a single power law fits that corner poorly away from 4 uA. The
-model has no mismatch, noise or divider slewing, and its wake-up has not been compared with the
-transistors'.
+-48.6 dB against -48.8 dB from the transistors, and at 6.4 uA p-p -41.4 dB against -42.3 dB
+(``make record-thd``), so it is pessimistic by 0.2 to 0.8 dB. Its cutoff at tt is within 1.4 % of
+the transistors' on the fast range and 2.3 % on the slow range at I0 = 2, 4 and 8 uA (``make
+record-tuning``). The level laws are fitted from 2 to 8 uA with the input equal to I0. At ss_cold
+the chains' slope drops from 0.93 at 4 uA to 0.58 at 8 uA (0.63 at ss_hot), and a single power law
+fits those corners poorly away from 4 uA. Both inputs of the second chain take the feedback path's
+lag, although the transistors bring its z through its own diode at ``iz2``. The fitted section
+stands for the sum. The model has no mismatch, noise or divider slewing, and its wake-up has not
+been compared with the transistors'.
 
 Open items
 ----------

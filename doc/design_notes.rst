@@ -354,3 +354,42 @@ The first run of that version failed its operating point at ss_cold (timestep to
 model's ac deck). There k_exp is -0.14, and with no MF current at the start of the operating-point
 search the power law sent k to about a hundred. The ratio that drives k and the lags is now held
 between 0.02 and 50, which covers I0 from 1 to 16 uA.
+
+Model output on the capacitor plate
+-----------------------------------
+
+Symptom: once MF read the capacitor plate behind the lead resistor, the ``model`` bench at tt put the
+model's fast cutoff at 770 kHz against the transistors' 703 kHz, 9.5 % over (0.9 % on the slow
+range), against the specification's 5 % (``signoff sim signoff/tavsqrtfilter.toml model --corner
+tt``). Cause: the model still took its output current from vcap. On vcap the lead zero is present, so
+it lifted the model's output near the cutoff, while the transistors now keep that zero inside the loop
+and pass only the plate voltage to the pin. Fix: the model has two square laws on the same fitted beta
+and Vth, MF on the plate node for the output and the copies on vcap for both chains. The fit's loop
+rebuilt from the block runs, which sets the band of the lag fit, also takes its output from the plate,
+through 1/(1 + s Rlead C) from the vcap network's fit. The bench then reads 0.29 to 0.54 % on the fast
+range and 0.11 to 0.17 % on the slow range at the five locked corners.
+
+Hand-set model constants
+------------------------
+
+The divider ceiling of the model was a default of 8 I0 (32 uA at I0 = 4 uA), and the fit set MF's
+weak-inversion slope factor to 1.4 by hand. A dark-to-6 uA step asks the first divider for 8 I0,
+which the model's soft limit cuts to 27 uA by its own equation, while the transistors' divider has
+its ceiling at 47 uA at tt (below). Both now come from block runs at the corner. nslope is the slope of log(I) against the plate voltage
+between 4 and 40 nA of MF current (1.34 at ff_hot to 1.48 at ss_cold). qmax is the largest output of
+the first divider as its z input, sunk through the integrator's own input mirror, is swept to 10 I0.
+That mirror leaving saturation sets the ceiling, so it is a current of its own and no longer scales
+with I0. It reads 47.4 uA at tt, 34.8 uA at ss_cold and 62.7 uA at ff_cold.
+
+MF length fault inside the cutoff window
+----------------------------------------
+
+Symptom: on a copy with ``tests/faults/mf_length.patch`` applied, the fast cutoff reads 610 to 1135 kHz
+over the five locked corners (``signoff sim signoff/tavsqrtfilter.toml ac --corner CORNER --samples 0``),
+inside the row's 600 to 1400 kHz, so ``cutoff_fast`` does not catch the fault. Without the patch the
+same runs give 510 to 963 kHz, and ss_hot misses the row. The model still sees the fault. Its fitted
+beta moves from 180.1 to 261.5 uA/V2 and its fast cutoff from 701 to 828 kHz at tt (transistors 703 and
+833 kHz). Cause: the split integrator, with MF on the plate, took the fast cutoff from 879 to 704 kHz
+at tt, and C has not been re-centred yet. Fix: none in the model. The patch lifts the fast cutoff by 18 %
+at ff_cold, so the row catches it there once C puts ff_cold above about 1190 kHz. Any C that brings
+ss_hot up to the budget of 650 kHz does that, because ff_cold sits 1.89 times above ss_hot.

@@ -14,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 CURRENTS = (2e-6, 4e-6, 8e-6)
 NOMINAL = 4e-6
+# the bench's photodiode capacitor, in parallel with the input node
+PHOTODIODE = 1e-12
+BOLTZMANN_OVER_Q = 8.617333e-5
 TRANSISTOR_FILES = ("cells/sqdiv.spice", "cells/tavsqrtfilter.spice", "cells/gm_core_load.spice",
                     "benches/fixture.spice")
 
@@ -145,9 +148,11 @@ def main():
         tag = f"{current * 1e6:g}u"
         text = Template((DECKS / "openloop.sp").read_text()).substitute(subst, current=spice_number(current))
         run_deck(workdir, f"openloop_{tag}", text, ["openloop_ac.txt", "op.txt"])
-        freq, (vin, int_a, gm_a, int_b, gm_b) = read_complex(workdir / "openloop_ac.txt", 5)
+        (workdir / "openloop_ac.txt").replace(workdir / f"openloop_ac_{tag}.txt")
+        (workdir / "op.txt").replace(workdir / f"op_{tag}.txt")
+        freq, (vin, int_a, gm_a, int_b, gm_b) = read_complex(workdir / f"openloop_ac_{tag}.txt", 5)
         loops[current] = dict(freq=freq, vin=vin, ic_ff=-(int_a + gm_a), y_total=int_b + gm_b,
-                              op=read_op(workdir / "op.txt"))
+                              op=read_op(workdir / f"op_{tag}.txt"))
 
     # MF, input diode and the vcap network at each operating point
     network, probes = [], []
@@ -164,12 +169,29 @@ def main():
                                                                    probes=" ".join(probes))
     run_deck(workdir, "blocks", text, ["mf_iv.txt", "in_iv.txt", "in_ac.txt", "net_ac.txt"])
 
-    # MF square law over the working range
+    # MF square law over the working range, and its weak-inversion slope two to three decades down
     mf = np.loadtxt(workdir / "mf_iv.txt", ndmin=2)
     v_mf, i_mf = mf[:, 0], np.abs(mf[:, 1])
     beta, vth = square_law_fit(v_mf, i_mf, 2.5e-6, 12e-6)
-    nslope = 1.4
-    smooth = 2 * nslope * 0.02585 * (273.15 + float(os.environ["SIGNOFF_TEMP"])) / 300.15
+    thermal = BOLTZMANN_OVER_Q * (273.15 + float(os.environ["SIGNOFF_TEMP"]))
+    weak = (i_mf >= NOMINAL / 1000) & (i_mf <= NOMINAL / 100)
+    if np.count_nonzero(weak) < 5:
+        raise RunError("mf_iv.txt: too few points in weak inversion")
+    nslope = 1 / (np.polyfit(v_mf[weak], np.log(i_mf[weak]), 1)[0] * thermal)
+    smooth = 2 * nslope * thermal
+
+    # divider ceiling: q no longer grows once the input mirror leaves saturation
+    start, stop = NOMINAL / 4, 10 * NOMINAL
+    text = Template((DECKS / "divider.sp").read_text()).substitute(
+        subst, current=spice_number(NOMINAL), start=spice_number(start), stop=spice_number(stop),
+        step=spice_number(NOMINAL / 8))
+    run_deck(workdir, "divider", text, ["divider_dc.txt"])
+    divider = np.loadtxt(workdir / "divider_dc.txt", ndmin=2)
+    q_divider = np.abs(divider[:, 1])
+    qmax = float(q_divider.max())
+    tail = q_divider[len(q_divider) * 9 // 10:]
+    if tail.max() > 1.05 * tail.min():
+        raise RunError("divider_dc.txt: q has not levelled off within the sweep")
 
     # input diode: law through the nominal point, gm and capacitance from ac
     diode = np.loadtxt(workdir / "in_iv.txt", ndmin=2)
@@ -200,7 +222,9 @@ def main():
         feedback = loop["y_total"] - y_fast[current]
         vcap = loop["op"]["v(vca)"]
         g_mf = float(np.interp(vcap, v_mf, np.gradient(i_mf, v_mf)))
-        closed = gm_here / (gm_here + s * (c_in + 1e-12)) * forward * g_mf / loop["y_total"]
+        # MF reads the plate, which follows vcap through the lead resistor
+        plate = 1 / (1 + s * tau_lead)
+        closed = gm_here / (gm_here + s * (c_in + PHOTODIODE)) * forward * g_mf * plate / loop["y_total"]
         fc_blocks = cutoff(freq, closed)
         band = (fc_blocks / 3, 2 * fc_blocks)
         ff = lag_fit(freq, forward, 1 / abs(forward) ** 2, *band)
@@ -246,7 +270,7 @@ def main():
         beta=beta, vth=vth, nslope=nslope,
         beta0=beta0, vth0=vth0,
         betain=beta_in, vthin=vth_in, cin=c_in,
-        kslope=kslope, k_exp=k_exp, ioff_ratio=ioff_ratio,
+        kslope=kslope, k_exp=k_exp, ioff_ratio=ioff_ratio, qmax=qmax,
         f0_ff=nominal["ff"][1], q_ff=nominal["ff"][2],
         f0_fb=nominal["fb"][1], q_fb=nominal["fb"][2],
         lag_exp=lag_exp, iref0=i0, irefm=i_core_model,
@@ -287,6 +311,8 @@ def main():
         print(f"fc_transistor_{name}_khz = {transistor / 1e3:.2f}")
     print(f"beta_ua_per_v2 = {beta * 1e6:.2f}")
     print(f"vth_mv = {vth * 1e3:.1f}")
+    print(f"nslope = {nslope:.3f}")
+    print(f"qmax_ua = {qmax * 1e6:.2f}")
     print(f"kslope = {kslope:.4f}")
     print(f"k_exp = {k_exp:.4f}")
     print(f"k_forward = {k_forward:.4f}")
@@ -295,9 +321,13 @@ def main():
     print(f"lag_ff_q = {params['q_ff']:.3f}")
     print(f"lag_fb_mhz = {params['f0_fb'] / 1e6:.3f}")
     print(f"lag_fb_q = {params['q_fb']:.3f}")
+    # a second-order section delays by 1/(Q w0) well below its corner
+    for path in ("ff", "fb"):
+        print(f"lag_{path}_ns = {1e9 / (2 * np.pi * params['f0_' + path] * params['q_' + path]):.1f}")
     print(f"lag_exp = {lag_exp:.3f}")
     for current in CURRENTS:
         tag = f"{current * 1e6:g}u"
+        print(f"fc_blocks_khz_{tag} = {lags[current]['fc_blocks'] / 1e3:.2f}")
         print(f"lag_fb_mhz_{tag} = {lags[current]['fb'][1] / 1e6:.3f}")
         print(f"lag_ff_mhz_{tag} = {lags[current]['ff'][1] / 1e6:.3f}")
         print(f"lag_fit_rms_{tag} = {max(lags[current]['ff'][3], lags[current]['fb'][3]):.4f}")

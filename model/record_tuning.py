@@ -17,6 +17,7 @@ TRANSISTOR_CURRENTS = (2, 4, 8)
 NOMINAL = 4
 RANGES = ("fast", "slow")
 LIMIT_PCT = 5
+TRACKING_PCT = 10
 KHZ_TICKS = (100, 150, 200, 300, 500, 700, 1000, 1500, 2000)
 CSV = ROOT / "doc" / "records" / "tuning.csv"
 PNG = ROOT / "doc" / "tuning.png"
@@ -26,6 +27,24 @@ WORK = ROOT / "build" / "records" / "tuning"
 def measure(data):
     freq, responses = read_complex(data, 2)
     return {name: cutoff(freq, response) / 1e3 for name, response in zip(RANGES, responses)}
+
+
+def law_error(cutoffs, name):
+    """Each point's cutoff against sqrt(I0) through the nominal point, in percent."""
+    return {c: 100 * (cutoffs[c][name] / (cutoffs[NOMINAL][name] * math.sqrt(c / NOMINAL)) - 1) for c in cutoffs}
+
+
+def tracking_span(cutoffs, name):
+    """The I0 points around the nominal whose cutoff stays within TRACKING_PCT of the sqrt(I0) law."""
+    points = sorted(cutoffs)
+    error = law_error(cutoffs, name)
+    inside = [abs(error[c]) <= TRACKING_PCT for c in points]
+    low = high = points.index(NOMINAL)
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < len(points) - 1 and inside[high + 1]:
+        high += 1
+    return points[low], points[high]
 
 
 def cell(value):
@@ -74,6 +93,14 @@ def main(argv=None):
             print(f"cutoff at I0 = {current:g} uA, {name} range: model {model[current][name]:.1f} kHz, "
                   f"transistors {transistors[current][name]:.1f} kHz, model {error:+.2f} %{note}")
 
+    spans = []
+    for name in RANGES:
+        low, high = tracking_span(model, name)
+        measured = law_error(transistors, name)
+        others = " and ".join(f"{measured[c]:+.1f} % at {c:g} uA" for c in TRANSISTOR_CURRENTS if c != NOMINAL)
+        spans.append(f"{name} range within {TRACKING_PCT} % from {low:g} to {high:g} uA (transistors {others})")
+        print(f"sqrt(I0) law, {spans[-1]}")
+
     header = ["i0_ua", "model_fast_khz", "model_slow_khz", "transistor_fast_khz", "transistor_slow_khz",
               "sqrt_law_fast_khz", "sqrt_law_slow_khz"]
     print("  ".join(header))
@@ -90,6 +117,7 @@ def main(argv=None):
     lines = [comment_line("record-tuning", "model/record_tuning.py", argv, run),
              "# input DC equal to I0, I0 from the fixture's PMOS mirror at each reference current; "
              "cutoff at -3 dB from the 1 kHz gain, ac dec 40 1k 100meg",
+             "# model, sqrt(I0) law through the 4 uA point: " + "; ".join(spans),
              ",".join(header), *rows]
     CSV.write_text("\n".join(lines) + "\n")
     draw(model, transistors, law, run, PNG)

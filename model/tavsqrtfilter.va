@@ -7,12 +7,12 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     inout iin, iout, i0, rng, pd, vdd, vss;
     electrical iin, iout, i0, rng, pd, vdd, vss;
 
-    // state on vcap, its RC lead branch and the slow-range bank
+    // vcap, the capacitor plate behind the lead resistor, and the slow-range bank
     electrical vc, zc, p3, p3c;
     // chain lags, a second-order section each (node voltage in uA)
     electrical ffy, ffu, fby, fbu;
 
-    // MF square law
+    // MF and its copies: square law, weak-inversion slope
     parameter real beta = 180e-6 from (0:inf);
     parameter real vth = 0.45;
     parameter real nslope = 1.4 from (0:inf);
@@ -30,18 +30,18 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     parameter real kslope = 0.99 from (0:inf);
     parameter real k_exp = 0;
     parameter real ioff_ratio = 0.5 from [0:inf);
-    parameter real qmax_ratio = 8 from (0:inf);
+    parameter real qmax = 47e-6 from (0:inf);
 
     // chain lags at the reference currents, and how they follow I0 and Iout
     parameter real f0_ff = 5e6 from (0:inf);
     parameter real q_ff = 0.7 from (0:inf);
-    parameter real f0_fb = 3.6e6 from (0:inf);
+    parameter real f0_fb = 4.3e6 from (0:inf);
     parameter real q_fb = 0.7 from (0:inf);
     parameter real lag_exp = 0.25;
     parameter real iref0 = 4e-6 from (0:inf);
     parameter real irefm = 6e-6 from (0:inf);
 
-    // vcap network
+    // vcap, the lead resistor to the plate, the bank
     parameter real cpar = 0.3e-12 from [0:inf);
     parameter real cint = 6.6e-12 from (0:inf);
     parameter real rlead = 9e3 from (0:inf);
@@ -58,8 +58,8 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     parameter real vlogic = 0.05 from (0:inf);
 
     real half, on, slow, vt, ua;
-    real vov, ibias, isig, iin_copy, ioff, imf;
-    real ratio, scale, k, w_ff, w_fb, iz, ix, q, qmax, f1, f2, ic;
+    real vov, ibias, isig, iin_copy, ioff, imf, icopy;
+    real ratio, scale, k, w_ff, w_fb, iz, ix, q, f1, f2, ic;
 
     // smooth overdrive: exponential below threshold, linear above
     analog function real overdrive;
@@ -89,35 +89,36 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         I(vdd, iin) <+ isig + gleak * V(vdd, iin);
         I(iin, vss) <+ ddt(cin * V(iin, vss));
 
-        // MF on vcap
-        vov = overdrive(V(vc, vss) - vth, 2 * nslope * vt);
+        // MF reads the plate and gives the output, its copies read vcap and feed the chains
+        vov = overdrive(V(zc, vss) - vth, 2 * nslope * vt);
         imf = 0.5 * beta * vov * vov;
+        vov = overdrive(V(vc, vss) - vth, 2 * nslope * vt);
+        icopy = 0.5 * beta * vov * vov;
 
         // offset added at the input, taken back at the output
         ioff = on * ioff_ratio * ibias;
         iin_copy = isig + ioff;
 
-        // chain lags: w0 follows I0 times the MF current
+        // chain lags: w0 follows I0 times the copies' current
         // held within the fitted range, so a dark or waking filter keeps sane lags and slope
-        ratio = min(max(ibias * imf / (iref0 * irefm), 0.02), 50);
+        ratio = min(max(ibias * icopy / (iref0 * irefm), 0.02), 50);
         scale = pow(ratio, lag_exp);
         w_ff = max(`M_TWO_PI * f0_ff * scale, 1e3);
         w_fb = max(`M_TWO_PI * f0_fb * scale, 1e3);
         I(ffy, vss) <+ 1e-12 * ddt(V(ffy, vss)) - 1e-12 * w_ff * V(ffu, vss);
         I(ffu, vss) <+ 1e-12 * ddt(V(ffu, vss)) - 1e-12 * w_ff * (iin_copy / ua - V(ffy, vss) - V(ffu, vss) / q_ff);
         I(fby, vss) <+ 1e-12 * ddt(V(fby, vss)) - 1e-12 * w_fb * V(fbu, vss);
-        I(fbu, vss) <+ 1e-12 * ddt(V(fbu, vss)) - 1e-12 * w_fb * (imf / ua - V(fby, vss) - V(fbu, vss) / q_fb);
+        I(fbu, vss) <+ 1e-12 * ddt(V(fbu, vss)) - 1e-12 * w_fb * (icopy / ua - V(fby, vss) - V(fbu, vss) / q_fb);
 
         // chain 1: q = Ix (Iz/Ix)^(2k), capped at the divider's ceiling; k follows the currents too
         k = kslope * pow(ratio, k_exp);
         iz = max(V(ffy, vss), 0) * ua + 1e-12;
         ix = max(V(fby, vss), 0) * ua + 1e-12;
-        qmax = qmax_ratio * ibias + 1e-9;
         q = ix * pow(iz / ix, 2 * k);
         q = q / pow(1 + pow(q / qmax, 4), 0.25);
         f1 = sqrt(ibias * q);
 
-        // chain 2: sqrt(I0 Iout)
+        // chain 2: z and x are both copies, so sqrt(I0 Icopy)
         f2 = sqrt(ibias * ix);
 
         // capacitor current, and the state network
@@ -133,7 +134,7 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         I(p3, p3c) <+ V(p3, p3c) / rbank;
         I(p3c, vss) <+ ddt(cbank * V(p3c, vss));
 
-        // output: MF less the offset, into the next stage
+        // output: MF on the plate less the offset, into the next stage
         I(iout, vss) <+ on * (imf - ioff) * tanh(max(V(iout, vss), 0) / vout_knee) + gleak * V(iout, vss);
 
         // supply current follows I0

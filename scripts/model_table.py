@@ -8,15 +8,17 @@ import json
 import pathlib
 import sys
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_cold", "ss_hot"]
 
 # parameter, scale, unit, meaning
 ROWS = [
     ("beta", 1e6, "uA/V2", "MF beta"),
     ("vth", 1e3, "mV", "MF threshold"),
+    ("nslope", 1, "", "MF weak-inversion slope factor"),
     ("kslope", 1, "", "chain slope exponent"),
     ("k_exp", 1, "", "its exponent on I0 Iout"),
     ("ioff_ratio", 1, "", "offset current over I0"),
+    ("qmax", 1e6, "uA", "divider ceiling"),
     ("f0_ff", 1e-6, "MHz", "input-path lag, corner"),
     ("q_ff", 1, "", "input-path lag, Q"),
     ("f0_fb", 1e-6, "MHz", "feedback-path lag, corner"),

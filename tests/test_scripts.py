@@ -200,9 +200,10 @@ def test_results_table_as_rst(tmp_path):
 
 
 def test_model_table(tmp_path):
-    names = ["beta", "vth", "kslope", "k_exp", "ioff_ratio", "f0_ff", "q_ff", "f0_fb", "q_fb", "lag_exp", "cint", "rlead",
-             "cpar", "cbank", "rbank", "betain", "vthin", "cin", "beta0", "vth0", "idd_ratio"]
-    for k, corner in enumerate(["tt", "ss_cold", "ff_hot", "ff_cold"]):
+    names = ["beta", "vth", "nslope", "kslope", "k_exp", "ioff_ratio", "qmax", "f0_ff", "q_ff", "f0_fb", "q_fb",
+             "lag_exp", "cint", "rlead", "cpar", "cbank", "rbank", "betain", "vthin", "cin", "beta0", "vth0",
+             "idd_ratio"]
+    for k, corner in enumerate(["tt", "ss_cold", "ff_hot", "ff_cold", "ss_hot"]):
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
         fit = dict.fromkeys(names, 1.0)
@@ -212,8 +213,8 @@ def test_model_table(tmp_path):
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     start = lines.index("   * - ``beta``")
-    assert lines[start + 1:start + 7] == ["     - MF beta", "     - uA/V2", "     - 180", "     - 181",
-                                          "     - 182", "     - 183"]
+    assert lines[start + 1:start + 8] == ["     - MF beta", "     - uA/V2", "     - 180", "     - 181",
+                                          "     - 182", "     - 183", "     - 184"]
 
 
 def test_model_table_needs_every_corner(tmp_path):

@@ -14,7 +14,7 @@ vs2z s2z 0 0.9
 vs2x s2x 0 0.9
 vzn zn 0 0
 
-* MF current against vcap, offset sources off: the pin carries MF alone
+* MF current against vcap, which is also the plate voltage at DC
 vzm zm 0 0.7
 voutm ioutm 0 0.9
 iinm iinm 0 dc 4u ac 1
