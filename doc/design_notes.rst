@@ -137,7 +137,16 @@ and each divider's bleed raised by one Ib unit, so ML3's current returns through
 it leaves cancels between the chains. Headroom rose to 139 mV, THD to -50.3 dB and the static gain
 span to 0.04 %, but the gain sigma over the 30 samples rose from 3.7 % and 5.2 % to 4.4 % and
 6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept. The sink was
-mended later with a single device near weak inversion (see below).
+mended later with a single device near weak inversion.
+
+Ioff then raised the smallest quad current at 2 uA input from 2 to 3 uA, which lifts d3 and took
+the old sink from -30.1 to -5.2 mV. Fix: the sink is a single nfet_01v8 of 20/4 um near weak
+inversion, mirrored from its own diode of the same size, which one Ib unit from pb feeds. Its
+current is then one Ib unit like the follower bias xibf, and its compliance falls from about
+0.13 V (the self-cascode's triode drop plus the top device's Vdsat) to about 50 mV. At ss_cold the
+least headroom is now 73.6 mV, still in this sink of GM1 at 2 uA. The next device is MF's copy
+xmfa at 6 uA, with 95.9 mV. Each shifter draws one more Ib unit (8 uA in all), and the least loop
+margin at tt fell from 60.3 to 58.8 deg with the larger drain on d3 (``stab``).
 
 Second-order shape from the chains' lag
 ---------------------------------------
@@ -217,17 +226,6 @@ order. There the two instances read 4.7 % and 4.9 %. The spread between the sche
 runs shows how loosely 30 samples pin sigma down. The true sigma is about 4.3 %, against the 3.5 %
 that would meet both rows with room. The slow-range row stays in ``signoff/pending`` with its figure
 from the last sign-off run.
-
-6.7 %, and 4.4 % and 6.1 % with the follower sources at four times the area. Not kept.
-
-Ioff then raised the smallest quad current at 2 uA input from 2 to 3 uA, which lifts d3 and took
-the old sink from -30.1 to -5.2 mV. Fix: the sink is a single nfet_01v8 of 20/4 um near weak
-inversion, mirrored from its own diode of the same size, which one Ib unit from pb feeds. Its
-current is then one Ib unit like the follower bias xibf, and its compliance falls from about
-0.13 V (the self-cascode's triode drop plus the top device's Vdsat) to about 50 mV. At ss_cold the
-least headroom is now 73.6 mV, still in this sink of GM1 at 2 uA. The next device is MF's copy
-xmfa at 6 uA, with 95.9 mV. Each shifter draws one more Ib unit (8 uA in all), and the least loop
-margin at tt fell from 60.3 to 58.8 deg with the larger drain on d3 (``stab``).
 
 Input dips starve the first divider
 -----------------------------------
@@ -401,11 +399,11 @@ loop, GM2 and the zn mirror. Attempts, each judged by ``first_order`` and ``stab
    budget. Not kept.
 #. The isolator's Miller capacitor from 0.1 to 0.05 pF (drawn cell redrawn): the lag did not move
    (47.8 ns), and the divider margin rose to 63 deg. Not kept, so the drawn cell is unchanged.
-#. The zn mirror's triode bottoms from 4 to 2 um long, which halves the gate area on zn: 45.5 ns
-   (kept). The static gain moved from 1.011 to 1.010 at tt.
+#. The zn mirror's triode bottoms from 4 to 2 um long, which halves the gate area on zn: 45.5 ns.
+   The variance study (``make variance``, schematic) gives the zn mirror 9 % of the gain variance
+   at 4 um, and half the area doubles that, so this was not kept.
 
-The lag is now 45.5 ns at tt and 4 uA, 38.9 to 54.0 ns over the five corners at 4 uA, and 80 to
-106 ns at Iin = 0 (``first_order`` at each corner). The least loop margin is 56.9 deg at ff_cold
+The lag is now 47.8 ns at tt and 4 uA (``first_order`` at tt). The least loop margin is 56.9 deg at ff_cold
 (``stab``). The remaining lag sits in the divider loop (about 25 ns near its 6 MHz crossover), the
 quad's input diodes with 29 um2 gates, and the mirror nodes. Shorter quad lengths are the next
 step and would need the mismatch study and the drawn cell redone. The budget stays open in
