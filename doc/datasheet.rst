@@ -3,7 +3,7 @@ tavsqrtfilter datasheet
 
 tavsqrtfilter is a first-order current-mode low-pass filter for a photodiode channel. It takes the
 photocurrent at ``iin``, sinks the filtered current at ``iout`` with unity gain, and sets its cutoff
-from a 4 uA tuning current I0: about 0.9 MHz on the fast range and a quarter of that on the slow range.
+from a 4 uA tuning current I0: about 0.92 MHz on the fast range and 0.23 MHz on the slow range.
 Inside, the filter works in the square-root domain. The state is the voltage on a MIM capacitor, and a
 square-law transistor MF turns it into the output current. Two translinear chains then feed the
 capacitor with exactly the current that makes the input-to-output relation linear.
@@ -38,7 +38,7 @@ Pins
      - Tuning current, 4 uA. It sets the cutoff and the operating current of every cell.
    * - ``rng``
      - CMOS input
-     - 0 selects the fast range (C), 1 the slow range (C plus three more units of C).
+     - 0 selects the fast range (C), 1 the slow range (C plus a bank of three MIM units, 3.8 C).
    * - ``pd``
      - CMOS input
      - 1 opens a switch in every branch, the I0 branch included. The capacitor is not held: vcap
@@ -73,13 +73,16 @@ An offset current of 2 uA, from the same 1 uA bias units as the shifters, is add
 and taken back at the output pin. Every translinear current therefore stays at 2 uA or more, even with
 no light, and a dark input gives a dark output with no dead zone.
 
-The chains are not infinitely fast. Their lag, about 60 ns at tt (the RC that cancels it in ``first_order``), would make the fast
-range second order. A kit poly resistor of about 9 kohm in series with C gives a zero that cancels that lag, and
-the slow range's three extra units of C have a resistor of a third of the value, so both ranges keep
-the same zero. The price is a shelf in the stopband and a fast partial rise at the start of a step
-(see below).
+The chains are not infinitely fast. The feedback chain (vcap to the copies of MF, round both
+dividers and GM2, back to vcap) lags by about 48 ns at tt and 4 uA, and the forward chain (Iin
+to GM1) by a similar amount. Inside the loop, the feedback lag would make the fast range second
+order. A kit poly resistor of about 9 kohm in series with C gives vcap a lead of the same size, and
+the copies of MF that feed the chains sit on vcap, so the loop is first order again. MF itself reads
+the capacitor plate below the resistor, so the output carries no lead and no high-frequency current
+from the chains. The output is then a single pole, slightly delayed by the forward chain's lag. The
+slow range's bank has its own resistor, scaled to its capacitance, so both ranges keep the same lead.
 
-For a change of range, NMOS switches add three more units of C. While the fast range is selected, the
+For a change of range, NMOS switches add the bank. While the fast range is selected, the
 extra plate is held at a replica of vcap that takes one more leg of the Iout mirror, so the plate
 follows vcap at every input and a change dumps little charge.
 
