@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review crossings variance sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending sim review noise crossings variance sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -49,6 +49,14 @@ review:
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
 	signoff sim $(CONFIG) first_order --corner tt,ss_cold,ff_cold
 	signoff sim $(CONFIG) deep_modulation --corner tt
+
+# noise figures at tt and ss_cold, then each block's share at tt, fast range
+noise: layout
+	signoff sim $(CONFIG) noise --corner tt,ss_cold
+	@echo "density at 100 kHz, tt, fast range:"
+	$(PYTHON) scripts/noise_shares.py $(SIM).noise/spec/noise/tt/noise_fast_100k.raw
+	@echo "output noise to 10 fc, tt, fast range:"
+	$(PYTHON) scripts/noise_shares.py $(SIM).noise/spec/noise/tt/noise_fast_10fc.raw
 
 # each block's shortest bench at the corner crossings, outside CI; the page is written even when a row misses
 crossings:
