@@ -19,6 +19,8 @@ NOT_SATURATED = [
     "*.xq.xm3", "*.xq.xm4",
     "*.xn0b*", "*.xn1b*", "*.xib2b", "*.xib3b", "*.xninb", "*.xnin2b",
     "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b",
+    # the first-order top ties the second exported MF copy to vss, so it carries no current
+    "*.xint.xmc2",
 ]
 
 

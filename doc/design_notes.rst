@@ -354,3 +354,13 @@ The first run of that version failed its operating point at ss_cold (timestep to
 model's ac deck). There k_exp is -0.14, and with no MF current at the start of the operating-point
 search the power law sent k to about a hundred. The ratio that drives k and the lags is now held
 between 0.02 and 50, which covers I0 from 1 to 16 uA.
+
+Headroom bench reads the unused MF copy
+---------------------------------------
+
+Symptom: after the integrator split, ``review_headroom`` at ss_cold read -208.1 mV, in
+``xd6.xint.xmc2``. Cause: the first-order top ties the second exported MF copy to vss, so its drain
+sits at 0 V and it carries no current. It is not a saturated device in this top. Fix: the post script
+lists ``xint.xmc2`` with the devices that it does not judge. The least headroom is then 78.1 mV, in
+GM1's shifter sink at 2 uA (``xd2.xgm1.xsa.xib4``,
+``signoff sim signoff/tavsqrtfilter.toml review_headroom --corner ss_cold --schematic``).
