@@ -5,9 +5,9 @@
 xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
 xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ 1:1 copy
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
-xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ self-cascode top, W/L 2: higher overdrive, faster node
+xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ self-cascode top, W/L 2: higher overdrive; 8 um2 against its flicker noise
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
-xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ copy into the first divider sum
+xnin2t s1z nin nic2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ copy into the first divider sum
 xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * MF reads the capacitor plate behind the lead resistor, so the output carries no lead
@@ -29,15 +29,15 @@ xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=2
 xpz iz2 iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin
 xpz2 nout iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin2
 xswz rz pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
-xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xnint
+xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ matches xnint
 xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xninb
-xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ into the second divider sum
+xno2t s2z nout noc2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ into the second divider sum
 xno2b noc2 nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom
 
 * negative half of Ic
-xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees
+xnzt zn zn nzc vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ self-cascode top, W/L 8: zn near vcap, as GM1's output sees; L 2 against flicker
 xnzb nzc zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
-xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ sinks GM2 current from vcap
+xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ sinks GM2 current from vcap
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C

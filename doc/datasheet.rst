@@ -306,6 +306,63 @@ transistors.
 
 .. image:: tuning.png
 
+Noise
+-----
+
+The noise figures are for a 4 uA DC input with I0 = 4 uA, from ngspice's .noise analysis of the
+filter with gm_core extracted. The output current is sunk into a noiseless 1 kohm held at the load's
+voltage, and the input-referred density is that output noise divided by the filter's gain. It can be
+compared directly with the shot noise of the 4 uA photocurrent itself, 1.13 pA/rtHz. The output noise
+is integrated from 100 Hz up to the range's own cutoff fc and up to 10 fc, both measured in the same
+deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noise to 10 fc. Run:
+``signoff sim signoff/tavsqrtfilter.toml noise --corner tt,ss_cold`` (``make noise``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, fast
+     - tt, slow
+     - ss_cold, fast
+     - ss_cold, slow
+   * - Cutoff fc
+     - 718 kHz
+     - 210 kHz
+     - 650 kHz
+     - 197 kHz
+   * - Input-referred density at 1 kHz
+     - 30.4 pA/rtHz
+     - 30.4 pA/rtHz
+     - 33.4 pA/rtHz
+     - 33.4 pA/rtHz
+   * - Input-referred density at 100 kHz
+     - 6.85 pA/rtHz
+     - 6.90 pA/rtHz
+     - 7.09 pA/rtHz
+     - 7.14 pA/rtHz
+   * - Output noise, 100 Hz to fc
+     - 5.44 nA rms
+     - 3.62 nA rms
+     - 5.47 nA rms
+     - 3.78 nA rms
+   * - Output noise, 100 Hz to 10 fc
+     - 8.02 nA rms
+     - 4.83 nA rms
+     - 7.84 nA rms
+     - 4.90 nA rms
+   * - Dynamic range, 4 uA p-p against the noise to 10 fc
+     - 44.9 dB
+     - 49.3 dB
+     - 45.1 dB
+     - 49.2 dB
+
+In band, the noise is the current noise that reaches vcap from the devices in the loop. At 100 kHz
+and tt, the four gm_core instances carry 56 % of it, the integrator's three mirrors (input, second z
+input and the negative half of Ic) 33 %, and MF with its copies, the bias and the offset the rest.
+Above fc the noise of MF and of the offset's return unit reaches the pin without the loop's
+filtering, so MF is the largest single share of the noise to 10 fc (15 %). The design budget of
+4 pA/rtHz at 100 kHz is not met, and ``signoff/pending`` lists it.
+
 Layout of gm_core
 -----------------
 

@@ -364,3 +364,143 @@ sits at 0 V and it carries no current. It is not a saturated device in this top.
 lists ``xint.xmc2`` with the devices that it does not judge. The least headroom is then 78.1 mV, in
 GM1's shifter sink at 2 uA (``xd2.xgm1.xsa.xib4``,
 ``signoff sim signoff/tavsqrtfilter.toml review_headroom --corner ss_cold --schematic``).
+
+ngspice's meas does not read a noise plot
+-----------------------------------------
+
+Symptom: ``meas noise d1k find inoise_spectrum at=1k`` failed in the first draft of the noise bench.
+Cause: ngspice's ``meas`` works on dc, ac and transient plots only. Fix: the bench takes each density
+from a noise sweep of a single point (1 kHz and 100 kHz), and each integrated figure from
+``onoise_total`` of a sweep that ends at fc or at 10 fc. A sweep of one point gives no integrated
+plot, so only the longer sweeps are read for ``onoise_total``.
+
+Noise over its budget
+---------------------
+
+Symptom: the noise bench read 7.56 pA/rtHz input-referred at 100 kHz and 37.5 pA/rtHz at 1 kHz at tt
+on the fast range, against a budget of 4 pA/rtHz at 100 kHz (``make noise``, which runs
+``signoff sim signoff/tavsqrtfilter.toml noise --corner tt,ss_cold`` and then
+``scripts/noise_shares.py`` on the tt plots). For comparison, the 4 uA photocurrent's own shot noise
+is 1.13 pA/rtHz.
+
+Cause: in band, every device whose current noise reaches vcap counts, and the filter refers it to
+the input one to one. The shares at 100 kHz came out as follows, input-referred, tt, fast range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share before
+     - pA/rtHz before
+     - Share after
+     - pA/rtHz after
+   * - z2 mirror (second z input, PMOS and NMOS)
+     - 15.4 %
+     - 2.96
+     - 11.5 %
+     - 2.32
+   * - input mirror
+     - 14.8 %
+     - 2.91
+     - 10.7 %
+     - 2.24
+   * - zn mirror (negative half of Ic)
+     - 14.3 %
+     - 2.86
+     - 11.1 %
+     - 2.28
+   * - GM1
+     - 12.7 %
+     - 2.70
+     - 15.3 %
+     - 2.68
+   * - GM2
+     - 12.6 %
+     - 2.69
+     - 15.2 %
+     - 2.67
+   * - divider 1
+     - 10.4 %
+     - 2.44
+     - 12.6 %
+     - 2.43
+   * - divider 2
+     - 10.3 %
+     - 2.43
+     - 12.5 %
+     - 2.42
+   * - Iout copies (xmfa, xmc1, the PMOS copies)
+     - 3.3 %
+     - 1.37
+     - 4.0 %
+     - 1.37
+   * - MF
+     - 2.5 %
+     - 1.20
+     - 3.1 %
+     - 1.20
+   * - bias
+     - 1.6 %
+     - 0.96
+     - 1.9 %
+     - 0.96
+   * - offset
+     - 1.3 %
+     - 0.85
+     - 1.5 %
+     - 0.85
+   * - lead resistor
+     - 0.6 %
+     - 0.58
+     - 0.7 %
+     - 0.58
+   * - total
+     -
+     - 7.56
+     -
+     - 6.85
+
+The six largest single devices were the self-cascode tops of the three NMOS mirrors (``xnzt``,
+``xnz2t``, ``xnint``, ``xnin2t``, ``xnot``, ``xno2t``), 4.2 to 4.3 % each, and 85 to 95 % of their
+noise at 100 kHz was flicker noise. At 2 x 1 um they had the smallest gate area in the signal path. At 1 kHz
+the same six devices carried 45 % of the noise. MF's copy ``xmfa`` and the diode ``xpx`` that feed
+the x inputs add almost nothing, because both chains see the same x and its noise cancels at
+balance. Each chain's own PMOS copy (``xpx1``, ``xpx2``) does not cancel.
+
+Integrated to 10 fc, MF is the largest share (12.7 % before, 15.0 % after). Its own drain noise and
+that of the offset's return unit (``xoff.xpret``, 2.9 %) reach the pin unfiltered.
+
+Three attempts, each judged by ``noise`` and ``first_order`` at tt:
+
+#. Every self-cascode top of the three NMOS mirrors at twice the length and twice the width (input and
+   z2 mirrors 4/2 um, zn mirror 16/2 um), so W/L and the operating point stay as they were and the
+   gate area is four times larger. 6.85 pA/rtHz at 100 kHz and 30.4 at 1 kHz. The feedback lag at
+   4 uA rose from 54.9 to 57.9 ns (110.4 to 116.0 ns at 0 uA, 50.3 to 53.0 ns at 6 uA) and the fast
+   cutoff from 704 to 718 kHz. The input and z2 tops alone gave 7.06 pA/rtHz and 56.3 ns. Kept.
+#. Lower gm in the input and z2 mirrors, which must stay alike so that their static errors cancel.
+   With the NMOS self-cascodes at 1 um width (1/2 and 1/8 um) the copies into the divider sum nodes
+   left saturation (``xnin2t`` at 0.273 V against a Vdsat of 0.289 V at tt), the cutoff fell to
+   653 kHz and the noise rose to 7.15 pA/rtHz. With the triode bottoms at 4/8 um it read 6.72 pA/rtHz
+   with 66.9 ns of lag, and with the PMOS diodes and copies at 6/6 um in place of 7.5/3 um 6.75 pA/rtHz
+   with 67.3 ns. The z2 mirror is inside the filter loop, so 2 % of noise cost 9 ns of lag. Not kept.
+#. The zn mirror at a higher overdrive in the same area (top 8/4 um and bottom 4/8 um): 6.65 pA/rtHz,
+   and with only the bottom at 4/8 um 6.69 pA/rtHz. The lag rose to 63.1 and 61.7 ns, and the static
+   gain from 1.0106 to 1.0153 and 1.0146 (``step``), because zn rose above vcap and the two halves of
+   Ic no longer see the same drain voltage. Not kept, because the lag and the deep-modulation peak
+   are both open already.
+
+With attempt 1 the other budgets hold at tt: supply 168.8 uA (168.5 before, ``idd``), cutoffs 718
+and 210 kHz (``ac``), THD -48.5 dB (-48.8), margin 60.1 deg (``stab``), static gain 1.0106
+(``step``), first-order shape -0.004 dB with no overshoot and no fast part (``first_order``). At
+ss_hot the cutoffs are 520 and 150 kHz (510 and 148 before) and at ff_cold 983 and 290 kHz, with C
+not yet centred again. The least headroom at ss_cold is 79.1 mV (``review_headroom``, 78.1 before).
+Over the 30 mismatch samples at tt the gain at fc/10 spans 0.879 to 1.144 on the fast range
+(sigma 4.43 %) and 0.868 to 1.141 on the slow range (4.54 %), against 0.875 to 1.147 and 0.872
+to 1.141 before (``signoff sim signoff/tavsqrtfilter.toml ac --corner tt``).
+
+What is left does not reach 4 pA/rtHz in the schematic blocks. The four gm_core instances together
+give 5.1 pA/rtHz at 100 kHz. MF, its copy into the z2 input and the lead resistor are set by the
+filter law and by C, and with them the floor is about 5.4 pA/rtHz. The largest devices inside gm_core
+are the isolator copies (12.5/2 um PMOS) and the quad's input diodes. Quieter isolators need longer
+PMOS, which costs the divider loop's margin (see the gain mismatch rounds above), and they are a change
+to the drawn cell. The budget stays open in ``signoff/pending``.

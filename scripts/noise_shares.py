@@ -132,7 +132,10 @@ def main(argv=None):
     try:
         _, vectors = read(args.raw)
         total, input_total, devices = device_noise(vectors, args.frequency)
-    except (RawFileError, NoisePlotError) as error:
+    except RawFileError as error:
+        print(f"noise_shares: {error}", file=sys.stderr)
+        return 1
+    except NoisePlotError as error:
         print(f"noise_shares: {args.raw}: {error}", file=sys.stderr)
         return 1
 

@@ -88,6 +88,7 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 | `make sim` | the filter at typical with gm_core extracted: the Bode plot, step response and wake-up in `doc/` |
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
+| `make noise` | the noise bench at tt and ss_cold, then each block's share of the noise at tt (`scripts/noise_shares.py`) |
 | `make table` | the results table above, from the last sign-off run |
 | `make layout` | `build/gds/gm_core.gds` from `layout/gm_core.py`; the GDS is built, never committed. `signoff run signoff/gm_core.toml` then checks it |
 | `make layout-png` | the picture `doc/gm_core_layout.png` of that layout, drawn by KLayout |
