@@ -303,7 +303,7 @@ transistor points beside them (``make record-thd`` and ``make record-tuning``, t
 ``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.8 uA p-p on a 4 uA input.
 
 The cutoff follows I0 more slowly than the sqrt(I0) law. The chains' lag and the lead resistor do not
-scale with I0, and the chains' small-signal slope falls as their currents rise (1.04 at 2 uA to 0.90
+scale with I0, and the chains' small-signal slope falls as their currents rise (1.05 at 2 uA to 0.92
 at 8 uA at tt), so the fast range is compressed most. The table gives the I0 range over which each
 cutoff stays within 10 % of sqrt(I0) drawn through its own value at 4 uA, with the input DC equal to
 I0 (``make record-tuning``, model and transistors at tt).
@@ -317,15 +317,14 @@ I0 (``make record-tuning``, model and transistors at tt).
      - Transistors at 2 and 8 uA
    * - fast
      - 2.8 to 5.7 uA
-     - +13.6 % at 2 uA, -15.7 % at 8 uA
-     - +12.9 %, -17.1 %
+     - +15.6 % at 2 uA, -16.8 % at 8 uA
+     - +14.4 %, -17.3 %
    * - slow
-     - 1 to 5.7 uA
-     - -13.4 % at 11.3 uA
-     - +3.1 %, -10.3 %
+     - 1 to 8 uA
+     - -12.6 % at 11.3 uA
+     - +2.6 %, -9.2 %
 
-On the slow range the model stays inside up to 8 uA (-8.4 %), but the transistors read -10.3 % there,
-so the range is stated up to 5.7 uA. Below 1 uA nothing was simulated.
+Below 1 uA nothing was simulated.
 
 .. image:: thd_amplitude.png
 
