@@ -21,6 +21,9 @@ NOT_SATURATED = [
     "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b",
     # the first-order top ties the second exported MF copy to vss, so it carries no current
     "*.xint.xmc2",
+    # wake-up flag: a comparator, its inverters and the switches and floors it opens once awake
+    "*.xint.xpw", "*.xint.xnw*", "*.xint.xiw*", "*.xint.xiz*", "*.xint.xip*", "*.xint.xpbr",
+    "*.xint.xnbr", "*.xint.xnbz", "*.xint.xhz1", "*.xint.xnx[stb]", "*.xint.xz[sf][12]",
 ]
 
 

@@ -17,7 +17,8 @@ iinz iinz 0 dc 4u
 xpdz iinz 0 photodiode
 xzero iinz ioutz i0z rngz pdz vddz 0 tavsqrtfilter
 voutz az ioutz 0
-xldz az vb output_load
+* the next stage sits on the same rail, so its node starts at 0 V with the filter's
+xldz az vddz output_load
 
 * power-down release at 2 us; held off until then, vcap starts at 0 V
 vddp vddp 0 {vdd}
@@ -37,5 +38,21 @@ set filetype=binary
 tran 2n 45u 0 10n uic
 write wake_slow.raw i(voutz) i(voutp)
 meas tran iz_end avg i(voutz) from=40u to=45u
+meas tran ip_end avg i(voutp) from=40u to=45u
+
+* bounds of the output from the start of the ramp and from release, to the end of the record
+meas tran iz_max max i(voutz) from=0 to=45u
+meas tran iz_min min i(voutz) from=0 to=45u
+meas tran ip_max max i(voutp) from=2u to=45u
+meas tran ip_min min i(voutp) from=2u to=45u
+
+* Every figure is computed from its measures, so a measure that fails voids the run.
+let final_zero_ua = iz_end*1e6
+let peak_zero_ua = iz_max*1e6
+let least_zero_ua = iz_min*1e6
+let final_pd_ua = ip_end*1e6
+let peak_pd_ua = ip_max*1e6
+let least_pd_ua = ip_min*1e6
+print final_zero_ua peak_zero_ua least_zero_ua final_pd_ua peak_pd_ua least_pd_ua
 .endc
 .end

@@ -1,5 +1,5 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
-.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss pb pd pdb
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold
 
 * photodiode input mirror, Iin into s1z
 xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
@@ -12,7 +12,7 @@ xnin2b nic2 nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 p
 
 * MF reads the capacitor plate behind the lead resistor, so the output carries no lead
 xmf mfd zc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ beta 180 uA/V2, gm 38 uS at 4 uA (lvt L6 tt)
-xswo iout pdb mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ power-down at the output
+xswo iout awake mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ output switch, closed once awake
 
 * copies on vcap: the feedback chain sees the lead
 xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs
@@ -24,6 +24,48 @@ xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.
 xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the first divider
 xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the second divider
 xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
+
+* wake-up flag: set once Imf reaches about two thirds of the z input, then held until power-down
+xpw wcmp nx rx vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ about a quarter of the nx current, so nx barely sees it
+xnwj wcmp waking wj vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ sinks only while waking, so the flag latches
+xnwz wj nin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ copy of the z input, the threshold: small, as nin is in the forward path
+xnwx wj nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ the x floor as xpw sees it
+xiw1p waking wcmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xiw1n waking wcmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+
+* flag held clear until nb, then pb, are up
+xizp nbz nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak: nbz falls once nb passes about 0.45 V
+xizn nbz nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnwd wcmp nbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xpbr pbr pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ a pb unit against 0.6 of an nb unit
+xnbr pbr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xnbz pbr nbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ pbr defined while powered down, so its inverter draws nothing
+xipp pbz pbr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xipn pbz pbr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xnwp wcmp pbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+
+* The GM cells stay dead until pb has settled, about 0.6 us after nb. The first divider is held off
+* until then, so GM1 cannot drive vcap while GM2 is unable to answer.
+xhz1 s1z pbr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* output switch, then offset return
+xiw2p awake waking vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak, into xcw: the output switch closes over about 200 ns
+xiw2n awake waking vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak
+xcw awake vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
+xiw3p hold awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ skewed low: the return turns on as the output switch starts to conduct
+xiw3n hold awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* x floor while waking: 2 uA through the Iout mirror keeps nx out of cut-off and both dividers off their rail
+xnxs nx waking nxj vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ open once awake
+xnxt nxj nb nxc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ two nb units: 2.2 uA
+xnxb nxc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ triode bottom
+
+* z floor while waking: 2 uA more into both divider sums, so neither z node rests at a rail while the
+* two chains still balance at Imf = Iin + Ioff
+xzs1 s1z waking zj1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ open once awake
+xzf1 zj1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ about 2 uA
+xzs2 s2z waking zj2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ open once awake
+xzf2 zj2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ about 2 uA
 
 * second z input, the same mirrors as the photodiode input
 xpz iz2 iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin

@@ -4,7 +4,6 @@
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vpdb pdb 0 {vdd}
 vpb pb 0 {vdd}
 vlo lo 0 0
 vhi hi 0 {vdd}
@@ -14,11 +13,16 @@ vs2z s2z 0 0.9
 vs2x s2x 0 0.9
 vzn zn 0 0
 
+* one nb unit, so the wake-up flag of each integrator sees its threshold and closes the output switch
+inb vdd nb dc 1u
+xnbt nb nb nbc 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnbb nbc nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
 * MF current against vcap, which is also the plate voltage at DC
 vzm zm 0 0.7
 voutm ioutm 0 0.9
 iinm iinm 0 dc 4u ac 1
-xm iinm z2m ioutm ninm zm z2m 0 s1z s1x s2z s2x zn lo vdd 0 pb pd pdb integrator
+xm iinm z2m ioutm ninm zm z2m 0 s1z s1x s2z s2x zn lo vdd 0 nb pb pd holdm integrator
 
 * vcap network at each operating point, fast and slow range
 $network
