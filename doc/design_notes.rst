@@ -595,3 +595,42 @@ filter law and by C, and with them the floor is about 5.4 pA/rtHz. The largest d
 are the isolator copies (12.5/2 um PMOS) and the quad's input diodes. Quieter isolators need longer
 PMOS, which costs the divider loop's margin (see the gain mismatch rounds above), and they are a change
 to the drawn cell. The budget stays open in ``signoff/pending``.
+
+Wake-up spike
+-------------
+
+Symptom: waking from a zero state or from power-down on a 4 uA input, the fast range's output peaked
+at 23.8 uA for about 0.2 us and rang, and swung to -16 uA during the supply ramp (``wake_fast`` at
+tt, before this change). Cause: while Iout is near zero, both dividers see x near zero, so the first
+one rails (q1 = z^2/x) and GM1 pours its full current into vcap while GM2, driven by the same
+starved x, has nothing to answer with. vcap overshoots until the chains recover. The negative swing
+came from the bench: the next stage sat on the bench supply while the filter's own rail ramped, so
+the pin pulled current back through it. The next stage now sits on the filter's rail, as it does on
+the chip.
+
+Fix: the wake is held inside the filter until its state is ready, with no clock. A flag per
+integrator compares a small copy of the nx current (xpw, about a quarter of MF's copy) with a copy
+of the z input (xnwz, off the input mirror's diode) plus the x floor. While the flag reads waking:
+
+- MF's output switch is open and the offset return is off, so the pin carries nothing;
+- 2 uA floors go into the x mirror (xnxt) and into both divider sums (xzf1, xzf2), which keeps both
+  dividers off their rails and the two chains in balance at Imf = Iin + Ioff;
+- the first divider's sum is held up (xhz1) until pb has settled, so GM1 cannot drive vcap before
+  GM2 can answer.
+
+Once MF's copy reaches about two thirds of the z input the flag latches awake, which opens the
+floors, closes the output switch over about 200 ns through a weak inverter into 0.2 pF, and then
+turns the offset return on. The flag is held clear until nb and then pb are up, and it is cleared
+only by power-down. The wake benches print the peak and the least output from release to the end.
+At tt, ss_cold, ff_hot, ff_cold and ss_hot, on both ranges, the output rises without overshoot (the
+peak equals the final value, 4.05 to 4.06 uA) and its least value is -0.006 to -0.022 uA. The wake
+times are 1.81 to 2.51 us on the fast range and 4.92 to 7.60 us on the slow range, longest at ss_hot
+(``signoff sim signoff/tavsqrtfilter.toml wake_fast`` and ``wake_slow`` at the five corners).
+``first_order`` (2 to 6 uA step) and ``deep_modulation`` read as before at tt, because the flag is
+latched in normal operation and the floors are open, and ``review_dark`` at ff_hot settles in
+0.84 us after 1 ms of dark. The flag's comparator, inverters and switches are left out of the
+headroom bench, since they switch by design.
+
+A bound on q was not tried. Any clamp must sit at 9 I0 (36 uA) or more so that a dark-to-6 uA
+step is not clipped, and the divider already saturates near 48 uA at tt (the model bench's fitted
+qmax), so such a clamp could not change the early drive much.

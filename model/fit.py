@@ -171,6 +171,7 @@ def main():
 
     # MF square law over the working range, and its weak-inversion slope two to three decades down
     mf = np.loadtxt(workdir / "mf_iv.txt", ndmin=2)
+    mf = mf[np.argsort(mf[:, 0])]
     v_mf, i_mf = mf[:, 0], np.abs(mf[:, 1])
     beta, vth = square_law_fit(v_mf, i_mf, 2.5e-6, 12e-6)
     thermal = BOLTZMANN_OVER_Q * (273.15 + float(os.environ["SIGNOFF_TEMP"]))
