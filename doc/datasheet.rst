@@ -259,34 +259,37 @@ Characteristics
      - Value
      - Run
    * - Supply current, fast range, 4 uA input
-     - 163 uA at tt
-     - ``signoff run``, ``idd``
+     - 169 uA at tt
+     - ``signoff sim ... idd --corner tt``
    * - Capacitance on vcap, fast range
-     - 6.9 pF at tt, of which the MIM is 6.6 pF
+     - 5.5 pF at tt, of which the MIM is 4.9 pF
      - ``signoff sim ... first_order --corner tt``
+   * - Magnitude above a single pole of the same cutoff, fc to 10 fc, fast range
+     - none at the five corners (worst -0.001 dB, at fc)
+     - ``signoff sim ... first_order``
    * - Phase at the -3 dB point, fast range
-     - -52.0 deg at tt, -47.3 to -57.7 deg over the four corners
+     - -68.4 deg at tt, -65.0 to -72.3 deg over the five corners (the forward chain's delay)
+     - ``signoff sim ... first_order``
+   * - Feedback chain lag at 0, 4 and 6 uA
+     - 100.5, 50.9 and 47.2 ns at tt; 43.7 (ff_cold) to 60.1 ns (ss_hot) at 4 uA
      - ``signoff sim ... first_order``
    * - Cutoff against sqrt(2 beta I0)/(2 pi C)
-     - 0.89 to 1.11 over the four corners
+     - 0.73 to 0.94 over the five corners
      - ``signoff sim ... first_order``
-   * - Fast-range attenuation at 3, 5 and 7 MHz
-     - -8.4, -9.7 and -11.6 dB at tt (a single pole at the same cutoff: -11.0, -15.2, -18.1 dB)
-     - ``make sim`` (``doc/bode_tt.png``)
    * - Step 2 to 6 uA, fast range
-     - no overshoot; about two thirds of the step within 0.1 us, the rest exponential
-     - ``make sim`` (``doc/step_tt.png``)
-   * - Output overshoot while waking up
-     - peaks at 23.8 uA for about 0.2 us with a 4 uA input, fast range
-     - ``make sim`` (``doc/wake_tt.png``)
+     - no overshoot, and no part of it ahead of a single pole at the same cutoff
+     - ``signoff sim ... first_order`` (``doc/step_tt.png``)
+   * - Output while waking up, 4 uA input, both ranges
+     - rises with no overshoot, least -0.02 uA, at the five corners
+     - ``signoff sim ... wake_fast``, ``wake_slow`` (``doc/wake_tt.png``)
    * - Static gain from 2 to 6 uA DC
-     - 1.020 to 1.014 at ss_cold
+     - 1.016 to 1.022 at ss_cold
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
    * - Settling after a range change, 2 to 6 uA DC
-     - within 0.75 us
+     - within 0.83 us, with a glitch of 0.25 uA at most
      - ``signoff sim ... review_rng_toggle --corner tt``
    * - Least saturation margin, ss_cold, 1.71 V, 2 to 6 uA
-     - 78 mV
+     - 79 mV
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
 
 The Bode plot shows both ranges at tt, and the step and wake-up are on the fast range. All three
@@ -350,35 +353,35 @@ deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noi
      - ss_cold, fast
      - ss_cold, slow
    * - Cutoff fc
-     - 718 kHz
-     - 210 kHz
-     - 650 kHz
-     - 197 kHz
+     - 913 kHz
+     - 234 kHz
+     - 825 kHz
+     - 219 kHz
    * - Input-referred density at 1 kHz
      - 30.4 pA/rtHz
      - 30.4 pA/rtHz
      - 33.4 pA/rtHz
      - 33.4 pA/rtHz
    * - Input-referred density at 100 kHz
-     - 6.85 pA/rtHz
+     - 6.86 pA/rtHz
      - 6.90 pA/rtHz
      - 7.09 pA/rtHz
-     - 7.14 pA/rtHz
+     - 7.13 pA/rtHz
    * - Output noise, 100 Hz to fc
-     - 5.44 nA rms
-     - 3.62 nA rms
-     - 5.47 nA rms
-     - 3.78 nA rms
+     - 5.96 nA rms
+     - 3.74 nA rms
+     - 5.96 nA rms
+     - 3.89 nA rms
    * - Output noise, 100 Hz to 10 fc
-     - 8.02 nA rms
-     - 4.83 nA rms
-     - 7.84 nA rms
-     - 4.90 nA rms
+     - 9.01 nA rms
+     - 5.02 nA rms
+     - 8.75 nA rms
+     - 5.08 nA rms
    * - Dynamic range, 4 uA p-p against the noise to 10 fc
-     - 44.9 dB
-     - 49.3 dB
-     - 45.1 dB
-     - 49.2 dB
+     - 43.9 dB
+     - 49.0 dB
+     - 44.2 dB
+     - 48.9 dB
 
 In band, the noise is the current noise that reaches vcap from the devices in the loop. At 100 kHz
 and tt, the four gm_core instances carry 56 % of it, the integrator's three mirrors (input, second z
@@ -707,7 +710,9 @@ Open items
 ----------
 
 Several design budgets that are tighter than the specification's limits are not met, and
-``signoff/pending`` lists each with its figure. The fast wake-up takes up to 2.9 us against a
-budget of 2.5 us and overshoots to six times its final value. The output peaks up to 0.1 uA above
-the input on deep modulation, from the static gain. The level shift and the single-cell GM law miss
-their budgets, while the whole chain meets its static gain and THD.
+``signoff/pending`` lists each with its figure: the feedback lag (50.9 ns against 40 ns), the noise
+(6.86 pA/rtHz against 4), the fast wake at ss_hot (2.51 us against 2.5 us), the output's small
+excursion above the input on deep modulation, the level shift and the single-cell GM law. The two
+gain mismatch rows of the specification are also open, at 0.833..1.161 and 0.840..1.148 over the 30
+samples, because the variance of the four gm_core instances is near the limit (see the design
+notes).

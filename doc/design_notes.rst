@@ -634,3 +634,31 @@ headroom bench, since they switch by design.
 A bound on q was not tried. Any clamp must sit at 9 I0 (36 uA) or more so that a dark-to-6 uA
 step is not clipped, and the divider already saturates near 48 uA at tt (the model bench's fitted
 qmax), so such a clamp could not change the early drive much.
+
+Gain mismatch, fourth round
+---------------------------
+
+Symptom: after the integrator split, the lag changes and the wake-up flag, the 30 samples at tt
+read 0.833..1.161 on the fast range and 0.840..1.148 on the slow one (sigma 5.5 and 5.1 %), and
+both locked rows miss (``signoff sim signoff/tavsqrtfilter.toml ac --corner tt``, gm_core
+extracted). Each change of the netlist hands the devices other samples, and over this round the
+30-sample sigma moved between 4.5 and 5.5 %. With 60 samples it is 4.5 and 4.4 % on the extracted
+run, against 4.2 and 3.7 % for the last signed-off circuit and 4.1 and 4.3 % on the schematic. So
+the true sigma sits near 4.4 %, and a 30-sample estimate crosses the 5 % that the rows allow about
+as often as not. Attempts:
+
+#. Each device group outside gm_core switched off in turn (``mult=10000``, which enters only the
+   kit's mismatch term) on the extracted run: the zn mirror, the bias, the Iout copies, the input
+   and z2 mirrors, the divider output pair and the offset units. None lowered both sigmas by more
+   than 0.45 points, so there is no lever outside gm_core.
+#. Isolator shunt and copy at 37.5/3 and 18.75/3 um (2.25 times the area), schematic, 60 samples:
+   sigma 3.45 and 3.62 % against 3.9 and 3.94 %, but the isolator loop's margin fell to 48.7 deg at
+   tt against the 55 deg budget. Not kept.
+#. The current balance on d3 (the follower bias, the sink and its diode and source) switched off,
+   schematic, 60 samples: 4.06 and 4.22 % against 4.05 and 4.28 %. That is not where the variance
+   is.
+
+The variance is spread over the shifters, their sources and the isolators of all four gm_core
+instances. Lowering it means redrawing gm_core with larger shifter units and isolators while
+keeping the loops' margins, which was not done here. Both rows are in ``signoff/pending`` with
+their figures.

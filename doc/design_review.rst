@@ -4,7 +4,8 @@ Design review
 The plan of tavsqrtfilter was reviewed before any design work by reading the specification, the plan
 and the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found
 (R1 to R8). The first cut was then read and measured as a whole (netlists, waveforms, the sign-off
-run, three crossings), which found ten more (R9 to R18). The table gives each failing case, how severe it is, what the design does about it and the
+run, three crossings), which found ten more (R9 to R18). The built filter and the plan of the second-order
+section were then read as a user of an anti-alias stage would, which found nine more (R19 to R27). The table gives each failing case, how severe it is, what the design does about it and the
 test or run that covers it. Figures name the run that made them: ``signoff sim
 signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
 ``signoff run``.
@@ -129,8 +130,9 @@ and minor where a bench or budget contradicted itself.
      - Quad and integrator mirrors longer where the speed allowed. A variance study by device group
        (``scripts/variance_study.py``) guided the attempts recorded in the design notes.
      - ``signoff run``, 30 samples at tt, gm_core extracted: 0.888..1.119 fast (sigma 3.85 %) and
-       0.892..1.109 slow (sigma 3.6 %). Both rows are met. The pooled sigma is 3.7 %, just over the
-       budget of about 3.5 %.
+       0.892..1.109 slow (sigma 3.6 %) at the last sign-off before R19 to R27. With the changes for
+       them, the same 30 samples read 0.833..1.161 and 0.840..1.148 (sigma 5.5 and 5.1 %), so both
+       rows are open in ``signoff/pending``. 60 samples give 4.5 and 4.4 % on the extracted run.
    * - R12
      - major
      - The shifter's output sink left saturation at ss_cold with 2 uA input (-34.5 mV).
@@ -186,3 +188,71 @@ and minor where a bench or budget contradicted itself.
        input.
      - ``review_rng_toggle`` at tt with 2, 4 and 6 uA DC: settles to 1 % within 0.75, 0.23 and 0.19 us
        of either change (3.0 us at 2 uA before). Met.
+   * - R19
+     - major
+     - The lead zero left a shelf in the stopband: -9.7 dB at 5 MHz where a single pole at the same
+       cutoff gives -15.2 dB, and two thirds of a 2 to 6 uA step within 0.1 us.
+     - MF reads the capacitor plate below the lead resistor, and only the copies that feed the chains
+       sit on vcap, so the lead acts inside the loop alone. C and the bank were re-centred for the
+       forward chain's lag, which the output now shows.
+     - ``first_order`` at the five corners: magnitude at or below a single pole of the same cutoff
+       from fc to 10 fc (worst -0.002 dB), no overshoot, no part of the step ahead of the single pole.
+       Met.
+   * - R20
+     - major
+     - Every wake-up spiked: 23.8 uA on a 4 uA input at tt, and -16 uA at the supply ramp.
+     - A wake-up flag per integrator keeps the output switch open and the offset return off, with
+       2 uA floors on the x and z inputs, until MF's copy reaches the z input. It latches with no
+       clock and is cleared by power-down. The next stage in the zero-state bench sits on the
+       filter's rail.
+     - ``wake_fast`` and ``wake_slow`` at the five corners: no overshoot (the peak is the final value),
+       least output -0.006 to -0.022 uA. Wake times 1.81 to 2.51 us fast and 4.92 to 7.60 us slow.
+       Met, with the fast wake at ss_hot 0.01 us over its 2.5 us budget (in ``signoff/pending``).
+   * - R21
+     - major
+     - No noise figure was stated.
+     - The ``noise`` bench (``make noise``) and a datasheet section. The self-cascode tops of the
+       three integrator mirrors are four times larger against their flicker noise.
+     - ``noise`` at tt: 6.86 pA/rtHz at 100 kHz (7.56 before), 30.4 at 1 kHz, 9.0 nA rms to 10 fc,
+       43.9 dB of dynamic range on the fast range. The four gm_core instances carry 56 % of the
+       in-band noise, so the 4 pA/rtHz budget stays open in ``signoff/pending``.
+   * - R22
+     - minor
+     - The fast range's tuning law was compressed.
+     - No change to the law. The datasheet states the I0 range over which each cutoff follows
+       sqrt(I0) within 10 %.
+     - ``make record-tuning`` at tt: fast range 2.8 to 5.7 uA (transistors +14.4 % at 2 uA and -17.3 %
+       at 8 uA), slow range 1 to 8 uA. The lag and the lead do not scale with I0.
+   * - R23
+     - critical
+     - The plan's lag budget had no route, and the lag grows at the offset floor.
+     - The lead moved into the feedback path (R19). The divider's 0.8 pF became 0.6 pF with a 15 kohm
+       series resistor. Other attempts are in the design notes.
+     - ``first_order``: feedback lag 50.9 ns at tt and 4 uA (54.9 ns before), 100.5 ns at Iin = 0 and
+       47.2 ns at 6 uA, printed at every corner. The 40 ns budget stays open in ``signoff/pending``.
+   * - R24
+     - major
+     - The second-order section's capacitors were sized for an ideal section.
+     - The section will size CA and CB from the lag figures that ``first_order`` prints.
+     - Not run yet: the section is not built.
+   * - R25
+     - major
+     - The supply doubles in the second-order section.
+     - The first-order filter keeps its supply at or under 190 uA at tt.
+     - ``idd`` at tt: 169.4 uA. Met for the first-order filter. The section itself is not built yet.
+   * - R26
+     - major
+     - A bound of a few I0 on the divider output would clip specified signals.
+     - No bound on q. The wake is held by the flag of R20 instead, which is open in normal operation.
+     - ``first_order`` (2 to 6 uA step) and ``deep_modulation`` at tt read as before the flag. Met.
+   * - R27
+     - critical
+     - One exported MF copy tied to two diodes splits in half, and an offset source in every
+       integrator starves the lossless one.
+     - The integrator takes its second z input from a port iz2 and exports two MF copies as single
+       lvt units, one for each load. The offset source and its return are their own cell, placed once
+       in the top. The first-order top ties one copy to iz2 and parks the other at zero drain voltage.
+     - Every row of the first-order filter is met with the split cell but the two gain mismatch rows
+       (see R11 and ``signoff/pending``). The section's function rows, its dark bench and the fault
+       of the doubly tied copy are not run yet.
+

@@ -101,13 +101,11 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 list. The sign-off also plants three faults and checks that each is caught: a copy of the
 negative-half mirror drawn at twice its width (`tests/faults/zn_mirror_ratio.patch`, caught by the
 typical gain row), MF and its copies drawn at 4 um instead of 6 um (`tests/faults/mf_length.patch`,
-aimed at the fast cutoff row at ff_cold), and a strap in the layout script that ties M3's drain to
+caught by the fast cutoff row at ff_cold), and a strap in the layout script that ties M3's drain to
 M4's (`tests/faults/gm_core_drain_strap.patch`, caught by LVS). On a patched copy the MF fault moves
-the model's fitted beta from 180 to 262 uA/V2 and its fast cutoff from 701 to 828 kHz at tt
-(`signoff sim ... model --corner tt`). The transistors' fast cutoff at ff_cold rises from 963 to
-1135 kHz (`signoff sim ... ac --corner ff_cold --samples 0`). That is still inside the row's window
-while the fast cutoff sits at 704 kHz at tt, so the row catches the fault only once C is re-centred
-and puts ff_cold above about 1190 kHz.
+the model's fitted beta from 180 to 262 uA/V2 and its fast cutoff from 907 to 1071 kHz at tt
+(`signoff sim ... model --corner tt`), and the transistors' fast cutoff at ff_cold from 1244 to
+1461 kHz, over the row's 1400 kHz (`signoff sim ... ac --corner ff_cold --samples 0`).
 
 ## Layout of the repository
 
