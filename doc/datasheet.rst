@@ -90,7 +90,7 @@ Specification figures
 ---------------------
 
 Every row of the tavsqrtfilter specification, from the last whole sign-off run
-(``signoff run signoff/tavsqrtfilter.toml``) at tt, ss_cold, ff_hot and ff_cold. The source column
+(``signoff run signoff/tavsqrtfilter.toml``) at tt, ss_cold, ff_hot, ff_cold and ss_hot. The source column
 says what was simulated: the schematic filter with gm_core extracted, or the model against it. The
 margin is the distance of the worst figure from its limit, in the row's unit, and for the mismatch
 rows that of the mean plus or minus three sigma. ``make table`` writes this table from signoff's
@@ -110,135 +110,135 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - Source
    * - function_tt
      - 0.9..1.1 A/A
-     - 1.008
-     - 1.008 (tt)
-     - 0.0915 A/A
+     - 1.011
+     - 1.011 (tt)
+     - 0.08942 A/A
      - met
      - schematic, gm_core extracted
    * - function
      - 0.9..1.1 A/A
-     - 1.008
-     - 1.014 (ss_cold)
-     - 0.08624 A/A
+     - 1.011
+     - 1.018 (ss_cold)
+     - 0.08232 A/A
      - met
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 879
-     - 1259 (ff_cold)
-     - 140.8 kHz
+     - 912.6
+     - 664.8 (ss_hot)
+     - 64.84 kHz
      - met
      - schematic, gm_core extracted
    * - cutoff_slow
      - 150..350 kHz
-     - 216
-     - 300.5 (ff_cold)
-     - 49.52 kHz
+     - 233.6
+     - 166.8 (ss_hot)
+     - 16.84 kHz
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast
      - 0.9..1.1 A/A
-     - 0.9978
-     - 0.9957 (ff_hot)
-     - 0.09568 A/A
+     - 1
+     - 1.008 (ss_cold)
+     - 0.09214 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow
      - 0.9..1.1 A/A
-     - 0.9983
-     - 0.9959 (ff_hot)
-     - 0.09595 A/A
+     - 1
+     - 1.008 (ss_cold)
+     - 0.09225 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 1.004
-     - 1.004 +- 0.1154 (30 samples)
-     - 0.03097 A/A
-     - met
+     - 0.9973
+     - 0.9973 +- 0.1641 (30 samples)
+     - -0.01679 A/A
+     - pending
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 1.001
-     - 1.001 +- 0.1086 (30 samples)
-     - 0.04093 A/A
-     - met
+     - 0.9942
+     - 0.9942 +- 0.1539 (30 samples)
+     - -0.009655 A/A
+     - pending
      - schematic, gm_core extracted
    * - thd
      - <= -40 dB
-     - -50.14
-     - -46.36 (ff_cold)
-     - 6.363 dB
+     - -48.72
+     - -46.13 (ff_cold)
+     - 6.132 dB
      - met
      - schematic, gm_core extracted
    * - thd_stretch (stretch)
      - <= -46 dB
-     - -43.35
-     - -43.35 (tt)
-     - -2.654 dB
+     - -42.11
+     - -42.11 (tt)
+     - -3.891 dB
      - missed
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
-     - 2.419
-     - 2.886 (ss_cold)
-     - 2.114 us
+     - 2.118
+     - 2.51 (ss_hot)
+     - 2.49 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.29
-     - 2.852 (ss_cold)
-     - 2.148 us
+     - 2.107
+     - 2.503 (ss_hot)
+     - 2.497 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 5.106
-     - 5.894 (ss_cold)
-     - 14.11 us
+     - 5.998
+     - 7.605 (ss_hot)
+     - 12.4 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 4.99
-     - 5.859 (ss_cold)
-     - 14.14 us
+     - 5.99
+     - 7.599 (ss_hot)
+     - 12.4 us
      - met
      - schematic, gm_core extracted
    * - idd_active
      - <= 400 uA
-     - 162.7
-     - 162.7 (tt)
-     - 237.3 uA
+     - 169.4
+     - 169.4 (tt)
+     - 230.6 uA
      - met
      - schematic, gm_core extracted
    * - idd_powerdown
      - <= 500 nA
-     - 0.9365
-     - 160.6 (ff_hot)
-     - 339.4 nA
+     - 0.9688
+     - 160.8 (ff_hot)
+     - 339.2 nA
      - met
      - schematic, gm_core extracted
    * - stability
      - >= 45 deg
-     - 60.18
-     - 59.02 (ff_cold)
-     - 14.02 deg
+     - 60.14
+     - 57.06 (ff_cold)
+     - 12.06 deg
      - met
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.623
-     - 1.349 (ff_cold)
-     - 3.651 %
+     - 0.601
+     - 0.703 (ff_hot)
+     - 4.297 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.013
-     - 0.178 (ff_cold)
-     - 4.822 %
+     - 0.13
+     - 0.147 (ss_hot)
+     - 4.853 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -294,6 +294,9 @@ Characteristics
 
 The Bode plot shows both ranges at tt, and the step and wake-up are on the fast range. All three
 come from ``make sim`` with gm_core extracted.
+The power-down trace of the wake-up plot starts with a spike at 0 us. That is the bench starting
+from every node at 0 V with the supply already up, before power-down has taken hold, and the wake
+figures of that instance are taken from the release at 2 us.
 
 .. image:: bode_tt.png
 
@@ -496,139 +499,139 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
    * - ``beta``
      - MF beta
      - uA/V2
-     - 180.1
-     - 232.9
-     - 135.9
-     - 240.6
-     - 131
+     - 180.5
+     - 233.8
+     - 136.1
+     - 241
+     - 131.5
    * - ``vth``
      - MF threshold
      - mV
-     - 417.4
+     - 417.5
      - 474.9
-     - 350
+     - 350.1
      - 436.8
-     - 387.7
+     - 387.9
    * - ``nslope``
      - MF weak-inversion slope factor
      -
      - 1.393
      - 1.479
-     - 1.335
+     - 1.334
      - 1.474
-     - 1.338
+     - 1.337
    * - ``kslope``
      - chain slope exponent
      -
-     - 0.9906
-     - 0.9291
-     - 1.025
-     - 1.05
-     - 0.9258
+     - 0.9983
+     - 0.9407
+     - 1.03
+     - 1.055
+     - 0.9354
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.05051
-     - -0.1892
-     - -0.04649
-     - -0.03296
-     - -0.1619
+     - -0.04522
+     - -0.1893
+     - -0.04276
+     - -0.02997
+     - -0.1629
    * - ``ioff_ratio``
      - offset current over I0
      -
-     - 0.4825
-     - 0.4857
-     - 0.4773
-     - 0.4876
-     - 0.4768
+     - 0.4843
+     - 0.4914
+     - 0.4782
+     - 0.4886
+     - 0.48
    * - ``qmax``
      - divider ceiling
      - uA
-     - 47.38
-     - 34.81
-     - 59.64
-     - 62.67
-     - 36.15
+     - 52.04
+     - 38.47
+     - 64.39
+     - 67.29
+     - 41.05
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
-     - 5.309
-     - 5.324
-     - 5.156
-     - 6.322
-     - 4.375
+     - 6.355
+     - 6.626
+     - 5.932
+     - 7.364
+     - 5.347
    * - ``q_ff``
      - input-path lag, Q
      -
-     - 0.6965
-     - 0.6953
-     - 0.7093
-     - 0.7042
-     - 0.6964
+     - 0.6566
+     - 0.6291
+     - 0.6891
+     - 0.6752
+     - 0.6448
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 4.323
-     - 4.372
-     - 4.17
-     - 5.053
-     - 3.635
+     - 4.818
+     - 5
+     - 4.526
+     - 5.518
+     - 4.123
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6955
-     - 0.6971
-     - 0.7036
-     - 0.7034
-     - 0.6944
+     - 0.6787
+     - 0.6627
+     - 0.698
+     - 0.6936
+     - 0.668
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.2887
-     - 0.2661
-     - 0.2909
-     - 0.2865
-     - 0.2526
+     - 0.3111
+     - 0.2837
+     - 0.3055
+     - 0.3048
+     - 0.2648
    * - ``cint``
      - integrating capacitor
      - pF
-     - 6.811
-     - 7.602
-     - 6.055
-     - 6.059
-     - 7.596
+     - 5.111
+     - 5.707
+     - 4.549
+     - 4.553
+     - 5.702
    * - ``rlead``
      - lead resistor
      - kohm
-     - 9.881
-     - 10.69
-     - 9.034
-     - 8.582
-     - 11.26
+     - 11.31
+     - 12.18
+     - 10.28
+     - 9.765
+     - 12.82
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.5741
-     - 0.5914
-     - 0.5685
-     - 0.5789
-     - 0.5752
+     - 0.5845
+     - 0.5966
+     - 0.5714
+     - 0.5823
+     - 0.58
    * - ``cbank``
      - slow-range bank
      - pF
-     - 19.95
-     - 22.32
-     - 17.69
-     - 17.7
-     - 22.32
+     - 18.93
+     - 21.18
+     - 16.79
+     - 16.79
+     - 21.18
    * - ``rbank``
      - bank resistor and switch
      - kohm
-     - 3.405
-     - 3.848
-     - 3.035
-     - 2.818
-     - 4.105
+     - 3.069
+     - 3.484
+     - 2.722
+     - 2.529
+     - 3.716
    * - ``betain``
      - input diode beta
      - uA/V2
@@ -649,8 +652,8 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
      - input node capacitance
      - pF
      - 0.2019
-     - 0.2032
-     - 0.1988
+     - 0.2031
+     - 0.1987
      - 0.2068
      - 0.1965
    * - ``beta0``
@@ -672,13 +675,13 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
    * - ``idd_ratio``
      - supply current over I0
      -
-     - 41.12
-     - 40.68
-     - 41.55
-     - 40.93
-     - 41.34
+     - 41.35
+     - 40.97
+     - 41.81
+     - 41.16
+     - 41.59
 
-Run: signoff sim signoff/tavsqrtfilter.toml model --corner CORNER, one corner at a time, 2026-12-24
+Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
 
 .. end of model parameters
 
@@ -696,15 +699,16 @@ Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
--48.6 dB against -48.8 dB from the transistors, and at 6.4 uA p-p -41.4 dB against -42.3 dB
-(``make record-thd``), so it is pessimistic by 0.2 to 0.8 dB. Its cutoff at tt is within 1.4 % of
-the transistors' on the fast range and 2.3 % on the slow range at I0 = 2, 4 and 8 uA (``make
+-48.5 dB against -48.8 dB from the transistors, and at 6.4 uA p-p -41.4 dB against -42.2 dB
+(``make record-thd``), so it is pessimistic by 0.3 to 0.8 dB. Its cutoff at tt is within 0.7 % of
+the transistors' on the fast range and 1.8 % on the slow range at I0 = 2, 4 and 8 uA (``make
 record-tuning``). The level laws are fitted from 2 to 8 uA with the input equal to I0. At ss_cold
 the chains' slope drops from 0.93 at 4 uA to 0.58 at 8 uA (0.63 at ss_hot), and a single power law
 fits those corners poorly away from 4 uA. Both inputs of the second chain take the feedback path's
 lag, although the transistors bring its z through its own diode at ``iz2``. The fitted section
 stands for the sum. The model has no mismatch, noise or divider slewing, and its wake-up has not
-been compared with the transistors'.
+been compared with the transistors'. It has no wake-up flag either: its output follows vcap from
+the first instant.
 
 Open items
 ----------

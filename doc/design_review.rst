@@ -87,13 +87,14 @@ and minor where a bench or budget contradicted itself.
      - major
      - The loop's inner poles and the gate capacitance on vcap move the cutoff; a model of beta, Vth
        and the DSM scale alone misses the 5 % model row.
-     - C counts the whole capacitance on vcap (6.9 pF at tt with the gates). The lag of the inner
+     - C counts the whole capacitance on vcap (5.5 pF at tt with the gates). The lag of the inner
        poles is cancelled by the lead resistor of R9 rather than hidden in a larger C. The slow range
-       adds three equal MIM units.
+       adds a bank of three equal MIM units.
      - ``first_order`` (see R9) replaced the first cut's ``review_poles``, where the cutoff was 1.60
-       times gm(MF)/(2 pi C_vcap). Now it is 0.89 to 1.11 times sqrt(2 beta I0)/(2 pi C_vcap)
-       over the four corners. ``ac`` (locked rows): fast cutoff 800 to 1259 kHz, slow 202 to
-       300 kHz, met. The model's lag terms come with the model.
+       times gm(MF)/(2 pi C_vcap). Now it is 0.73 to 0.94 times sqrt(2 beta I0)/(2 pi C_vcap)
+       over the five corners, lower than 1 because the output carries the forward chain's lag (R19).
+       ``ac`` (locked rows): fast cutoff 665 to 1245 kHz, slow 167 to 322 kHz, met. The model's lag
+       terms come with the model.
    * - R8
      - minor
      - A GM-law budget over 1 to 16 uA contradicts the shift budget and the headroom.
@@ -118,12 +119,12 @@ and minor where a bench or budget contradicted itself.
    * - R10
      - major
      - The fast cutoff left its window at cold with low capacitors (1739 kHz at ff, 1.89 V, -20 C).
-     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. C sits at 6.6 pF of MIM, which centres the
-       four corners. ff_cold is a locked corner.
-     - ``signoff run``: 800 to 1259 kHz fast and 202 to 300 kHz slow over the four corners, inside
-       650..1300 and 165..325. ``make crossings``: every locked row met at the eleven crossings
-       (``doc/crossings.rst``), but ss_hot reads 612 and 153 kHz, under the budget windows. That
-       stays open in ``signoff/pending``.
+     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. After R19, C is 4.9 pF of MIM and the slow
+       range's bank 3.8 C, which centres the five locked corners. ff_cold and ss_hot are locked
+       corners.
+     - ``signoff run``: 665 to 1245 kHz fast and 167 to 322 kHz slow over the five corners, inside
+       650..1300 and 165..325. ``make crossings``: every locked row met at the ten other crossings,
+       with 707 to 1153 kHz and 186 to 283 kHz (``doc/crossings.rst``). Met.
    * - R11
      - major
      - Gain mismatch of the slow-range instance missed (mean - 3 sigma 0.823, sigma 5.2 %).
@@ -160,7 +161,7 @@ and minor where a bench or budget contradicted itself.
      - The divider loops are opened outside the cell, at gm_core's y port, around the extracted cell.
        The isolator loops are opened in schematic copies of the GM cells. gm_core's own step row judges
        the drawn cell.
-     - ``stab`` (locked row): least margin 59.0 deg at ff_cold. ``gm_core_step`` on the extracted cell:
+     - ``stab`` (locked row): least margin 57.1 deg at ff_cold. ``gm_core_step`` on the extracted cell:
        overshoot 9.5, 8.0 and 9.8 % at tt, ss_cold and ff_hot (limit 10 %).
    * - R16
      - major
@@ -170,12 +171,12 @@ and minor where a bench or budget contradicted itself.
        I0 times the MF current. The lags are fitted from the filter built from its blocks with vcap
        held for ac, at 2, 4 and 8 uA, gm_core extracted, weighted to the band around the cutoff.
        The lead resistor of R9 is in the model as Rlead in series with C.
-     - ``model`` in ``signoff run``: model_cutoff_fast 0.51 to 1.35 % and model_cutoff_slow 0.006 to
-       0.18 % over the four corners, k from 0.928 (ss_cold) to 1.046 (ff_cold). The model's THD
-       against ``thd`` at 4 uA p-p and tt is printed by ``make record-thd``: -49.0 against -50.1 dB, and -41.7 against -43.3 dB at 6.4 uA
-       p-p. The model is pessimistic because its only distortion is the fitted slope law. With k
-       following the currents, its cutoff is within 1.4 % of the transistors' at 2, 4 and 8 uA
-       (``make record-tuning``).
+     - ``model`` in ``signoff run``: model_cutoff_fast 0.32 to 0.70 % and model_cutoff_slow 0.09 to
+       0.15 % over the five corners, with MF on the capacitor plate and the copies on vcap. Before
+       that change, the four corners read 0.51 to 1.35 % and 0.18 % or less. The model's THD
+       against ``thd`` at 4 uA p-p and tt is printed by ``make record-thd``: -48.5 against -48.8 dB,
+       and -41.4 against -42.2 dB at 6.4 uA p-p. Its cutoff is within 1.8 % of the transistors' at
+       2, 4 and 8 uA on both ranges (``make record-tuning``).
    * - R17
      - minor
      - The datasheet said the capacitor keeps its charge in power-down.
