@@ -403,7 +403,8 @@ loop, GM2 and the zn mirror. Attempts, each judged by ``first_order`` and ``stab
    The variance study (``make variance``, schematic) gives the zn mirror 9 % of the gain variance
    at 4 um, and half the area doubles that, so this was not kept.
 
-The lag is now 47.8 ns at tt and 4 uA (``first_order`` at tt). The least loop margin is 56.9 deg at ff_cold
+The lag was then 47.8 ns at tt and 4 uA. The quieter mirror tops of the noise work (see below)
+raised it to 50.9 ns, and 43.7 to 60.1 ns over the five corners (``first_order`` at each corner). The least loop margin is 56.9 deg at ff_cold
 (``stab``). The remaining lag sits in the divider loop (about 25 ns near its 6 MHz crossover), the
 quad's input diodes with 29 um2 gates, and the mirror nodes. Shorter quad lengths are the next
 step and would need the mismatch study and the drawn cell redone. The budget stays open in
@@ -445,7 +446,10 @@ beta moves from 180.1 to 261.5 uA/V2 and its fast cutoff from 701 to 828 kHz at 
 833 kHz). Cause: the split integrator, with MF on the plate, took the fast cutoff from 879 to 704 kHz
 at tt, and C has not been re-centred yet. Fix: none in the model. The patch lifts the fast cutoff by 18 %
 at ff_cold, so the row catches it there once C puts ff_cold above about 1190 kHz. Any C that brings
-ss_hot up to the budget of 650 kHz does that, because ff_cold sits 1.89 times above ss_hot.
+ss_hot up to the budget of 650 kHz does that, because ff_cold sits 1.89 times above ss_hot. With C
+re-centred the patched copy reads 1461 kHz at ff_cold (``signoff sim signoff/tavsqrtfilter.toml ac
+--corner ff_cold --samples 0``), and the sign-off's fault check catches it.
+
 Headroom bench reads the unused MF copy
 ---------------------------------------
 
