@@ -404,7 +404,7 @@ loop, GM2 and the zn mirror. Attempts, each judged by ``first_order`` and ``stab
    at 4 um, and half the area doubles that, so this was not kept.
 
 The lag was then 47.8 ns at tt and 4 uA. The quieter mirror tops of the noise work (see below)
-raised it to 50.9 ns, and 43.7 to 60.1 ns over the five corners (``first_order`` at each corner). The least loop margin is 56.9 deg at ff_cold
+raised it to 50.9 ns, and 43.7 to 60.1 ns over the five corners (``first_order`` at each corner). The least loop margin is 57.1 deg at ff_cold
 (``stab``). The remaining lag sits in the divider loop (about 25 ns near its 6 MHz crossover), the
 quad's input diodes with 29 um2 gates, and the mirror nodes. Shorter quad lengths are the next
 step and would need the mismatch study and the drawn cell redone. The budget stays open in
