@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review noise crossings variance sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending sim review noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -64,9 +64,16 @@ crossings:
 	$(PYTHON) scripts/crossings.py > build/crossings.rst; status=$$?; \
 		test -s build/crossings.rst && cp build/crossings.rst doc/crossings.rst; exit $$status
 
-# share of the gain variance by device group, 30 samples at tt, schematic
+# share of the gain variance by device group, 60 samples at tt, schematic
 variance:
 	$(PYTHON) scripts/variance_study.py --jobs 3
+
+# each device's share of the gain variance from gate offsets at tt, schematic and gm_core extracted
+sensitivity: layout
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --schematic --out build/sensitivity/schematic
+	$(PYTHON) scripts/mismatch_sens.py build/sensitivity/schematic/spec/ac/tt --jobs 6
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --out build/sensitivity/extracted
+	$(PYTHON) scripts/mismatch_sens.py build/sensitivity/extracted/spec/ac/tt --jobs 6
 
 # gm/ID tables, committed with their generator
 sizing:

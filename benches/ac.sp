@@ -4,6 +4,10 @@
 .include ../cells/gm_core_load.spice
 .include fixture.spice
 
+* The wake flag is a latch. The operating point starts it in its awake state, as in normal operation,
+* so that a hard convergence cannot leave it half set.
+.nodeset v(xfast.xint.waking)=0 v(xslow.xint.waking)=0
+
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
 vpd pd 0 0

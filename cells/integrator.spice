@@ -83,12 +83,12 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=10.4  $ about 10.4 kohm: RC near the feedback chain's lag of 51 ns
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6  $ 4.9 pF: fast cutoff centred on the corners
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l=10.4  $ xrz scaled by the bank, so the slow range keeps the same lead
-xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56  $ slow range: three units, 3.8 C in all, as the forward lag costs the fast range more
-xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56  $ slow range
-xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56  $ slow range
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=8.4  $ about 8.4 kohm: RC of 47 ns against 58 ns of lag, as a full lead lifts the stopband at ff_cold
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3  $ 5.5 pF: fast cutoff centred on the corners
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l=8.4  $ xrz scaled by the bank, so the slow range keeps the same lead
+xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range: three units, 3.6 C in all, as the forward lag costs the fast range more
+xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range
+xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range
 
 * range switch, and the plate held at a replica of vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold

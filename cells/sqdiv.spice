@@ -6,7 +6,7 @@ xmq yq z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6  
 xmq2 q z rq vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.1 as=4.1 pd=28.6 ps=28.6  $ copy of Mq
 xswq rq pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down
 xrch z zch vdd sky130_fd_pr__res_high_po w=0.35 l=15  $ about 15 kohm: zero near the divider loop's crossover
-xch zch rq sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ 0.6 pF: divider loop
+xch zch rq sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3  $ 0.74 pF: divider loop, 60 deg on the drawn core at ff_cold
 
 * bleed of I0/16 into z
 xbl z pb rb vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ 1/4 of an Ib unit: 250 nA

@@ -38,7 +38,7 @@ Pins
      - Tuning current, 4 uA. It sets the cutoff and the operating current of every cell.
    * - ``rng``
      - CMOS input
-     - 0 selects the fast range (C), 1 the slow range (C plus a bank of three MIM units, 3.8 C).
+     - 0 selects the fast range (C), 1 the slow range (C plus a bank of three MIM units, 3.6 C).
    * - ``pd``
      - CMOS input
      - 1 opens a switch in every branch, the I0 branch included. The capacitor is not held: vcap
@@ -59,8 +59,8 @@ Current-Mode Geometric-Mean Structure for SRD Filters", sections 2 and 3.3.
 
 The GM core holds its triode/saturation pair M3, M4 at the drain voltages Vg2 - Vth and
 Vg1 - Vth (section 3.1 of the same paper), so I3 + I4 = 2 sqrt(Ix Iy) whichever of Ix and Iy is
-larger. A floating level shifter of lvt units (one, three and four fingers at 1 uA each) makes
-each target. Its last follower has its source on the drain node and its drain on the gate of a PMOS
+larger. A floating level shifter of three lvt devices at 1 uA each, in the ratio 1:4:4 (one long
+device, then four and four unit fingers), makes each target. Its last follower has its source on the drain node and its drain on the gate of a PMOS
 shunt, a flipped voltage follower, so the shunt supplies the drain current and a half-size copy of
 the shunt gives the output. The squarer/divider is the same core in a loop that adjusts the current
 into its own M2 diode until the core's half-sum equals the input.
@@ -74,10 +74,11 @@ and taken back at the output pin. Every translinear current therefore stays at 2
 no light, and a dark input gives a dark output with no dead zone.
 
 The chains are not infinitely fast. The feedback chain (vcap to the copies of MF, round both
-dividers and GM2, back to vcap) lags by about 48 ns at tt and 4 uA, and the forward chain (Iin
+dividers and GM2, back to vcap) lags by about 58 ns at tt and 4 uA, and the forward chain (Iin
 to GM1) by a similar amount. Inside the loop, the feedback lag would make the fast range second
-order. A kit poly resistor of about 9 kohm in series with C gives vcap a lead of the same size, and
-the copies of MF that feed the chains sit on vcap, so the loop is first order again. MF itself reads
+order. A kit poly resistor of about 8.4 kohm in series with C gives vcap a lead of 47 ns, and the
+copies of MF that feed the chains sit on vcap, so the loop is first order again. The lead is kept a
+little short of the lag, because a full lead lifts the stopband near 10 MHz at ff_cold. MF itself reads
 the capacitor plate below the resistor, so the output carries no lead and no high-frequency current
 from the chains. The output is then a single pole, slightly delayed by the forward chain's lag. The
 slow range's bank has its own resistor, scaled to its capacitance, so both ranges keep the same lead.
@@ -112,142 +113,142 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - 0.9..1.1 A/A
      - 1.011
      - 1.011 (tt)
-     - 0.08942 A/A
+     - 0.08935 A/A
      - met
      - schematic, gm_core extracted
    * - function
      - 0.9..1.1 A/A
      - 1.011
      - 1.018 (ss_cold)
-     - 0.08232 A/A
+     - 0.08234 A/A
      - met
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 912.6
-     - 664.8 (ss_hot)
-     - 64.84 kHz
+     - 923.7
+     - 660.3 (ss_hot)
+     - 60.29 kHz
      - met
      - schematic, gm_core extracted
    * - cutoff_slow
      - 150..350 kHz
-     - 233.6
-     - 166.8 (ss_hot)
-     - 16.84 kHz
+     - 234.7
+     - 165 (ss_hot)
+     - 15.01 kHz
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast
      - 0.9..1.1 A/A
-     - 1
+     - 1.001
      - 1.008 (ss_cold)
-     - 0.09214 A/A
+     - 0.09183 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow
      - 0.9..1.1 A/A
-     - 1
+     - 1.001
      - 1.008 (ss_cold)
-     - 0.09225 A/A
+     - 0.09196 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 0.9973
-     - 0.9973 +- 0.1641 (30 samples)
-     - -0.01679 A/A
-     - pending
+     - 1.001
+     - 1.001 +- 0.1163 (30 samples)
+     - 0.03262 A/A
+     - met
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 0.9942
-     - 0.9942 +- 0.1539 (30 samples)
-     - -0.009655 A/A
-     - pending
+     - 1.001
+     - 1.001 +- 0.09003 (30 samples)
+     - 0.05914 A/A
+     - met
      - schematic, gm_core extracted
    * - thd
      - <= -40 dB
-     - -48.72
-     - -46.13 (ff_cold)
-     - 6.132 dB
+     - -46.21
+     - -43.81 (ff_hot)
+     - 3.814 dB
      - met
      - schematic, gm_core extracted
    * - thd_stretch (stretch)
      - <= -46 dB
-     - -42.11
-     - -42.11 (tt)
-     - -3.891 dB
+     - -40.21
+     - -40.21 (tt)
+     - -5.791 dB
      - missed
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
-     - 2.118
-     - 2.51 (ss_hot)
-     - 2.49 us
+     - 2.41
+     - 2.854 (ss_cold)
+     - 2.146 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.107
-     - 2.503 (ss_hot)
-     - 2.497 us
+     - 2.4
+     - 2.83 (ss_cold)
+     - 2.17 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 5.998
-     - 7.605 (ss_hot)
-     - 12.4 us
+     - 6.371
+     - 8.052 (ss_hot)
+     - 11.95 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 5.99
-     - 7.599 (ss_hot)
-     - 12.4 us
+     - 6.357
+     - 8.043 (ss_hot)
+     - 11.96 us
      - met
      - schematic, gm_core extracted
    * - idd_active
      - <= 400 uA
-     - 169.4
-     - 169.4 (tt)
-     - 230.6 uA
+     - 171.3
+     - 171.3 (tt)
+     - 228.7 uA
      - met
      - schematic, gm_core extracted
    * - idd_powerdown
      - <= 500 nA
-     - 0.9688
-     - 160.8 (ff_hot)
-     - 339.2 nA
+     - 0.9851
+     - 161.3 (ff_hot)
+     - 338.7 nA
      - met
      - schematic, gm_core extracted
    * - stability
      - >= 45 deg
-     - 60.14
-     - 57.06 (ff_cold)
-     - 12.06 deg
+     - 61.77
+     - 57.57 (ff_cold)
+     - 12.57 deg
      - met
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.601
-     - 0.703 (ff_hot)
-     - 4.297 %
+     - 0.614
+     - 1.096 (ff_cold)
+     - 3.904 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.13
-     - 0.147 (ss_hot)
-     - 4.853 %
+     - 0.091
+     - 0.835 (ss_hot)
+     - 4.165 %
      - met
      - model against the schematic, gm_core extracted
 
-Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
+Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 
 .. end of results
 
 The stretch row ``thd_stretch`` (-46 dB at 6.4 uA p-p) is printed and gates nothing. It reads
--43.4 dB at tt, because the chain's law error grows with the modulation depth.
+-40.2 dB at tt, because the chain's law error and the input pole grow with the modulation depth.
 
 Characteristics
 ---------------
@@ -259,37 +260,37 @@ Characteristics
      - Value
      - Run
    * - Supply current, fast range, 4 uA input
-     - 169 uA at tt
-     - ``signoff sim ... idd --corner tt``
+     - 171 uA at tt
+     - ``signoff run``
    * - Capacitance on vcap, fast range
-     - 5.5 pF at tt, of which the MIM is 4.9 pF
+     - 6.1 pF at tt, of which the MIM is 5.5 pF
      - ``signoff sim ... first_order --corner tt``
    * - Magnitude above a single pole of the same cutoff, fc to 10 fc, fast range
-     - none at the five corners (worst -0.001 dB, at fc)
+     - 0.05 dB at worst (ff_cold); none at the other corners
      - ``signoff sim ... first_order``
    * - Phase at the -3 dB point, fast range
-     - -68.4 deg at tt, -65.0 to -72.3 deg over the five corners (the forward chain's delay)
+     - -71.1 deg at tt, -67.3 to -75.5 deg over the five corners (the forward chain's delay)
      - ``signoff sim ... first_order``
    * - Feedback chain lag at 0, 4 and 6 uA
-     - 100.5, 50.9 and 47.2 ns at tt; 43.7 (ff_cold) to 60.1 ns (ss_hot) at 4 uA
+     - 118.8, 57.7 and 54.3 ns at tt; 48.9 (ff_cold) to 68.9 ns (ss_hot) at 4 uA
      - ``signoff sim ... first_order``
    * - Cutoff against sqrt(2 beta I0)/(2 pi C)
-     - 0.73 to 0.94 over the five corners
+     - 0.80 to 1.05 over the five corners
      - ``signoff sim ... first_order``
    * - Step 2 to 6 uA, fast range
      - no overshoot, and no part of it ahead of a single pole at the same cutoff
      - ``signoff sim ... first_order`` (``doc/step_tt.png``)
    * - Output while waking up, 4 uA input, both ranges
-     - rises with no overshoot, least -0.02 uA, at the five corners
+     - rises with no overshoot, least -0.011 uA, at the five corners
      - ``signoff sim ... wake_fast``, ``wake_slow`` (``doc/wake_tt.png``)
    * - Static gain from 2 to 6 uA DC
-     - 1.016 to 1.022 at ss_cold
+     - 1.016 to 1.021 at ss_cold
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
    * - Settling after a range change, 2 to 6 uA DC
      - within 0.83 us, with a glitch of 0.25 uA at most
      - ``signoff sim ... review_rng_toggle --corner tt``
    * - Least saturation margin, ss_cold, 1.71 V, 2 to 6 uA
-     - 79 mV
+     - 52 mV
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
 
 The Bode plot shows both ranges at tt, and the step and wake-up are on the fast range. All three
@@ -306,7 +307,7 @@ figures of that instance are taken from the release at 2 us.
 
 THD against input amplitude and cutoff against I0 are records from the model fitted at tt, with
 transistor points beside them (``make record-thd`` and ``make record-tuning``, tables in
-``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.8 uA p-p on a 4 uA input.
+``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.7 uA p-p on a 4 uA input.
 
 The cutoff follows I0 more slowly than the sqrt(I0) law. The chains' lag and the lead resistor do not
 scale with I0, and the chains' small-signal slope falls as their currents rise (1.05 at 2 uA to 0.92
@@ -323,12 +324,12 @@ I0 (``make record-tuning``, model and transistors at tt).
      - Transistors at 2 and 8 uA
    * - fast
      - 2.8 to 5.7 uA
-     - +15.6 % at 2 uA, -16.8 % at 8 uA
-     - +14.4 %, -17.3 %
+     - +14.0 % at 2 uA, -15.9 % at 8 uA
+     - +13.4 %, -16.3 %
    * - slow
      - 1 to 8 uA
-     - -12.6 % at 11.3 uA
-     - +2.6 %, -9.2 %
+     - -10.9 % at 11.3 uA
+     - +1.7 %, -7.8 %
 
 Below 1 uA nothing was simulated.
 
@@ -356,50 +357,50 @@ deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noi
      - ss_cold, fast
      - ss_cold, slow
    * - Cutoff fc
-     - 913 kHz
-     - 234 kHz
-     - 825 kHz
-     - 219 kHz
+     - 924 kHz
+     - 235 kHz
+     - 822 kHz
+     - 215 kHz
    * - Input-referred density at 1 kHz
+     - 28.1 pA/rtHz
+     - 28.1 pA/rtHz
      - 30.4 pA/rtHz
      - 30.4 pA/rtHz
-     - 33.4 pA/rtHz
-     - 33.4 pA/rtHz
    * - Input-referred density at 100 kHz
-     - 6.86 pA/rtHz
-     - 6.90 pA/rtHz
-     - 7.09 pA/rtHz
-     - 7.13 pA/rtHz
+     - 6.48 pA/rtHz
+     - 6.52 pA/rtHz
+     - 6.77 pA/rtHz
+     - 6.82 pA/rtHz
    * - Output noise, 100 Hz to fc
-     - 5.96 nA rms
-     - 3.74 nA rms
-     - 5.96 nA rms
-     - 3.89 nA rms
+     - 5.64 nA rms
+     - 3.51 nA rms
+     - 5.66 nA rms
+     - 3.64 nA rms
    * - Output noise, 100 Hz to 10 fc
-     - 9.01 nA rms
-     - 5.02 nA rms
-     - 8.75 nA rms
-     - 5.08 nA rms
+     - 8.56 nA rms
+     - 4.76 nA rms
+     - 8.33 nA rms
+     - 4.80 nA rms
    * - Dynamic range, 4 uA p-p against the noise to 10 fc
-     - 43.9 dB
-     - 49.0 dB
-     - 44.2 dB
-     - 48.9 dB
+     - 44.4 dB
+     - 49.5 dB
+     - 44.6 dB
+     - 49.4 dB
 
 In band, the noise is the current noise that reaches vcap from the devices in the loop. At 100 kHz
-and tt, the four gm_core instances carry 56 % of it, the integrator's three mirrors (input, second z
-input and the negative half of Ic) 33 %, and MF with its copies, the bias and the offset the rest.
+and tt, the four gm_core instances carry 51 % of it, the integrator's three mirrors (input, second z
+input and the negative half of Ic) 37 %, and MF with its copies, the bias and the offset the rest.
 Above fc the noise of MF and of the offset's return unit reaches the pin without the loop's
-filtering, so MF is the largest single share of the noise to 10 fc (15 %). The design budget of
+filtering, so MF is the largest single share of the noise to 10 fc (17 %). The design budget of
 4 pA/rtHz at 100 kHz is not met, and ``signoff/pending`` lists it.
 
 Layout of gm_core
 -----------------
 
-``layout/gm_core.py`` draws gm_core in 61 x 68 um (4162 um2, ``signoff run signoff/gm_core.toml``). The quad is a 2 x 2 common centroid
+``layout/gm_core.py`` draws gm_core in 106 x 56 um (5934 um2, ``signoff run signoff/gm_core.toml``). The quad is a 2 x 2 common centroid
 with M1, M3 and M2, M4 on the diagonals. The two level shifters are mirror images about the quad's axis,
-each device group in its own p-well, all in one deep n-well. Each isolator's copy sits next to its
-shunt, and the two 7 x 7 um Miller capacitors sit over the PMOS row. The cell passes Magic DRC,
+each device group in its own p-well, all in one deep n-well. Each isolator's copy unit sits between
+the two units of its shunt, and the two 7 x 7 um Miller capacitors sit over the PMOS row. The cell passes Magic DRC,
 KLayout DRC and netgen LVS, and the filter simulates its capacitance-only extraction. Magic extracts
 no p-well junction, so each instance of gm_core has a ``gm_core_load`` beside it with the junctions
 of the drawn wells.
@@ -523,19 +524,19 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
    * - ``kslope``
      - chain slope exponent
      -
-     - 0.9983
-     - 0.9407
-     - 1.03
-     - 1.055
-     - 0.9354
+     - 1.029
+     - 0.9465
+     - 1.081
+     - 1.091
+     - 0.9747
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.04522
-     - -0.1893
-     - -0.04276
-     - -0.02997
-     - -0.1629
+     - -0.03723
+     - -0.1793
+     - -0.03391
+     - -0.02333
+     - -0.1614
    * - ``ioff_ratio``
      - offset current over I0
      -
@@ -543,95 +544,95 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
      - 0.4914
      - 0.4782
      - 0.4886
-     - 0.48
+     - 0.0001155
    * - ``qmax``
      - divider ceiling
      - uA
-     - 52.04
-     - 38.47
-     - 64.39
-     - 67.29
-     - 41.05
+     - 52.05
+     - 39.29
+     - 63.48
+     - 66.8
+     - 41.51
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
-     - 6.355
-     - 6.626
-     - 5.932
-     - 7.364
-     - 5.347
+     - 5.605
+     - 5.686
+     - 5.303
+     - 6.518
+     - 4.679
    * - ``q_ff``
      - input-path lag, Q
      -
-     - 0.6566
-     - 0.6291
-     - 0.6891
-     - 0.6752
-     - 0.6448
+     - 0.634
+     - 0.6094
+     - 0.6703
+     - 0.664
+     - 0.6199
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 4.818
-     - 5
-     - 4.526
-     - 5.518
-     - 4.123
+     - 4.28
+     - 4.346
+     - 4.07
+     - 4.945
+     - 5.54
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6787
-     - 0.6627
-     - 0.698
-     - 0.6936
-     - 0.668
+     - 0.6728
+     - 0.6571
+     - 0.6983
+     - 0.6979
+     - 0.5139
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.3111
-     - 0.2837
-     - 0.3055
-     - 0.3048
-     - 0.2648
+     - 0.3084
+     - 0.2744
+     - 0.3041
+     - 0.3027
+     - 0.2695
    * - ``cint``
      - integrating capacitor
      - pF
-     - 5.111
-     - 5.707
-     - 4.549
-     - 4.553
-     - 5.702
+     - 5.664
+     - 6.325
+     - 5.041
+     - 5.041
+     - 6.231
    * - ``rlead``
      - lead resistor
      - kohm
-     - 11.31
-     - 12.18
-     - 10.28
-     - 9.765
-     - 12.82
+     - 9.309
+     - 10.02
+     - 8.463
+     - 8.082
+     - 10.55
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.5845
-     - 0.5966
-     - 0.5714
-     - 0.5823
-     - 0.58
+     - 0.583
+     - 0.5938
+     - 0.57
+     - 0.5864
+     - 0.2886
    * - ``cbank``
      - slow-range bank
      - pF
-     - 18.93
-     - 21.18
-     - 16.79
-     - 16.79
-     - 21.18
+     - 19.54
+     - 21.87
+     - 17.34
+     - 17.34
+     - 21.87
    * - ``rbank``
      - bank resistor and switch
      - kohm
-     - 3.069
-     - 3.484
-     - 2.722
-     - 2.529
-     - 3.716
+     - 2.589
+     - 2.952
+     - 2.296
+     - 2.123
+     - 2.846
    * - ``betain``
      - input diode beta
      - uA/V2
@@ -675,13 +676,13 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
    * - ``idd_ratio``
      - supply current over I0
      -
-     - 41.35
-     - 40.97
-     - 41.81
-     - 41.16
-     - 41.59
+     - 41.84
+     - 41.48
+     - 42.3
+     - 41.65
+     - 52.47
 
-Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-24
+Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 
 .. end of model parameters
 
@@ -699,9 +700,9 @@ Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
--48.5 dB against -48.8 dB from the transistors, and at 6.4 uA p-p -41.4 dB against -42.2 dB
-(``make record-thd``), so it is pessimistic by 0.3 to 0.8 dB. Its cutoff at tt is within 0.7 % of
-the transistors' on the fast range and 1.8 % on the slow range at I0 = 2, 4 and 8 uA (``make
+-48.0 dB against -46.2 dB from the transistors, and at 6.4 uA p-p -41.0 dB against -40.2 dB
+(``make record-thd``), so it is optimistic by 0.8 to 1.8 dB. Its cutoff at tt is within 0.6 % of
+the transistors' on the fast range and 1.3 % on the slow range at I0 = 2, 4 and 8 uA (``make
 record-tuning``). The level laws are fitted from 2 to 8 uA with the input equal to I0. At ss_cold
 the chains' slope drops from 0.93 at 4 uA to 0.58 at 8 uA (0.63 at ss_hot), and a single power law
 fits those corners poorly away from 4 uA. Both inputs of the second chain take the feedback path's
@@ -714,9 +715,10 @@ Open items
 ----------
 
 Several design budgets that are tighter than the specification's limits are not met, and
-``signoff/pending`` lists each with its figure: the feedback lag (50.9 ns against 40 ns), the noise
-(6.86 pA/rtHz against 4), the fast wake at ss_hot (2.51 us against 2.5 us), the output's small
-excursion above the input on deep modulation, the level shift and the single-cell GM law. The two
-gain mismatch rows of the specification are also open, at 0.833..1.161 and 0.840..1.148 over the 30
-samples, because the variance of the four gm_core instances is near the limit (see the design
-notes).
+``signoff/pending`` lists each with its figure: the feedback lag (57.7 ns against 40 ns), THD at the
+fast corners (-43.8 dB against -46 dB), the noise (6.48 pA/rtHz against 4), the fast wake (2.85 us
+at ss_cold against 2.5 us), the output's small excursion above the input on deep modulation and the
+single-cell GM law. Every row of the specification is met. The gain mismatch over 60 samples at tt
+is sigma 3.42 and 3.25 % with gm_core extracted and 3.31 and 2.78 % on the schematic
+(``signoff sim signoff/tavsqrtfilter.toml ac --corner tt --samples 60``, with and without
+``--schematic``). The corner crossings were not rerun on this circuit.

@@ -666,3 +666,79 @@ The variance is spread over the shifters, their sources and the isolators of all
 instances. Lowering it means redrawing gm_core with larger shifter units and isolators while
 keeping the loops' margins, which was not done here. Both rows are in ``signoff/pending`` with
 their figures.
+
+Gain mismatch, fifth round
+--------------------------
+
+Symptom: with 60 samples at tt the two instances read sigma 5.10 and 5.24 % with gm_core extracted
+(``signoff sim signoff/tavsqrtfilter.toml ac --corner tt --samples 60``), 4.32 and 4.38 % on a
+second draw (``--seed 2``) and 4.05 and 4.29 % on the schematic (``make variance``, all devices).
+The locked 30 samples read 0.833..1.161 and 0.840..1.148.
+
+The variance study (``make variance``, 60 samples, schematic) put 28 % of the variance in the
+isolator shunts and copies, 10 % in the shifter devices, 8 % in the divider output pair, 7 % in the
+input and z2 mirrors, 6 % in the Iout copies and 4 % each in the quads and the shifter sources. The
+remaining 40 % did not add up, because each share is the difference of two noisy estimates (the bias
+group came out at -7 %). So we wrote ``scripts/mismatch_sens.py`` (``make sensitivity``). It puts a
+source in series with every gate of the fast-range filter, steps each by 2 mV, and weighs the change
+of the gain at fc/10 with the kit's own sigma(Vth) = A/sqrt(W L). The sum is a linear sigma with no
+sampling noise. It read 4.18 % on the schematic and 4.19 % extracted, and showed where the variance
+is:
+
+- The x-side shifter (xsb) of the two GM cells carried 36 %: ML1 15 %, its source xib1 10 %, ML2 5 %,
+  ML3 4 % and xibf 2.5 %. In a GM cell x is I0 = 4 uA and y is q = Iin + Ioff = 6 uA, so M4 works in
+  triode and its current follows d4, which that shifter sets. In the dividers x = y at balance and
+  the same shifter hardly reaches q. The y-side shifter is under 1 % everywhere.
+- The isolators carried 33 %, most of it in the d4-side copy of the GM cells.
+- The quads 7 %, the input and z2 mirrors 7 %, the divider output pair 4 %.
+
+Each attempt was judged on the schematic, by the linear sigma of ``make sensitivity`` and by
+``stab``, ``first_order``, ``review_headroom`` and ``thd`` at their corners. The figures below come
+from those runs unless a sample count or the extracted cell is named.
+
+#. Isolator shunt and copy at a quarter of the W/L in the same area (12.5/4 and 6.25/4 um): 3.30 and
+   3.65 % over 60 samples (schematic), but ML3's headroom at ss_cold fell to 27 mV and the divider
+   margin to 52 deg at tt (schematic). Not kept as such.
+#. The isolator as three equal 7.2/3.5 um units, two for the shunt and one for the copy, a third of
+   the old W/L: 3.85 %, headroom 53 mV. Kept.
+#. ML1 at four times its area (0.84/6 um, the same W/L), ML2 at 2.25 times and xib1 at twice: 3.24 %.
+   ML1 at nine times (1.26/9 um) then gave 3.36 %, not less, because the longer ML1 has a lower Vgs
+   and the shift rose to 28 mV above M3's Vth. M4's sensitivity to d4 grows with how far d4 sits below
+   the ideal target, so the shift sets the weight of every error in that shifter.
+#. ML2 as four 0.84/6 um units, the specification's 1:4:4: the shift fell to 6.3 mV and sigma to
+   2.77 %. With three units of 1.26/9 um (shift 20 mV) it was 3.10 %. Kept at four units. THD at tt
+   went from -49.8 to -46.5 dB and at ff_hot to -44.1 dB (``thd``).
+#. Isolators at 1.5 times the area and ML3 at 2.25 times: 2.87 %, but the divider margin fell to
+   35 to 46 deg at tt. With 0.8 to 1.0 pF in the divider the lag rose to 61 to 68 ns, and at 0.8 pF
+   the response stood 1.1 to 2.6 dB above a single pole near 6 MHz. Not kept.
+#. The divider output pair at a quarter of the W/L (7/4 um): its share went, but z fell so far that
+   the input copy into the first divider's sum lost saturation (-61 mV at ss_cold). At twice the area
+   with the divider capacitor reduced by its gate capacitance: 1.4 dB above a single pole at 5.6 MHz.
+   Not kept.
+#. xib1 and xibf at 19.2/4 um: the fast wake-up took 3.23 us at ss_cold, as the pb line carries
+   about four times the gate area and settles later. At 12.6/2.83 um (2.2 units' area, 1 uA like
+   the unit) it is 2.77 us at ss_cold and sigma 2.85 %. Kept.
+
+Drawn and extracted, the slower isolator showed. The divider margin on the extracted cell was 8 to
+10 deg below the schematic's (48.1 deg at ff_cold with 0.63 pF), and the fast range stood 4.7 dB above
+a single pole near 10 MHz at ff_cold. The last circuit had the same bump there, 0.03 dB under the
+line. A smaller isolator Miller capacitor helped the shape (0.05 pF: 1.0 dB) but took gm_core's own
+step row to 10.7 % at ff_hot against its 10 %, and 0.07 pF gave 10.1 %, so it stays at 0.1 pF. The
+divider capacitor is now 0.74 pF and the lead resistor 8.4 kohm, short of the lag, so that the lead
+no longer lifts the stopband. On the extracted cell the least loop margin is then 57.6 deg at ff_cold
+and the magnitude stays under a single pole at the five corners (``signoff sim ... stab first_order``,
+9.4 kohm left 0.87 dB at ff_cold). C is 5.5 pF and the bank three units of 56.91 um, which put the
+cutoffs at 660..1270 and 165.0..325.0 kHz.
+
+After the redraw the variance study (``make variance``, 60 samples, schematic) reads a pooled sigma of
+3.06 % (3.31 and 2.78 %) and puts 32 % of the variance in the isolators, 18 % in the input and z2
+mirrors, 15 % in the shifter devices, 14 % in the quads, 13 % in the Iout copies, 10 % in the divider
+output pair and 7 % in the zn mirror, with the same noise in its shares as before.
+
+Result: ``make sensitivity`` reads 2.85 % linear. The 60-sample figures are in the design review
+(R28) and in the datasheet. The locked 30 samples read 0.885..1.117 and 0.911..1.091. The 60-sample
+figures sit 10 to 20 % above the linear sum, as they did for the last circuit (4.18 % linear against
+4.05 to 5.24 % over four 60-sample runs), so the linear sum is a ranking, not the sign-off figure.
+
+The price is the lag, 57.7 ns at tt and 4 uA against 50.9 ns before, and THD, -44.1 dB at ff_hot
+against -46.1 dB. Both are own budgets, and ``signoff/pending`` states them.

@@ -5,7 +5,10 @@ The plan of tavsqrtfilter was reviewed before any design work by reading the spe
 and the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found
 (R1 to R8). The first cut was then read and measured as a whole (netlists, waveforms, the sign-off
 run, three crossings), which found ten more (R9 to R18). The built filter and the plan of the second-order
-section were then read as a user of an anti-alias stage would, which found nine more (R19 to R27). The table gives each failing case, how severe it is, what the design does about it and the
+section were then read as a user of an anti-alias stage would, which found nine more (R19 to R27).
+The filter after those changes, and the revised plan of the section, were read and measured once
+more, which found seven more (R28 to R34). The table gives each failing case, how severe it is, what
+the design does about it and the
 test or run that covers it. Figures name the run that made them: ``signoff sim
 signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
 ``signoff run``.
@@ -40,20 +43,21 @@ and minor where a bench or budget contradicted itself.
      - The isolator is a flipped voltage follower. The shifter's last follower (ML3) has its source on
        the drain node d3 and its drain on the shunt gate f, so the loop holds d3 at the shifter's
        target while the shunt carries I3. A 0.2 pF Miller capacitor from f to d3 sets its margin.
-     - ``stab`` (locked row, every corner): least phase margin 59.0 deg at ff_cold over the two
+     - ``stab`` (locked row, every corner): least phase margin 57.6 deg at ff_cold over the two
        divider loops and four GM isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
-       14.5 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
+       12.7 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
        is not, see R3.
    * - R3
      - major
      - With four equal currents and a 1:4:4 shifter, the two followers run in moderate inversion and
        the shift falls short of Vth, by 27 mV at tt in this design.
-     - The units are one finger of nfet_01v8_lvt (0.6/6 um) and Ib is 1 uA. The followers are three
-       and four units (1:3:4), which gives back the shift that moderate inversion takes away. The top
-       node keeps 139 mV to the supply at ss_cold, 1.71 V and 6 uA.
-     - ``review_gm_law`` at tt: shift error +15.8 mV against M3's Vth, outside the +-10 mV budget.
-       ``thd`` (locked row): -46.4 dB at the worst corner (ff_cold), met. The shift was chosen for
-       the whole chain's THD, so the single-cell budgets of R3 and R8 are left open.
+     - Ib is 1 uA. The first cut used followers of three and four unit fingers (1:3:4) to give back the
+       shift that moderate inversion takes away. Since R28 the ratio is the specification's 1:4:4:
+       ML1 is one 1.26/9 um device, whose lower Vgs gives the shift back, and the followers are four
+       0.84/6 um and four 0.42/3 um units.
+     - ``review_gm_law`` at tt: shift error +6.3 mV against M3's Vth, inside the +-10 mV budget.
+       ``review_headroom`` at ss_cold: 52 mV. ``thd`` (locked row): -43.8 dB at the worst corner
+       (ff_hot), met. The own budget of -46 dB is open in ``signoff/pending``.
    * - R4
      - major
      - Near Iout = 0 both dividers starve, both q outputs rail and Ic is the difference of two railed
@@ -91,16 +95,16 @@ and minor where a bench or budget contradicted itself.
        poles is cancelled by the lead resistor of R9 rather than hidden in a larger C. The slow range
        adds a bank of three equal MIM units.
      - ``first_order`` (see R9) replaced the first cut's ``review_poles``, where the cutoff was 1.60
-       times gm(MF)/(2 pi C_vcap). Now it is 0.73 to 0.94 times sqrt(2 beta I0)/(2 pi C_vcap)
+       times gm(MF)/(2 pi C_vcap). Now it is 0.80 to 1.05 times sqrt(2 beta I0)/(2 pi C_vcap)
        over the five corners, lower than 1 because the output carries the forward chain's lag (R19).
-       ``ac`` (locked rows): fast cutoff 665 to 1245 kHz, slow 167 to 322 kHz, met. The model's lag
+       ``ac`` (locked rows): fast cutoff 660 to 1270 kHz, slow 165.0 to 325.0 kHz, met. The model's lag
        terms come with the model.
    * - R8
      - minor
      - A GM-law budget over 1 to 16 uA contradicts the shift budget and the headroom.
      - The GM law is judged over the filter's range, Ix = I0 and Iy/Ix = 0.4 to 2.5, and must be
        monotonic beyond.
-     - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 13.6 % over the range,
+     - ``review_gm_law`` at tt: monotonic from 0.1 to 4 times I0; law error 12.7 % over the range,
        against 3 %. ``review_sqdiv_law`` at tt: 74.7 % over Iz/Ix = 0.4 to 2.5. The errors of the
        divider and the GM cell are nearly inverse, so the chain's static gain stays within 0.7 % from
        2 to 6 uA at ss_cold (``review_headroom``). Open as a single-cell budget.
@@ -119,12 +123,12 @@ and minor where a bench or budget contradicted itself.
    * - R10
      - major
      - The fast cutoff left its window at cold with low capacitors (1739 kHz at ff, 1.89 V, -20 C).
-     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. After R19, C is 4.9 pF of MIM and the slow
-       range's bank 3.8 C, which centres the five locked corners. ff_cold and ss_hot are locked
+     - With R9 done, the cutoff follows sqrt(2 beta I0)/C. After R28, C is 5.5 pF of MIM and the slow
+       range's bank 3.6 C, which centres the five locked corners. ff_cold and ss_hot are locked
        corners.
-     - ``signoff run``: 665 to 1245 kHz fast and 167 to 322 kHz slow over the five corners, inside
-       650..1300 and 165..325. ``make crossings``: every locked row met at the ten other crossings,
-       with 707 to 1153 kHz and 186 to 283 kHz (``doc/crossings.rst``). Met.
+     - ``signoff run``: 660 to 1270 kHz fast and 165.0 to 325.0 kHz slow over the five corners, inside
+       650..1300 and 165..325. ``make crossings`` before R28: every locked row met at the ten other
+       crossings (``doc/crossings.rst``). Not rerun after R28, so listed in ``signoff/pending``.
    * - R11
      - major
      - Gain mismatch of the slow-range instance missed (mean - 3 sigma 0.823, sigma 5.2 %).
@@ -132,8 +136,8 @@ and minor where a bench or budget contradicted itself.
        (``scripts/variance_study.py``) guided the attempts recorded in the design notes.
      - ``signoff run``, 30 samples at tt, gm_core extracted: 0.888..1.119 fast (sigma 3.85 %) and
        0.892..1.109 slow (sigma 3.6 %) at the last sign-off before R19 to R27. With the changes for
-       them, the same 30 samples read 0.833..1.161 and 0.840..1.148 (sigma 5.5 and 5.1 %), so both
-       rows are open in ``signoff/pending``. 60 samples give 4.5 and 4.4 % on the extracted run.
+       them, the same 30 samples read 0.833..1.161 and 0.840..1.148 (sigma 5.5 and 5.1 %). Both rows
+       are met again after R28.
    * - R12
      - major
      - The shifter's output sink left saturation at ss_cold with 2 uA input (-34.5 mV).
@@ -207,16 +211,17 @@ and minor where a bench or budget contradicted itself.
        clock and is cleared by power-down. The next stage in the zero-state bench sits on the
        filter's rail.
      - ``wake_fast`` and ``wake_slow`` at the five corners: no overshoot (the peak is the final value),
-       least output -0.006 to -0.022 uA. Wake times 1.81 to 2.51 us fast and 4.92 to 7.60 us slow.
-       Met, with the fast wake at ss_hot 0.01 us over its 2.5 us budget (in ``signoff/pending``).
+       least output -0.005 to -0.011 uA. Wake times 2.13 to 2.85 us fast and 5.29 to 8.05 us slow
+       (``signoff run`` after R28). Met, with the fast wake at ss_cold and ss_hot over its 2.5 us
+       budget (in ``signoff/pending``).
    * - R21
      - major
      - No noise figure was stated.
      - The ``noise`` bench (``make noise``) and a datasheet section. The self-cascode tops of the
        three integrator mirrors are four times larger against their flicker noise.
-     - ``noise`` at tt: 6.86 pA/rtHz at 100 kHz (7.56 before), 30.4 at 1 kHz, 9.0 nA rms to 10 fc,
-       43.9 dB of dynamic range on the fast range. The four gm_core instances carry 56 % of the
-       in-band noise, so the 4 pA/rtHz budget stays open in ``signoff/pending``.
+     - ``noise`` at tt after R28: 6.48 pA/rtHz at 100 kHz (7.56 before R21, 6.86 before R28), 28.1 at
+       1 kHz, 8.6 nA rms to 10 fc, 44.4 dB of dynamic range on the fast range. The four gm_core
+       instances carry 51 % of the in-band noise, so the 4 pA/rtHz budget stays open in ``signoff/pending``.
    * - R22
      - minor
      - The fast range's tuning law was compressed.
@@ -230,7 +235,9 @@ and minor where a bench or budget contradicted itself.
      - The lead moved into the feedback path (R19). The divider's 0.8 pF became 0.6 pF with a 15 kohm
        series resistor. Other attempts are in the design notes.
      - ``first_order``: feedback lag 50.9 ns at tt and 4 uA (54.9 ns before), 100.5 ns at Iin = 0 and
-       47.2 ns at 6 uA, printed at every corner. The 40 ns budget stays open in ``signoff/pending``.
+       47.2 ns at 6 uA, printed at every corner. After R28: 57.7 ns at tt and 4 uA, 118.8 ns at
+       Iin = 0, 54.3 ns at 6 uA, and 48.9 to 68.9 ns at 4 uA over the five corners. The 40 ns budget
+       stays open in ``signoff/pending``.
    * - R24
      - major
      - The second-order section's capacitors were sized for an ideal section.
@@ -240,7 +247,7 @@ and minor where a bench or budget contradicted itself.
      - major
      - The supply doubles in the second-order section.
      - The first-order filter keeps its supply at or under 190 uA at tt.
-     - ``idd`` at tt: 169.4 uA. Met for the first-order filter. The section itself is not built yet.
+     - ``signoff run`` at tt: 171.3 uA. Met for the first-order filter. The section itself is not built yet.
    * - R26
      - major
      - A bound of a few I0 on the divider output would clip specified signals.
@@ -256,4 +263,52 @@ and minor where a bench or budget contradicted itself.
      - Every row of the first-order filter is met with the split cell but the two gain mismatch rows
        (see R11 and ``signoff/pending``). The section's function rows, its dark bench and the fault
        of the doubly tied copy are not run yet.
-
+   * - R28
+     - critical
+     - The gain mismatch rows were out of their window again after the stage of R19 to R27:
+       0.833..1.161 and 0.840..1.148 over the locked 30 samples, sigma 5.1 and 5.25 % over 60 samples
+       with gm_core extracted.
+     - gm_core resized for accuracy and redrawn. The isolator shunt and copy are three equal
+       7.2/3.5 um units at a third of the old W/L in about the same area. The x-side shifter feeds the
+       triode device M4 of each GM cell, where y is 6 uA against x = I0, so its ML1 is 1.26/9 um,
+       ML2 four 0.84/6 um units (the ratio 1:4:4) and its two Ib sources 12.6/2.83 um. The shift now
+       sits 6.3 mV above M3's Vth instead of 15.8 mV, which lowers M4's sensitivity to every error of
+       that shifter. The divider capacitor is 0.63 pF, C 5.0 pF and the bank 3 x 57 x 57 um.
+     - 60 samples at tt (``signoff sim ... ac --corner tt --samples 60``): sigma 3.42 and 3.25 %
+       with gm_core extracted, 3.31 and 2.78 % on the schematic. Locked rows (30 samples, extracted):
+       0.885..1.117 and 0.911..1.091, met. ``make sensitivity``: 2.85 % from the linear sum, 4.18 %
+       before. The attempts and the shares are in the design notes (fifth round).
+   * - R29
+     - major
+     - The integrator fixes C, the bank and the lead resistor, which the section needs apart.
+     - To be answered with the integrator made ready for two tops (C and lead per instance).
+     - Not run yet.
+   * - R30
+     - major
+     - The section's plan put a lead in its forward path and sized Q for a lag the leads remove.
+     - To be answered by the section's plan and build: A feeds B from its plate, leads only on B's
+       feedback exports, capacitors sized with the residual lag over the corners and 0 to 6 uA.
+     - Not run yet: the section is not built.
+   * - R31
+     - major
+     - The wake flag compares two currents meant to be equal, with about 55 nA of margin in the
+       dark against about 17 nA of sigma.
+     - To be answered with the integrator's wake flag (a dedicated copy against k Zref plus an
+       explicit offset, Zref from a port).
+     - Not run yet. The flag is unchanged in this round.
+   * - R32
+     - major
+     - The dark output can be negative on a part, and the pin only sinks.
+     - To be answered with the input stage (a stated dark pedestal larger than its 3 sigma).
+     - Not run yet.
+   * - R33
+     - minor
+     - The wake plot, the model card, the output's delay and the flag's description mislead a user.
+     - To be answered with the integrator's documents.
+     - Not run yet.
+   * - R34
+     - major
+     - The cutoff falls at low light and the input pole is the main distortion, as the input
+       diode carries only Iin.
+     - To be answered with the input stage (the input biased at any light).
+     - Not run yet. ``thd`` and ``thd_stretch`` read as in the results table.

@@ -13,13 +13,13 @@ DEVICES = """
 # name      model  w     l    units  drain    gate     source   body
 xq.xm1      nlvt   4.8   6     1      x        x        vss      vss
 xq.xm4      nlvt   4.8   6     1      d4       y        vss      vss
-xsb.xml1a   nlvt   0.42  3    1      xsb.t    xsb.t    x        x
-xsb.xml2    nlvt   0.42  3    3      xsb.s2   xsb.t    n4       n4
+xsb.xml1a   nlvt   1.26  9    1      xsb.t    xsb.t    x        x
+xsb.xml2    nlvt   0.84  6    4      xsb.s2   xsb.t    n4       n4
 xsb.xml3    nlvt   0.42  3    4      f4       n4       d4       d4
-xsb.xib1    pfet   8     2    1      xsb.t    pb       xsb.s1   vdd
+xsb.xib1    pfet   12.6  2.83 1      xsb.t    pb       xsb.s1   vdd
 xsb.xsw1    pfet   2     0.5  1      xsb.s1   pd       vdd      vdd
 xsb.xsw2    pfet   2     0.5  1      xsb.s2   pd       vdd      vdd
-xsb.xibf    pfet   8     2    1      f4       pb       xsb.sf   vdd
+xsb.xibf    pfet   12.6  2.83 1      f4       pb       xsb.sf   vdd
 xsb.xswf    pfet   2     0.5  1      xsb.sf   pd       vdd      vdd
 xsb.xib2t   nfet   2     1    1      x        nb       xsb.c2   vss
 xsb.xib2b   nfet   2     4    1      xsb.c2   nb       vss      vss
@@ -29,8 +29,8 @@ xsb.xib4    nfet   20    4    1      d4       xsb.g4   vss      vss
 xsb.xib4d   nfet   20    4    1      xsb.g4   xsb.g4   vss      vss
 xsb.xib5    pfet   8     2    1      xsb.g4   pb       xsb.s4   vdd
 xsb.xsw5    pfet   2     0.5  1      xsb.s4   pd       vdd      vdd
-xi4.xsh     pfet   25    2    1      d4       f4       xi4.r    vdd
-xi4.xcp     pfet   12.5  2    1      s        f4       xi4.r    vdd
+xi4.xsh     pfet   7.2   3.5  2      d4       f4       xi4.r    vdd
+xi4.xcp     pfet   7.2   3.5  1      s        f4       xi4.r    vdd
 xi4.xsw     pfet   10    0.5  1      xi4.r    pd       vdd      vdd
 xi4.xcc     mim    7     7    1      f4       d4       -        -
 """

@@ -1,4 +1,4 @@
-"""Share of the gain variance at fc/10 carried by each device group: variance_study.py [--jobs 3]"""
+"""Share of the gain variance at fc/10 carried by each device group: variance_study.py [--jobs 3] [--samples 60]"""
 
 import argparse
 import concurrent.futures
@@ -28,7 +28,7 @@ GROUPS = {
 SPREAD = re.compile(r"row (gain_tenth_\w+)_mismatch, .*?(\d+) values from ([-\d.e+]+) to ([-\d.e+]+)")
 
 
-def run(name, pattern, folder):
+def run(name, pattern, folder, samples):
     work = pathlib.Path(folder) / re.sub(r"\W+", "_", name)
     shutil.copytree(ROOT, work, ignore=shutil.ignore_patterns("build", ".git", "spec", "__pycache__"))
     # mult=10000 enters only the kit's mismatch term, so it switches the group's mismatch off. The
@@ -48,9 +48,9 @@ def run(name, pattern, folder):
             raise ValueError(f"{name}: no instance matches {instances} in {file}")
         path.write_text("\n".join(lines) + "\n")
     result = subprocess.run(
-        ["signoff", "sim", "signoff/tavsqrtfilter.toml", "ac", "--corner", "tt", "--samples", "30", "-j", "2",
+        ["signoff", "sim", "signoff/tavsqrtfilter.toml", "ac", "--corner", "tt", "--samples", str(samples), "-j", "2",
          "--schematic"],
-        cwd=work, capture_output=True, text=True, timeout=900)
+        cwd=work, capture_output=True, text=True, timeout=1800)
     sigmas = {}
     for row, _count, low, high in SPREAD.findall(result.stdout):
         sigmas[row] = (float(high) - float(low)) / 6
@@ -62,11 +62,12 @@ def run(name, pattern, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--samples", type=int, default=60)
     args = parser.parse_args(argv)
     cases = {"all devices": None, **GROUPS}
     with tempfile.TemporaryDirectory() as folder, \
             concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        futures = {name: pool.submit(run, name, pattern, folder) for name, pattern in cases.items()}
+        futures = {name: pool.submit(run, name, pattern, folder, args.samples) for name, pattern in cases.items()}
         results = {name: future.result() for name, future in futures.items()}
     base = results.pop("all devices")
     pooled = sum(value ** 2 for value in base.values()) / 2
