@@ -742,3 +742,16 @@ figures sit 10 to 20 % above the linear sum, as they did for the last circuit (4
 
 The price is the lag, 57.7 ns at tt and 4 uA against 50.9 ns before, and THD, -44.1 dB at ff_hot
 against -46.1 dB. Both are own budgets, and ``signoff/pending`` states them.
+
+Operating point of the ac bench through the transient fallback
+--------------------------------------------------------------
+
+Symptom: in the sign-off run after the accuracy redraw, ``ac`` at ss_cold read a gain of 0.967 at
+fc/10 where the step bench gave 1.018, and signoff noted that the operating point had converged only
+by ngspice's transient fallback. Run by hand, the same deck gave 1.008. Cause: signoff runs ngspice
+in its HSPICE compatibility mode, where gmin and source stepping both failed on this netlist. The
+transient fallback reached the same node voltages to 0.4 mV, but the small-signal gain it left was
+4 % low. The wake flag, a latch, is the node the solver could not place. Fix: the ac bench sets a
+nodeset that starts the flag awake, as it is in normal operation. Gmin stepping then converges and
+the gain at ss_cold is 1.008 (``signoff run``). The other benches did not meet the fallback.
+

@@ -121,7 +121,6 @@ def run(folder, text):
     (folder / "sens.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "sens.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=3600)
-    (folder.parent / (folder.name + ".log")).write_text(result.stdout + result.stderr)
     values, current = {}, None
     for line in result.stdout.splitlines():
         named = re.match(r"gain of (\S+)$", line.strip())
