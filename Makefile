@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending sim review input noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -49,6 +49,14 @@ review:
 	signoff sim $(CONFIG) review_rng_toggle --corner tt
 	signoff sim $(CONFIG) first_order --corner tt,ss_cold,ff_cold
 	signoff sim $(CONFIG) deep_modulation --corner tt
+
+# the input's own budgets: cutoff against the light level, and the dark output over 30 samples
+input:
+	signoff sim $(CONFIG) low_light --corner tt,ss_cold,ff_hot --out build/input
+	$(PYTHON) scripts/input_budgets.py light build/input/spec/low_light
+	signoff sim $(CONFIG) dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/input
+	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/input-samples
+	$(PYTHON) scripts/input_budgets.py dark build/input-samples/spec/dark
 
 # noise figures at tt and ss_cold, then each block's share at tt, fast range
 noise: layout

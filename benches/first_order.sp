@@ -7,7 +7,7 @@
 * the top level with vcap and the divider outputs brought out, for the lag
 .subckt filter_open iin iout i0 vcap q1 q2 vdd vss
 xbias i0 pd vdd vss nb pb pdb i0a i0b bias
-xoff nin iout vdd pb pd hold offset
+xoff iin iout vdd vss nb pb pd hold offset
 xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold integrator
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv

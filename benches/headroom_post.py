@@ -18,7 +18,7 @@ NOT_SATURATED = [
     "*.xsw*", "*.xsp*", "*.xpk*", "*.xinv*", "*.xir*", "*.xint.xsr", "*.xint.xsh",
     "*.xq.xm3", "*.xq.xm4",
     "*.xn0b*", "*.xn1b*", "*.xib2b", "*.xib3b", "*.xninb", "*.xnin2b",
-    "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b",
+    "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b", "*.xint.xnsb", "*.xoff.xsnb*", "*.xoff.xspb",
     # the first-order top ties the second exported MF copy to vss, so it carries no current
     "*.xint.xmc2",
     # wake-up flag: a comparator, its inverters and the switches and floors it opens once awake

@@ -1,9 +1,9 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
 .subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold
 
-* photodiode input mirror, Iin into s1z
-xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ W/L 2.5: |Vgs| 1.3 V at 4 uA, fast node; L 3 for matching
-xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ 1:1 copy
+* photodiode input mirror, Iin plus the offset cell's sink into s1z
+xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ W/L 5 at Iin + Ioff: input pole near 8 MHz on the photodiode's 1 pF; 45 um2 for matching
+xpin2 nin iin rin vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ 1:1 copy
 xswin rin pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnint nin nin nic vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ self-cascode top, W/L 2: higher overdrive; 8 um2 against its flicker noise
 xninb nic nin vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ triode bottom, W/L 0.5
@@ -24,6 +24,11 @@ xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.
 xpx1 s1x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the first divider
 xpx2 s2x nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ x of the second divider
 xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
+
+* Standing x current: both x inputs carry Imf + 0.38 uA, which lowers the loop gain by sqrt(Imf/(Imf + 0.38 uA)).
+* In the dark this offsets the lift that the chains' longer lag gives the cutoff. z/x moves off 1, so more costs THD.
+xnst nx nb nsc vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ 0.38 uA from nb
+xnsb nsc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ triode bottom
 
 * wake-up flag: set once Imf reaches about two thirds of the z input, then held until power-down
 xpw wcmp nx rx vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ about a quarter of the nx current, so nx barely sees it
@@ -68,8 +73,8 @@ xzs2 s2z waking zj2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6
 xzf2 zj2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ about 2 uA
 
 * second z input, the same mirrors as the photodiode input
-xpz iz2 iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin
-xpz2 nout iz2 rz vdd sky130_fd_pr__pfet_01v8 w=7.5 l=3 ad=2.17 as=2.17 pd=15.6 ps=15.6  $ matches xpin2
+xpz iz2 iz2 rz vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ matches xpin
+xpz2 nout iz2 rz vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ matches xpin2
 xswz rz pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ power-down, shared source
 xnot nout nout noc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ matches xnint
 xnob noc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ matches xninb
@@ -83,9 +88,9 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=8.4  $ about 8.4 kohm: RC of 47 ns against 58 ns of lag, as a full lead lifts the stopband at ff_cold
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=52.3 l=52.3  $ 5.5 pF: fast cutoff centred on the corners
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l=8.4  $ xrz scaled by the bank, so the slow range keeps the same lead
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=7.3  $ about 7.3 kohm: RC of 42 ns against 58 ns of lag, as more lifts the stopband at ff_cold
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46  $ 5.7 pF: fast cutoff centred on the corners
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l=7.3  $ xrz scaled by the bank, so the slow range keeps the same lead
 xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range: three units, 3.6 C in all, as the forward lag costs the fast range more
 xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range

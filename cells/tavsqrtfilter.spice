@@ -1,7 +1,7 @@
 * tavsqrtfilter: square-root-domain first-order low-pass, current in and out
 .subckt tavsqrtfilter iin iout i0 rng pd vdd vss
 xbias i0 pd vdd vss nb pb pdb i0a i0b bias
-xoff nin iout vdd pb pd hold offset
+xoff iin iout vdd vss nb pb pd hold offset
 * one copy of MF feeds the second z input; the other sits at zero drain voltage and carries nothing
 xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn rng vdd vss nb pb pd hold integrator
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv

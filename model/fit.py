@@ -234,13 +234,17 @@ def main():
         i_out = abs(loop["op"]["i(vouta)"])
         i_core = float(square_law(vcap, beta, vth, smooth))
         lags[current] = dict(ff=ff, fb=fb, i0=i0, i_out=i_out, i_core=i_core, vcap=vcap,
+                             i_in=current, x_standing=loop["op"]["x_standing"],
                              v_i0=loop["op"]["v(i0pa)"], idd=abs(loop["op"]["i(vdda)"]),
                              fc_blocks=fc_blocks)
 
     nominal = lags[NOMINAL]
     i0 = nominal["i0"]
+    # the return takes back Ioff; the pedestal is what the output keeps in the dark
     ioff_ratio = (nominal["i_core"] - nominal["i_out"]) / i0
-    i_core_model = NOMINAL + ioff_ratio * i0
+    iped_ratio = max(nominal["i_out"] - NOMINAL, 0) / i0
+    ixs_ratio = nominal["x_standing"] / i0
+    i_core_model = NOMINAL + (ioff_ratio + iped_ratio) * i0
 
     # chain slope: the loop's admittance is k sqrt(I0/Im) gm(Im), at each current
     def model_gm(current):
@@ -251,10 +255,11 @@ def main():
 
     for current in CURRENTS:
         lag = lags[current]
-        lag["i_model"] = current + ioff_ratio * lag["i0"]
-        lag["k"] = lag["fb"][0] / (np.sqrt(lag["i0"] / lag["i_model"]) * model_gm(lag["i_model"]))
+        lag["i_model"] = current + (ioff_ratio + iped_ratio) * lag["i0"]
+        x_input = lag["i_model"] + ixs_ratio * lag["i0"]
+        lag["k"] = lag["fb"][0] / (np.sqrt(lag["i0"] / x_input) * model_gm(lag["i_model"]))
     kslope = nominal["k"]
-    k_forward = nominal["ff"][0] / np.sqrt(i0 / nominal["i_core"])
+    k_forward = nominal["ff"][0] / np.sqrt(i0 / (nominal["i_core"] + nominal["x_standing"]))
 
     # how the lags follow I0 and Iout
     product = np.log([lags[c]["i0"] * lags[c]["i_model"] for c in CURRENTS])
@@ -271,7 +276,8 @@ def main():
         beta=beta, vth=vth, nslope=nslope,
         beta0=beta0, vth0=vth0,
         betain=beta_in, vthin=vth_in, cin=c_in,
-        kslope=kslope, k_exp=k_exp, ioff_ratio=ioff_ratio, qmax=qmax,
+        kslope=kslope, k_exp=k_exp, ioff_ratio=ioff_ratio, iped_ratio=iped_ratio, ixs_ratio=ixs_ratio,
+        qmax=qmax,
         f0_ff=nominal["ff"][1], q_ff=nominal["ff"][2],
         f0_fb=nominal["fb"][1], q_fb=nominal["fb"][2],
         lag_exp=lag_exp, iref0=i0, irefm=i_core_model,
@@ -318,6 +324,8 @@ def main():
     print(f"k_exp = {k_exp:.4f}")
     print(f"k_forward = {k_forward:.4f}")
     print(f"ioff_ratio = {ioff_ratio:.4f}")
+    print(f"iped_ratio = {iped_ratio:.4f}")
+    print(f"ixs_ratio = {ixs_ratio:.4f}")
     print(f"lag_ff_mhz = {params['f0_ff'] / 1e6:.3f}")
     print(f"lag_ff_q = {params['q_ff']:.3f}")
     print(f"lag_fb_mhz = {params['f0_fb'] / 1e6:.3f}")

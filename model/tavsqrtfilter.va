@@ -30,6 +30,8 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     parameter real kslope = 0.99 from (0:inf);
     parameter real k_exp = 0;
     parameter real ioff_ratio = 0.5 from [0:inf);
+    parameter real iped_ratio = 0 from [0:inf);
+    parameter real ixs_ratio = 0 from [0:inf);
     parameter real qmax = 47e-6 from (0:inf);
 
     // chain lags at the reference currents, and how they follow I0 and Iout
@@ -59,7 +61,7 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
 
     real half, on, slow, vt, ua;
     real vov, ibias, isig, iin_copy, ioff, imf, icopy;
-    real ratio, scale, k, w_ff, w_fb, iz, ix, q, f1, f2, ic;
+    real ratio, scale, k, w_ff, w_fb, iz, iz2, ix, q, q2, f1, f2, ic;
 
     // smooth overdrive: exponential below threshold, linear above
     analog function real overdrive;
@@ -95,9 +97,10 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         vov = overdrive(V(vc, vss) - vth, 2 * nslope * vt);
         icopy = 0.5 * beta * vov * vov;
 
-        // offset added at the input, taken back at the output
+        // offset and dark pedestal sunk at the input, so the diode carries them; the offset is taken back at the output
         ioff = on * ioff_ratio * ibias;
-        iin_copy = isig + ioff;
+        I(iin, vss) <+ ioff + on * iped_ratio * ibias;
+        iin_copy = isig;
 
         // chain lags: w0 follows I0 times the copies' current
         // held within the fitted range, so a dark or waking filter keeps sane lags and slope
@@ -111,15 +114,18 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         I(fbu, vss) <+ 1e-12 * ddt(V(fbu, vss)) - 1e-12 * w_fb * (icopy / ua - V(fby, vss) - V(fbu, vss) / q_fb);
 
         // chain 1: q = Ix (Iz/Ix)^(2k), capped at the divider's ceiling; k follows the currents too
+        // x is the copy plus the standing x current
         k = kslope * pow(ratio, k_exp);
         iz = max(V(ffy, vss), 0) * ua + 1e-12;
-        ix = max(V(fby, vss), 0) * ua + 1e-12;
+        iz2 = max(V(fby, vss), 0) * ua + 1e-12;
+        ix = iz2 + on * ixs_ratio * ibias;
         q = ix * pow(iz / ix, 2 * k);
         q = q / pow(1 + pow(q / qmax, 4), 0.25);
         f1 = sqrt(ibias * q);
 
-        // chain 2: z and x are both copies, so sqrt(I0 Icopy)
-        f2 = sqrt(ibias * ix);
+        // chain 2: z is the copy alone
+        q2 = ix * pow(iz2 / ix, 2 * k);
+        f2 = sqrt(ibias * q2);
 
         // capacitor current, and the state network
         ic = on * (f1 - f2);

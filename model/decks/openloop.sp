@@ -21,7 +21,7 @@ vdda vdda 0 {vdd}
 * the top level with vcap split: integrator side and GM1 side, each through a meter
 .subckt openloop iin iout i0 vc vdd vss pd
 xbias i0 pd vdd vss nb pb pdb i0a i0b bias
-xoff nin iout vdd pb pd hold offset
+xoff iin iout vdd vss nb pb pd hold offset
 xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold integrator
 vlo lo vss 0
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
@@ -55,7 +55,8 @@ xldb ldb vb output_load
 .control
 set num_threads=1
 op
-print v(vca) v(i0pa) i(vdda) i(vouta) v(iina) i(vi0a) > op.txt
+let x_standing = @m.xa.xint.xnst.msky130_fd_pr__nfet_01v8[id]
+print v(vca) v(i0pa) i(vdda) i(vouta) v(iina) i(vi0a) x_standing > op.txt
 ac dec 20 10k 20meg
 wrdata openloop_ac.txt v(iina) i(v.xa.vmi) i(v.xa.vmg) i(v.xb.vmi) i(v.xb.vmg)
 .endc
