@@ -3,7 +3,7 @@ tavsqrtfilter datasheet
 
 tavsqrtfilter is a first-order current-mode low-pass filter for a photodiode channel. It takes the
 photocurrent at ``iin``, sinks the filtered current at ``iout`` with unity gain, and sets its cutoff
-from a 4 uA tuning current I0: about 0.92 MHz on the fast range and 0.23 MHz on the slow range.
+from a 4 uA tuning current I0: about 0.94 MHz on the fast range and 0.23 MHz on the slow range.
 Inside, the filter works in the square-root domain. The state is the voltage on a MIM capacitor, and a
 square-law transistor MF turns it into the output current. Two translinear chains then feed the
 capacitor with exactly the current that makes the input-to-output relation linear.
@@ -27,8 +27,9 @@ Pins
      - Description
    * - ``iin``
      - current out of the filter
-     - Photodiode cathode. The filter sources Iin through a PMOS diode, so ``iin`` sits at about
-       0.55 V at 4 uA and tt, and 0.39 V at ss_cold and 1.71 V.
+     - Photodiode cathode. The filter sources Iin through a PMOS diode that also carries the
+       offset and the dark pedestal, so ``iin`` sits at about 0.56 V at 4 uA and tt, and 0.40 V at
+       ss_cold and 1.71 V.
    * - ``iout``
      - current into the filter
      - Output. MF sinks Iout through a power-down switch. The next stage must hold ``iout`` above
@@ -69,16 +70,28 @@ Both chains see the same x currents (copies of Iout), and their z inputs pass th
 NMOS mirrors, so at DC the law errors of the two chains cancel and Iout = Iin to the matching of the
 chains. The GM2 output reaches the capacitor through an NMOS mirror, which gives the sign of Ic.
 
-An offset current of 2 uA, from the same 1 uA bias units as the shifters, is added to the input mirror
-and taken back at the output pin. Every translinear current therefore stays at 2 uA or more, even with
-no light, and a dark input gives a dark output with no dead zone.
+An offset current of 2 uA (two 1 uA nb units) is sunk at ``iin``, so the input diode carries
+Iin + 2 uA, and two pb units take it back at the output pin. The input diode and every translinear
+current therefore stay at 2 uA or more with no light, and the input pole (about 8 MHz on the
+photodiode's 1 pF, with the input mirrors at W/L 5) no longer follows the light down. The sink
+takes about 0.48 uA more than the return gives back. That is the dark pedestal: with no light the
+output carries about 0.45 uA (415 to 498 nA over the corners), so a part whose chains read a few
+percent low still sinks a positive current and loses no low light at the one-way pin. A system
+subtracts it as a dark level, as it would the photodiode's own dark current.
+
+The chains' lag grows as the light falls (97 ns in the dark against 58 ns at 4 uA, tt), and a longer
+lag lifts the cutoff. Both x inputs carry a standing 0.38 uA beside the copies of Iout. That lowers
+the loop gain by sqrt(Imf/(Imf + 0.38 uA)), most in the dark, and holds the cutoff within 9 % of its
+4 uA value from 0.2 to 6 uA at tt (15 % at ss_cold). It leaves the static gain alone, since x enters
+both chains alike.
 
 The chains are not infinitely fast. The feedback chain (vcap to the copies of MF, round both
 dividers and GM2, back to vcap) lags by about 58 ns at tt and 4 uA, and the forward chain (Iin
 to GM1) by a similar amount. Inside the loop, the feedback lag would make the fast range second
-order. A kit poly resistor of about 8.4 kohm in series with C gives vcap a lead of 47 ns, and the
-copies of MF that feed the chains sit on vcap, so the loop is first order again. The lead is kept a
-little short of the lag, because a full lead lifts the stopband near 10 MHz at ff_cold. MF itself reads
+order. A kit poly resistor of about 7.3 kohm in series with C (5.7 pF) gives vcap a lead of 42 ns, and the
+copies of MF that feed the chains sit on vcap, so the loop is first order again. The lead is kept
+short of the lag, because more lead lifts the stopband at 6 to 9 MHz at ff_cold (0.49 dB above a
+single pole with 7.3 kohm, 0.70 dB with 7.6 kohm). MF itself reads
 the capacitor plate below the resistor, so the output carries no lead and no high-frequency current
 from the chains. The output is then a single pole, slightly delayed by the forward chain's lag. The
 slow range's bank has its own resistor, scaled to its capacitance, so both ranges keep the same lead.
@@ -111,135 +124,135 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - Source
    * - function_tt
      - 0.9..1.1 A/A
-     - 1.011
-     - 1.011 (tt)
-     - 0.08935 A/A
+     - 1.073
+     - 1.073 (tt)
+     - 0.02742 A/A
      - met
      - schematic, gm_core extracted
    * - function
      - 0.9..1.1 A/A
-     - 1.011
-     - 1.018 (ss_cold)
-     - 0.08234 A/A
+     - 1.073
+     - 1.079 (ff_hot)
+     - 0.02113 A/A
      - met
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 923.7
-     - 660.3 (ss_hot)
-     - 60.29 kHz
+     - 939.4
+     - 644.5 (ss_hot)
+     - 44.53 kHz
      - met
      - schematic, gm_core extracted
    * - cutoff_slow
      - 150..350 kHz
-     - 234.7
-     - 165 (ss_hot)
-     - 15.01 kHz
+     - 233.3
+     - 159.4 (ss_hot)
+     - 9.389 kHz
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast
      - 0.9..1.1 A/A
-     - 1.001
-     - 1.008 (ss_cold)
-     - 0.09183 A/A
+     - 0.9929
+     - 0.9919 (ss_hot)
+     - 0.09187 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow
      - 0.9..1.1 A/A
-     - 1.001
-     - 1.008 (ss_cold)
-     - 0.09196 A/A
+     - 0.9928
+     - 0.9918 (ss_hot)
+     - 0.09181 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 1.001
-     - 1.001 +- 0.1163 (30 samples)
-     - 0.03262 A/A
+     - 0.9884
+     - 0.9884 +- 0.07305 (30 samples)
+     - 0.06532 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 1.001
-     - 1.001 +- 0.09003 (30 samples)
-     - 0.05914 A/A
+     - 0.9976
+     - 0.9976 +- 0.07629 (30 samples)
+     - 0.07135 A/A
      - met
      - schematic, gm_core extracted
    * - thd
      - <= -40 dB
-     - -46.21
-     - -43.81 (ff_hot)
-     - 3.814 dB
+     - -50.35
+     - -48.12 (ff_hot)
+     - 8.122 dB
      - met
      - schematic, gm_core extracted
    * - thd_stretch (stretch)
      - <= -46 dB
-     - -40.21
-     - -40.21 (tt)
-     - -5.791 dB
-     - missed
+     - -46.09
+     - -46.09 (tt)
+     - 0.092 dB
+     - met
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
-     - 2.41
-     - 2.854 (ss_cold)
-     - 2.146 us
+     - 2.391
+     - 2.839 (ss_hot)
+     - 2.161 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.4
-     - 2.83 (ss_cold)
-     - 2.17 us
+     - 2.374
+     - 2.828 (ss_hot)
+     - 2.172 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 6.371
-     - 8.052 (ss_hot)
-     - 11.95 us
+     - 6.379
+     - 8.188 (ss_hot)
+     - 11.81 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 6.357
-     - 8.043 (ss_hot)
-     - 11.96 us
+     - 6.359
+     - 8.176 (ss_hot)
+     - 11.82 us
      - met
      - schematic, gm_core extracted
    * - idd_active
      - <= 400 uA
-     - 171.3
-     - 171.3 (tt)
-     - 228.7 uA
+     - 186
+     - 186 (tt)
+     - 214 uA
      - met
      - schematic, gm_core extracted
    * - idd_powerdown
      - <= 500 nA
-     - 0.9851
+     - 0.9816
      - 161.3 (ff_hot)
      - 338.7 nA
      - met
      - schematic, gm_core extracted
    * - stability
      - >= 45 deg
-     - 61.77
-     - 57.57 (ff_cold)
-     - 12.57 deg
+     - 60.21
+     - 56.26 (ff_cold)
+     - 11.26 deg
      - met
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.614
-     - 1.096 (ff_cold)
-     - 3.904 %
+     - 0.788
+     - 1.647 (ff_cold)
+     - 3.353 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.091
-     - 0.835 (ss_hot)
-     - 4.165 %
+     - 0.166
+     - 0.745 (ff_cold)
+     - 4.255 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -248,7 +261,9 @@ Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 .. end of results
 
 The stretch row ``thd_stretch`` (-46 dB at 6.4 uA p-p) is printed and gates nothing. It reads
--40.2 dB at tt, because the chain's law error and the input pole grow with the modulation depth.
+-46.09 dB at tt, with little room: HD2 dominates, from the chains' law error and lag at the signal's
+low end and from the input pole. The function rows read the static gain at 6 uA, which carries the
+dark pedestal of about 0.45 uA (about 7 % of 6 uA).
 
 Characteristics
 ---------------
@@ -260,22 +275,22 @@ Characteristics
      - Value
      - Run
    * - Supply current, fast range, 4 uA input
-     - 171 uA at tt
+     - 186 uA at tt
      - ``signoff run``
    * - Capacitance on vcap, fast range
-     - 6.1 pF at tt, of which the MIM is 5.5 pF
+     - 6.3 pF at tt, of which the MIM is 5.7 pF
      - ``signoff sim ... first_order --corner tt``
    * - Magnitude above a single pole of the same cutoff, fc to 10 fc, fast range
-     - 0.05 dB at worst (ff_cold); none at the other corners
+     - 0.49 dB at worst (ff_cold, at 6 to 9 MHz); none at the other corners
      - ``signoff sim ... first_order``
    * - Phase at the -3 dB point, fast range
-     - -71.1 deg at tt, -67.3 to -75.5 deg over the five corners (the forward chain's delay)
+     - -68.1 deg at tt, -63.8 to -73.2 deg over the five corners (the forward chain's delay)
      - ``signoff sim ... first_order``
    * - Feedback chain lag at 0, 4 and 6 uA
-     - 118.8, 57.7 and 54.3 ns at tt; 48.9 (ff_cold) to 68.9 ns (ss_hot) at 4 uA
+     - 97.3, 58.0 and 55.4 ns at tt; 49.3 (ff_cold) to 68.9 ns (ss_hot) at 4 uA
      - ``signoff sim ... first_order``
    * - Cutoff against sqrt(2 beta I0)/(2 pi C)
-     - 0.80 to 1.05 over the five corners
+     - 0.83 to 1.13 over the five corners
      - ``signoff sim ... first_order``
    * - Step 2 to 6 uA, fast range
      - no overshoot, and no part of it ahead of a single pole at the same cutoff
@@ -283,14 +298,21 @@ Characteristics
    * - Output while waking up, 4 uA input, both ranges
      - rises with no overshoot, least -0.011 uA, at the five corners
      - ``signoff sim ... wake_fast``, ``wake_slow`` (``doc/wake_tt.png``)
-   * - Static gain from 2 to 6 uA DC
-     - 1.016 to 1.021 at ss_cold
+   * - Static transfer from 2 to 6 uA DC
+     - slope 1.000 on a pedestal of 0.41 uA at ss_cold
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
+   * - Dark output, Iin = 0, after a wake-up
+     - 455 nA at tt, 415 (ss_cold) to 498 nA (ff_hot) over the five corners; over 30 samples at tt
+       380 nA mean, 103 nA sigma, 72 to 689 nA at mean -+ 3 sigma
+     - ``make input`` (``dark``)
+   * - Output at Iin = 0.1 uA
+     - 554 nA at tt, 514 to 596 nA over the five corners
+     - ``make input`` (``dark``)
    * - Settling after a range change, 2 to 6 uA DC
-     - within 0.83 us, with a glitch of 0.25 uA at most
+     - within 1.92 us, with a glitch of 0.29 uA at most
      - ``signoff sim ... review_rng_toggle --corner tt``
    * - Least saturation margin, ss_cold, 1.71 V, 2 to 6 uA
-     - 52 mV
+     - 31 mV (ML3 of the x-side shifters in both dividers, at 6 uA)
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
 
 The Bode plot shows both ranges at tt, and the step and wake-up are on the fast range. All three
@@ -305,12 +327,54 @@ figures of that instance are taken from the release at 2 us.
 
 .. image:: wake_tt.png
 
+The cutoff holds from full light down to the dark, with the photodiode's 1 pF on ``iin``. The
+table gives the fast-range -3 dB point at each DC input and the small-signal gain at 1 kHz with no
+light (``make input``, ``low_light``, gm_core extracted). Each operating point starts the wake flag in
+its awake state by a nodeset, as after a wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC input
+     - 0.2 uA
+     - 0.5 uA
+     - 1 uA
+     - 2 uA
+     - 4 uA
+     - 6 uA
+     - Gain in the dark
+   * - tt
+     - 1020 kHz
+     - 990 kHz
+     - 956 kHz
+     - 929 kHz
+     - 939 kHz
+     - 953 kHz
+     - 0.986
+   * - ss_cold
+     - 943 kHz
+     - 919 kHz
+     - 886 kHz
+     - 844 kHz
+     - 820 kHz
+     - 816 kHz
+     - 0.985
+   * - ff_hot
+     - 1135 kHz
+     - 1091 kHz
+     - 1045 kHz
+     - 1018 kHz
+     - 1040 kHz
+     - 1056 kHz
+     - 0.987
+
 THD against input amplitude and cutoff against I0 are records from the model fitted at tt, with
 transistor points beside them (``make record-thd`` and ``make record-tuning``, tables in
-``doc/records/``). The model's THD stays under the -40 dB limit up to about 6.7 uA p-p on a 4 uA input.
+``doc/records/``). The model's THD stays under the -40 dB limit over the whole record, up to 7.6 uA p-p
+on a 4 uA input (-46.4 dB).
 
 The cutoff follows I0 more slowly than the sqrt(I0) law. The chains' lag and the lead resistor do not
-scale with I0, and the chains' small-signal slope falls as their currents rise (1.05 at 2 uA to 0.92
+scale with I0, and the chains' small-signal slope falls as their currents rise (1.09 at 2 uA to 1.01
 at 8 uA at tt), so the fast range is compressed most. The table gives the I0 range over which each
 cutoff stays within 10 % of sqrt(I0) drawn through its own value at 4 uA, with the input DC equal to
 I0 (``make record-tuning``, model and transistors at tt).
@@ -324,12 +388,12 @@ I0 (``make record-tuning``, model and transistors at tt).
      - Transistors at 2 and 8 uA
    * - fast
      - 2.8 to 5.7 uA
-     - +14.0 % at 2 uA, -15.9 % at 8 uA
-     - +13.4 %, -16.3 %
+     - +12.0 % at 2 uA, -14.7 % at 8 uA
+     - +14.2 %, -13.9 %
    * - slow
-     - 1 to 8 uA
-     - -10.9 % at 11.3 uA
-     - +1.7 %, -7.8 %
+     - 1 to 11.3 uA
+     - -13.3 % at 16 uA
+     - +2.2 %, -4.9 %
 
 Below 1 uA nothing was simulated.
 
@@ -357,41 +421,43 @@ deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noi
      - ss_cold, fast
      - ss_cold, slow
    * - Cutoff fc
-     - 924 kHz
-     - 235 kHz
-     - 822 kHz
-     - 215 kHz
+     - 940 kHz
+     - 233 kHz
+     - 821 kHz
+     - 211 kHz
    * - Input-referred density at 1 kHz
-     - 28.1 pA/rtHz
-     - 28.1 pA/rtHz
-     - 30.4 pA/rtHz
-     - 30.4 pA/rtHz
+     - 31.3 pA/rtHz
+     - 31.3 pA/rtHz
+     - 34.2 pA/rtHz
+     - 34.2 pA/rtHz
    * - Input-referred density at 100 kHz
-     - 6.48 pA/rtHz
-     - 6.52 pA/rtHz
-     - 6.77 pA/rtHz
-     - 6.82 pA/rtHz
+     - 7.10 pA/rtHz
+     - 7.15 pA/rtHz
+     - 7.51 pA/rtHz
+     - 7.56 pA/rtHz
    * - Output noise, 100 Hz to fc
-     - 5.64 nA rms
-     - 3.51 nA rms
-     - 5.66 nA rms
-     - 3.64 nA rms
+     - 6.11 nA rms
+     - 3.84 nA rms
+     - 6.18 nA rms
+     - 4.00 nA rms
    * - Output noise, 100 Hz to 10 fc
-     - 8.56 nA rms
-     - 4.76 nA rms
-     - 8.33 nA rms
-     - 4.80 nA rms
+     - 9.06 nA rms
+     - 5.15 nA rms
+     - 8.87 nA rms
+     - 5.23 nA rms
    * - Dynamic range, 4 uA p-p against the noise to 10 fc
-     - 44.4 dB
-     - 49.5 dB
-     - 44.6 dB
-     - 49.4 dB
+     - 43.9 dB
+     - 48.8 dB
+     - 44.1 dB
+     - 48.6 dB
 
 In band, the noise is the current noise that reaches vcap from the devices in the loop. At 100 kHz
-and tt, the four gm_core instances carry 51 % of it, the integrator's three mirrors (input, second z
+and tt, the four gm_core instances carry 48 % of it, the integrator's three mirrors (input, second z
 input and the negative half of Ic) 37 %, and MF with its copies, the bias and the offset the rest.
+The input and second z mirrors carry the offset and the pedestal as well as the signal, which added
+about 0.6 pA/rtHz against the circuit with the offset behind the input mirror.
 Above fc the noise of MF and of the offset's return unit reaches the pin without the loop's
-filtering, so MF is the largest single share of the noise to 10 fc (17 %). The design budget of
+filtering, so MF is the largest single share of the noise to 10 fc (16 %). The design budget of
 4 pA/rtHz at 100 kHz is not met, and ``signoff/pending`` lists it.
 
 Layout of gm_core
@@ -414,9 +480,10 @@ Behavioural model
 has the pins of the transistor cell and follows its equations. The chains charge vcap, which carries
 Cpar and, through Rlead, the capacitor plate with C (and Rbank with the bank on the slow range). MF
 reads the plate and gives the output, Iout = (beta/2)(Vplate - Vth)^2 - Ioff. Its copies read vcap,
-Icopy = (beta/2)(vcap - Vth)^2, and feed both chains. The input chain gives
-sqrt(I0 Ix)(Iz/Ix)^k with Iz = Iin + Ioff and Ix = Icopy, with the divider's output held under its
-ceiling qmax, and the feedback chain gives sqrt(I0 Icopy). So the lead zero acts in the loop and
+Icopy = (beta/2)(vcap - Vth)^2, and feed both chains. The input pin sinks Ioff and the dark pedestal,
+so the input diode's current Iz is Iin plus both. The input chain gives sqrt(I0 Ix)(Iz/Ix)^k with
+Ix = Icopy + Ixs (the standing x current), with the divider's output held under its ceiling qmax,
+and the feedback chain gives sqrt(I0 Ix)(Icopy/Ix)^k. So the lead zero acts in the loop and
 not at the output, as in the transistors. Each chain carries its residual lag as a second-order
 section whose corner moves with (I0 Icopy)^lag_exp. The exponent k is the chains' small-signal
 slope. Their DC scale is exactly 1 by construction, so k only sets the loop gain, and the DC gain is
@@ -444,44 +511,44 @@ transistor filter at the same corner, and the cutoffs are compared on both range
      - Beta
      - Lag, input / feedback path
    * - tt
-     - 701.4 / 703.4 kHz
-     - 0.29 %
-     - 207.7 / 207.4 kHz
+     - 931.9 / 939.3 kHz
+     - 0.79 %
+     - 232.8 / 233.2 kHz
      - 0.17 %
-     - 180.1 uA/V2
-     - 43.0 / 52.9 ns
+     - 180.5 uA/V2
+     - 43.3 / 55.7 ns
    * - ss_cold
-     - 634.1 / 635.8 kHz
-     - 0.28 %
-     - 193.6 / 193.4 kHz
+     - 819.3 / 820.2 kHz
      - 0.11 %
-     - 232.9 uA/V2
-     - 43.0 / 52.2 ns
+     - 211.7 / 210.9 kHz
+     - 0.37 %
+     - 233.8 uA/V2
+     - 44.7 / 56.3 ns
    * - ff_hot
-     - 751.7 / 755.9 kHz
-     - 0.54 %
-     - 214.4 / 214.0 kHz
-     - 0.17 %
-     - 135.9 uA/V2
-     - 43.5 / 54.2 ns
+     - 1023.1 / 1039.8 kHz
+     - 1.61 %
+     - 243.8 / 245.4 kHz
+     - 0.63 %
+     - 136.1 uA/V2
+     - 43.0 / 56.3 ns
    * - ff_cold
-     - 957.9 / 962.9 kHz
-     - 0.51 %
-     - 286.8 / 286.4 kHz
-     - 0.12 %
-     - 240.6 uA/V2
-     - 35.7 / 44.8 ns
+     - 1321.1 / 1343.2 kHz
+     - 1.65 %
+     - 327.8 / 330.2 kHz
+     - 0.75 %
+     - 241.0 uA/V2
+     - 35.7 / 46.6 ns
    * - ss_hot
-     - 508.0 / 509.6 kHz
-     - 0.30 %
-     - 148.0 / 147.8 kHz
-     - 0.13 %
-     - 131.0 uA/V2
-     - 52.2 / 63.0 ns
+     - 644.2 / 644.3 kHz
+     - 0.01 %
+     - 160.1 / 159.4 kHz
+     - 0.46 %
+     - 131.5 uA/V2
+     - 52.7 / 66.5 ns
 
-Figures from ``signoff sim signoff/tavsqrtfilter.toml model --corner CORNER``, gm_core extracted.
-The lags are the group delays 1/(Q w0) of the fitted sections at 4 uA. The feedback path's 52.9 ns at
-tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the chains at 4 uA
+Figures from the model bench of the last ``signoff run signoff/tavsqrtfilter.toml``, gm_core extracted.
+The lags are the group delays 1/(Q w0) of the fitted sections at 4 uA. The feedback path's 55.7 ns at
+tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the chains at 4 uA
 (``signoff sim signoff/tavsqrtfilter.toml first_order --corner tt``). The fitted parameters are below.
 
 .. model parameters: generated by scripts/model_table.py
@@ -524,144 +591,160 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
    * - ``kslope``
      - chain slope exponent
      -
-     - 1.029
-     - 0.9465
-     - 1.081
-     - 1.091
-     - 0.9747
+     - 1.046
+     - 0.9449
+     - 1.11
+     - 1.132
+     - 0.9411
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.03723
-     - -0.1793
-     - -0.03391
-     - -0.02333
-     - -0.1614
+     - -0.02578
+     - -0.1243
+     - -0.03055
+     - -0.02244
+     - -0.1113
    * - ``ioff_ratio``
      - offset current over I0
      -
-     - 0.4843
-     - 0.4914
-     - 0.4782
-     - 0.4886
-     - 0.0001155
+     - 0.5427
+     - 0.5581
+     - 0.5299
+     - 0.5489
+     - 0.5364
+   * - ``iped_ratio``
+     - dark pedestal over I0
+     -
+     - 0.1099
+     - 0.1014
+     - 0.1195
+     - 0.1124
+     - 0.1073
+   * - ``ixs_ratio``
+     - standing x current over I0
+     -
+     - 0.09297
+     - 0.08479
+     - 0.1014
+     - 0.09595
+     - 0.09098
    * - ``qmax``
      - divider ceiling
      - uA
-     - 52.05
-     - 39.29
-     - 63.48
-     - 66.8
-     - 41.51
+     - 52.98
+     - 39.85
+     - 64.54
+     - 67.53
+     - 42.17
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
-     - 5.605
-     - 5.686
-     - 5.303
-     - 6.518
-     - 4.679
+     - 5.81
+     - 5.915
+     - 5.502
+     - 6.727
+     - 4.891
    * - ``q_ff``
      - input-path lag, Q
      -
-     - 0.634
-     - 0.6094
-     - 0.6703
-     - 0.664
-     - 0.6199
+     - 0.6327
+     - 0.6023
+     - 0.672
+     - 0.6634
+     - 0.6179
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 4.28
-     - 4.346
-     - 4.07
-     - 4.945
-     - 5.54
+     - 4.266
+     - 4.34
+     - 4.068
+     - 4.922
+     - 3.635
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6728
-     - 0.6571
-     - 0.6983
-     - 0.6979
-     - 0.5139
+     - 0.6703
+     - 0.6516
+     - 0.695
+     - 0.6931
+     - 0.6579
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.3084
-     - 0.2744
-     - 0.3041
-     - 0.3027
-     - 0.2695
+     - 0.2997
+     - 0.2409
+     - 0.304
+     - 0.3022
+     - 0.2359
    * - ``cint``
      - integrating capacitor
      - pF
-     - 5.664
-     - 6.325
-     - 5.041
-     - 5.041
-     - 6.231
+     - 5.91
+     - 6.595
+     - 5.26
+     - 5.26
+     - 6.594
    * - ``rlead``
      - lead resistor
      - kohm
-     - 9.309
-     - 10.02
-     - 8.463
-     - 8.082
-     - 10.55
+     - 8.211
+     - 8.887
+     - 7.465
+     - 7.129
+     - 9.307
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.583
-     - 0.5938
-     - 0.57
-     - 0.5864
-     - 0.2886
+     - 0.5844
+     - 0.6005
+     - 0.5722
+     - 0.5872
+     - 0.5804
    * - ``cbank``
      - slow-range bank
      - pF
-     - 19.54
-     - 21.87
+     - 19.55
+     - 21.86
      - 17.34
-     - 17.34
-     - 21.87
+     - 17.33
+     - 21.86
    * - ``rbank``
      - bank resistor and switch
      - kohm
-     - 2.589
-     - 2.952
-     - 2.296
-     - 2.123
-     - 2.846
+     - 2.327
+     - 2.693
+     - 2.065
+     - 1.911
+     - 2.886
    * - ``betain``
      - input diode beta
      - uA/V2
-     - 130.8
-     - 151
-     - 109.5
-     - 161.7
-     - 103.5
+     - 213.4
+     - 250.3
+     - 175
+     - 269.7
+     - 165.3
    * - ``vthin``
      - input diode threshold
      - mV
-     - 1006
-     - 1092
-     - 892
-     - 1074
-     - 910.7
+     - 994.2
+     - 1084
+     - 875.9
+     - 1066
+     - 894.4
    * - ``cin``
      - input node capacitance
      - pF
-     - 0.2019
-     - 0.2031
-     - 0.1987
-     - 0.2068
-     - 0.1965
+     - 0.3591
+     - 0.3619
+     - 0.3523
+     - 0.3708
+     - 0.3467
    * - ``beta0``
      - I0 diode beta
      - uA/V2
      - 220.1
-     - 119.9
+     - 119.6
      - 192.5
      - 302.8
      - 138.2
@@ -669,18 +752,18 @@ tt agrees with the 54.9 ns that ``first_order`` measures from vcap round the cha
      - I0 diode threshold
      - mV
      - 523.7
-     - 512.4
+     - 511.8
      - 466.3
      - 548.6
      - 478.2
    * - ``idd_ratio``
      - supply current over I0
      -
-     - 41.84
-     - 41.48
-     - 42.3
-     - 41.65
-     - 52.47
+     - 45.51
+     - 45.07
+     - 46.08
+     - 45.41
+     - 45.66
 
 Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 
@@ -692,7 +775,7 @@ model bench's run folder. Then three lines do it, the first in ``.spiceinit`` (o
 the deck's ``.control`` block) and the other two in the deck::
 
     osdi tavsqrtfilter.osdi
-    .model tsf tavsqrtfilter beta=180.1u vth=0.4174 kslope=0.9906 f0_ff=5.309meg f0_fb=4.323meg ...
+    .model tsf tavsqrtfilter beta=180.5u vth=0.4175 kslope=1.046 iped_ratio=0.1099 ixs_ratio=0.093 f0_ff=5.81meg ...
     nfilter iin iout i0 rng pd vdd vss tsf
 
 The values shown are the tt fit in the table above. Parameters left out take the defaults in the
@@ -700,11 +783,11 @@ Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
--48.0 dB against -46.2 dB from the transistors, and at 6.4 uA p-p -41.0 dB against -40.2 dB
-(``make record-thd``), so it is optimistic by 0.8 to 1.8 dB. Its cutoff at tt is within 0.6 % of
-the transistors' on the fast range and 1.3 % on the slow range at I0 = 2, 4 and 8 uA (``make
+-53.8 dB against -50.4 dB from the transistors, and at 6.4 uA p-p -48.7 dB against -46.1 dB
+(``make record-thd``), so it is optimistic by 2.6 to 3.5 dB. Its cutoff at tt is within 2.7 % of
+the transistors' on the fast range and 1.0 % on the slow range at I0 = 2, 4 and 8 uA (``make
 record-tuning``). The level laws are fitted from 2 to 8 uA with the input equal to I0. At ss_cold
-the chains' slope drops from 0.93 at 4 uA to 0.58 at 8 uA (0.63 at ss_hot), and a single power law
+the chains' slope drops from 0.94 at 4 uA to 0.69 at 8 uA (0.73 at ss_hot), and a single power law
 fits those corners poorly away from 4 uA. Both inputs of the second chain take the feedback path's
 lag, although the transistors bring its z through its own diode at ``iz2``. The fitted section
 stands for the sum. The model has no mismatch, noise or divider slewing, and its wake-up has not
@@ -715,10 +798,12 @@ Open items
 ----------
 
 Several design budgets that are tighter than the specification's limits are not met, and
-``signoff/pending`` lists each with its figure: the feedback lag (57.7 ns against 40 ns), THD at the
-fast corners (-43.8 dB against -46 dB), the noise (6.48 pA/rtHz against 4), the fast wake (2.85 us
-at ss_cold against 2.5 us), the output's small excursion above the input on deep modulation and the
-single-cell GM law. Every row of the specification is met. The gain mismatch over 60 samples at tt
-is sigma 3.42 and 3.25 % with gm_core extracted and 3.31 and 2.78 % on the schematic
-(``signoff sim signoff/tavsqrtfilter.toml ac --corner tt --samples 60``, with and without
-``--schematic``). The corner crossings were not rerun on this circuit.
+``signoff/pending`` lists each with its figure: the feedback lag (58.0 ns against 40 ns), the cutoff
+window over the corners (644.5 to 1343.5 and 159.4 to 330.3 kHz against 650 to 1300 and 165 to
+325 kHz), the saturation margin at ss_cold (31 mV against 50 mV), the noise (7.10 pA/rtHz against 4),
+the fast wake (2.84 us at ss_hot against 2.5 us), the output's peak above the input's on deep
+modulation (the dark pedestal) and the single-cell GM law. Every row of the specification is met,
+the stretch row by 0.09 dB. The gain mismatch over 60 samples at tt is sigma 2.53 and 2.53 % with
+gm_core extracted and 2.71 and 2.38 % on the schematic (``signoff sim signoff/tavsqrtfilter.toml ac
+--corner tt --samples 60``, with and without ``--schematic``). The corner crossings were not rerun on
+this circuit.

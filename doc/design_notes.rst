@@ -755,3 +755,75 @@ transient fallback reached the same node voltages to 0.4 mV, but the small-signa
 nodeset that starts the flag awake, as it is in normal operation. Gmin stepping then converges and
 the gain at ss_cold is 1.008 (``signoff run``). The other benches did not meet the fallback.
 
+
+Input pole at low light
+-----------------------
+
+Symptom: with the photodiode's 1 pF, the fast-range cutoff at tt fell from 924 kHz at 4 uA to
+408 kHz at 0.2 uA, and the small-signal gain in the dark was 0.003 (``low_light``). Cause: the PMOS
+diode at iin carried Iin alone, since the offset current entered at nin behind the mirror, so the
+input pole followed the light down to DC. Fix: the offset cell now sinks Ioff at iin, so the input
+diode and both of its copies carry Iin + Ioff, and the dark gain is 0.985.
+
+The first run of the dark bench then read 271 nA of dark output where the old circuit gave 48. The
+input sink is two nb units (1.99 uA) and the return was one 16/2 um PMOS, which carries 1.76 uA from
+pb where two 8/2 um units carry 2.00 uA. The old circuit hid this, as its source and return were the
+same 16/2 um device. Fix: the return is two 8/2 um units like the pb reference, and the dark output
+went back to 48 nA.
+
+With the input biased, the core's own level dependence showed: 1118 kHz at 0.2 uA against 939 kHz
+at 4 uA at tt (+19 %), +27 % at ss_cold and +20 % at ff_hot, against a budget of 15 %. The feedback
+chain's lag is 108 ns in the dark and 57 ns at 4 uA (``first_order``), and the lead takes out a fixed
+part. Adding 20 fF at each node of the feedback path one at a time shows where it sits: the z2 mirror
+diode, the nout diode and the zn mirror give about 38 ns in the dark and 21 ns at 4 uA, and the second
+divider's loop and GM2 the rest. The x path carries no signal at balance, since x enters both chains
+alike and Ic goes as (Iin - Iout). Attempts, each at the three corners:
+
+#. Half-area z2, nout and zn mirrors: the dark-to-4 uA lag step fell from 36 to 31 ns, at the cost of
+   their matching. Not kept.
+#. Divider capacitor 0.5 pF in place of 0.74: the step fell to 29.5 ns, but the divider loop's
+   margin fell to 33.6 deg at ff_cold (30.8 deg with a larger zero resistor). Not kept.
+#. A standing current in both x inputs, so that x = Imf + Ib. The loop gain then goes as
+   sqrt(Imf/(Imf + Ib)) and falls in the dark, which offsets the lag. With 1 uA the cutoff was flat
+   to 4 % at ss_cold and 9 % at ff_hot, but THD at 6.4 uA p-p fell from -47.6 to -43.2 dB at tt,
+   as z/x in the dividers leaves 1. With 0.5 uA: +12 % at ss_cold and -45.4 dB. With 0.3 uA: +13.9 %
+   and -46.0 dB.
+#. The input mirrors (input and z2, kept equal) at 15/3 um in place of 7.5/3: gm/ID and the current
+   match per device stay, the input pole rises with W/L, and THD at 6.4 uA p-p improved by about
+   1 dB. With 0.38 uA of standing x current: +14.6 % at ss_cold and -47.6 dB. Kept.
+
+That circuit then stood 1.29 dB above a single pole at 6 to 9 MHz at ff_cold (``first_order``,
+``shape_excess_db``). The input pole used to damp that band. The lead resistor at 7.0 kohm gave
+0.28 dB, 7.3 kohm 0.49 dB and 7.6 kohm 0.70 dB, but less lead leaves more lag, which lifts the
+cutoff by 6 % and costs THD again. Fix: the lead is 7.3 kohm and C 5.7 pF (53.46 um), with the bank
+unchanged. Final figures (``make input``, ``signoff run``): the cutoff steps are +8.6, +14.95 and
++9.1 % at 0.2 uA (tt, ss_cold, ff_hot), the 6.4 uA p-p THD is -46.09 dB at tt and the shape
+0.49 dB at ff_cold, each inside its budget by a small margin. THD at 4 uA p-p is -48.1 dB at worst,
+against -43.8 dB before.
+
+Dark output spread
+------------------
+
+Symptom: over the 30 samples at tt, the dark output read 96 nA mean and 91 nA sigma with a few parts
+at zero, where the pin, which can only sink, clipped them. Cause: the chain's ratio error acts on
+Iin + Ioff, and at 2 uA it is about 4.5 % (sigma), spread over hundreds of devices with none above
+11 % of the variance (a 2 mV gate offset on each device, as in ``make sensitivity``, on the op at
+Iin = 0). A smaller Ioff would shrink it, but Ioff is also the floor that keeps the input pole and
+the chains' lag in place. Fix: a dark pedestal. The offset cell sinks about 0.48 uA more at the input
+than the return takes back, so the output carries Iin + 0.45 uA. The sample mean sits about 100 nA
+under the nominal dark output (the same offset appears at 2 and 6 uA in the step bench's samples;
+the gate-offset estimate gives no such shift, so it comes from the kit's other mismatch terms), and
+the pedestal was sized on the samples: with the first input mirrors 0.34 uA gave mean - 3 sigma =
+-46 nA, 0.45 uA +15 nA and 0.48 uA +35 nA. With the 15/3 um mirrors 0.48 uA gives +72 nA (mean
+380 nA, sigma 103 nA), and it is kept. An edit that adds or removes instances hands out other draws,
+so this margin is rechecked with ``make input`` after each one. The price is the static gain at 6 uA, 1.068 to 1.079 over the corners against
+1.011 to 1.018 before; the function rows (0.9..1.1) are met.
+
+Tuning record off the ac bench at 4 uA
+--------------------------------------
+
+Symptom: after the input change, ``make record-tuning`` gave the transistors 923 kHz at I0 = Iin =
+4 uA on the fast range, where ``ac`` gave 939 kHz on the same circuit and corner. Cause: the record's
+deck had no nodeset for the wake flag, so its operating point was left to the solver, the case the ac
+bench met before. Fix: every transistor deck of the records starts the flag awake with a nodeset
+(``model/records.py`` writes it from the deck's instance names), and the record reads 939.3 kHz.

@@ -273,11 +273,14 @@ and minor where a bench or budget contradicted itself.
        triode device M4 of each GM cell, where y is 6 uA against x = I0, so its ML1 is 1.26/9 um,
        ML2 four 0.84/6 um units (the ratio 1:4:4) and its two Ib sources 12.6/2.83 um. The shift now
        sits 6.3 mV above M3's Vth instead of 15.8 mV, which lowers M4's sensitivity to every error of
-       that shifter. The divider capacitor is 0.63 pF, C 5.0 pF and the bank 3 x 57 x 57 um.
+       that shifter. The divider capacitor is 0.74 pF, and C and the lead were re-centred
+       (now 5.7 pF and 7.3 kohm, R34).
      - 60 samples at tt (``signoff sim ... ac --corner tt --samples 60``): sigma 3.42 and 3.25 %
        with gm_core extracted, 3.31 and 2.78 % on the schematic. Locked rows (30 samples, extracted):
        0.885..1.117 and 0.911..1.091, met. ``make sensitivity``: 2.85 % from the linear sum, 4.18 %
-       before. The attempts and the shares are in the design notes (fifth round).
+       before. The attempts and the shares are in the design notes (fifth round). With the input
+       mirrors at 15/3 um (R34) the same runs read 2.53 and 2.53 % extracted, 2.71 and 2.38 % on the
+       schematic, and the locked rows 0.915..1.061 and 0.921..1.074.
    * - R29
      - major
      - The integrator fixes C, the bank and the lead resistor, which the section needs apart.
@@ -299,8 +302,12 @@ and minor where a bench or budget contradicted itself.
    * - R32
      - major
      - The dark output can be negative on a part, and the pin only sinks.
-     - To be answered with the input stage (a stated dark pedestal larger than its 3 sigma).
-     - Not run yet.
+     - The offset cell sinks about 0.48 uA more at the input than its return takes back, so the
+       output carries a dark pedestal larger than three sigma of its spread. It costs the static
+       gain at 6 uA about 6 % (1.068 to 1.079 over the corners).
+     - ``dark`` at the five corners: 415 to 498 nA (``make input``). Over 30 samples at tt: mean
+       380 nA, sigma 103 nA, mean - 3 sigma +72 nA, mean + 3 sigma 689 nA. Rows ``function_tt``
+       and ``function`` in the results table.
    * - R33
      - minor
      - The wake plot, the model card, the output's delay and the flag's description mislead a user.
@@ -310,5 +317,10 @@ and minor where a bench or budget contradicted itself.
      - major
      - The cutoff falls at low light and the input pole is the main distortion, as the input
        diode carries only Iin.
-     - To be answered with the input stage (the input biased at any light).
-     - Not run yet. ``thd`` and ``thd_stretch`` read as in the results table.
+     - Ioff is sunk at the input pin, so the input diode never carries less than Ioff plus the
+       pedestal. The input mirrors are 15/3 um (W/L 5), which raises the input pole. A standing
+       0.38 uA in both x inputs lowers the loop gain in the dark and offsets the chains' longer lag
+       there. Lead and C re-centred (7.3 kohm, 5.7 pF).
+     - ``low_light`` (``make input``): from 0.2 to 6 uA the cutoff stays within +8.6 % (tt),
+       +14.95 % (ss_cold) and +9.1 % (ff_hot) of its 4 uA value, and the dark gain is 0.985 to 0.987.
+       ``thd`` -48.1 dB at worst and ``thd_stretch`` -46.09 dB at tt (``signoff run``).

@@ -1,6 +1,7 @@
 """Shared parts of the model records: the model bench's run folder, the decks and their runs."""
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -79,8 +80,11 @@ class ModelRun:
             prefix, cell, load = "x", "tavsqrtfilter", ""
         else:
             raise ValueError(f"no deck kind {kind}")
+        # The transistor filter's wake flag is a latch: its operating point starts it awake.
         text = (DECKS / template).read_text()
-        return Template(text).substitute(values, kind=kind, prefix=prefix, cell=cell, load=load,
+        names = re.findall(r"\$\{prefix\}(\w+)", text)
+        start = "" if kind == "model" else ".nodeset " + " ".join(f"v(x{name}.xint.waking)=0" for name in names)
+        return Template(text).substitute(values, kind=kind, prefix=prefix, cell=cell, load=load, start=start,
                                          includes="\n".join(f".include {path}" for path in includes))
 
 

@@ -18,6 +18,8 @@ ROWS = [
     ("kslope", 1, "", "chain slope exponent"),
     ("k_exp", 1, "", "its exponent on I0 Iout"),
     ("ioff_ratio", 1, "", "offset current over I0"),
+    ("iped_ratio", 1, "", "dark pedestal over I0"),
+    ("ixs_ratio", 1, "", "standing x current over I0"),
     ("qmax", 1e6, "uA", "divider ceiling"),
     ("f0_ff", 1e-6, "MHz", "input-path lag, corner"),
     ("q_ff", 1, "", "input-path lag, Q"),

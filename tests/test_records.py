@@ -46,7 +46,12 @@ def test_decks_differ_only_in_the_filter(model_run, template, values):
     assert not any("$" in line for line in model + transistors)
 
     def common(lines, cell):
-        return [line for line in lines[1:] if line and not line.startswith((".include", "pre_osdi"))
+        return [line for line in lines[1:] if line and not line.startswith((".include", "pre_osdi", ".nodeset"))
                 and not line.endswith(f" {cell}")]
 
     assert common(model, "tavsqrtfilter_model") == common(transistors, "tavsqrtfilter")
+    assert not any(line.startswith(".nodeset") for line in model)
+    instances = [line.split()[0] for line in transistors if line.endswith(" tavsqrtfilter")]
+    nodesets = [line for line in transistors if line.startswith(".nodeset")]
+    assert len(nodesets) == 1
+    assert all(f"v({name}.xint.waking)=0" in nodesets[0] for name in instances)

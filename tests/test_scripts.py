@@ -200,7 +200,7 @@ def test_results_table_as_rst(tmp_path):
 
 
 def test_model_table(tmp_path):
-    names = ["beta", "vth", "nslope", "kslope", "k_exp", "ioff_ratio", "qmax", "f0_ff", "q_ff", "f0_fb", "q_fb",
+    names = ["beta", "vth", "nslope", "kslope", "k_exp", "ioff_ratio", "iped_ratio", "ixs_ratio", "qmax", "f0_ff", "q_ff", "f0_fb", "q_fb",
              "lag_exp", "cint", "rlead", "cpar", "cbank", "rbank", "betain", "vthin", "cin", "beta0", "vth0",
              "idd_ratio"]
     for k, corner in enumerate(["tt", "ss_cold", "ff_hot", "ff_cold", "ss_hot"]):

@@ -1,6 +1,8 @@
 * tavsqrtfilter THD, $peak peak on 4 uA at 100 kHz, fast range, $kind
 $includes
 
+$start
+
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
 vpd pd 0 0

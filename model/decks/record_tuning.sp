@@ -8,6 +8,8 @@ xref ref ref vb vb sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.
 xout i0 ref vb vb sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64.6
 .ends tuning_set
 
+$start
+
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
 vpd pd 0 0
