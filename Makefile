@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review input noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending sim review input flag noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -57,6 +57,12 @@ input:
 	signoff sim $(CONFIG) dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/input
 	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/input-samples
 	$(PYTHON) scripts/input_budgets.py dark build/input-samples/spec/dark
+
+# the wake flag's own budget: a dark wake at the five corners, and its trip margin over 30 samples
+flag:
+	signoff sim $(CONFIG) wake_dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/flag
+	signoff sim $(CONFIG) wake_dark --corner tt --samples 30 --out build/flag-samples
+	$(PYTHON) scripts/input_budgets.py flag build/flag-samples/spec/wake_dark
 
 # noise figures at tt and ss_cold, then each block's share at tt, fast range
 noise: layout

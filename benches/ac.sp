@@ -6,7 +6,8 @@
 
 * The wake flag is a latch. The operating point starts it in its awake state, as in normal operation,
 * so that a hard convergence cannot leave it half set.
-.nodeset v(xfast.xint.waking)=0 v(xslow.xint.waking)=0
+.nodeset v(xfast.xint.waking)=0 v(xfast.xint.xflag.wcmp)={vdd} v(xfast.xint.awake)={vdd}
++ v(xslow.xint.waking)=0 v(xslow.xint.xflag.wcmp)={vdd} v(xslow.xint.awake)={vdd}
 
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}

@@ -19,11 +19,12 @@ NOT_SATURATED = [
     "*.xq.xm3", "*.xq.xm4",
     "*.xn0b*", "*.xn1b*", "*.xib2b", "*.xib3b", "*.xninb", "*.xnin2b",
     "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b", "*.xint.xnsb", "*.xoff.xsnb*", "*.xoff.xspb",
-    # the first-order top ties the second exported MF copy to vss, so it carries no current
-    "*.xint.xmc2",
+    # the first-order top ties the exported MF copies it does not use to vss, so they carry no current
+    "*.xint.xmc2", "*.xint.xmpl",
     # wake-up flag: a comparator, its inverters and the switches and floors it opens once awake
-    "*.xint.xpw", "*.xint.xnw*", "*.xint.xiw*", "*.xint.xiz*", "*.xint.xip*", "*.xint.xpbr",
-    "*.xint.xnbr", "*.xint.xnbz", "*.xint.xhz1", "*.xint.xnx[stb]", "*.xint.xz[sf][12]",
+    "*.xint.xflag.xps", "*.xint.xflag.xnw*", "*.xint.xflag.xiw*", "*.xint.xflag.xiz*", "*.xint.xflag.xip*",
+    "*.xint.xflag.xpbr", "*.xint.xflag.xnbr", "*.xint.xflag.xnbz", "*.xint.xhz1", "*.xint.xnx[stb]",
+    "*.xint.xz[sf][12]",
 ]
 
 

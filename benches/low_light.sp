@@ -6,7 +6,7 @@
 
 * The wake flag is a latch. Every operating point below starts it awake, as after a wake-up at any
 * light, so that the dark one cannot settle with the output switch open.
-.nodeset v(xdut.xint.waking)=0
+.nodeset v(xdut.xint.waking)=0 v(xdut.xint.xflag.wcmp)={vdd} v(xdut.xint.awake)={vdd}
 
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}

@@ -1,5 +1,7 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
-.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl
++ params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3
+* C, the bank and both lead resistors per instance: MIM sides and poly lengths in um
 
 * photodiode input mirror, Iin plus the offset cell's sink into s1z
 xpin iin iin rin vdd sky130_fd_pr__pfet_01v8 w=15 l=3 ad=4.35 as=4.35 pd=30.6 ps=30.6  $ W/L 5 at Iin + Ioff: input pole near 8 MHz on the photodiode's 1 pF; 45 um2 for matching
@@ -18,6 +20,7 @@ xswo iout awake mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6
 xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs
 xmc1 c1 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
 xmc2 c2 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
+xmpl cpl zc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy on the plate, for a next stage fed with no lead
 
 * Iout copies into both divider x inputs
 xpx nx nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ diode for the Iout copies, W/L 4: nx near MF's drain voltage
@@ -30,35 +33,12 @@ xswx rx pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=2
 xnst nx nb nsc vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ 0.38 uA from nb
 xnsb nsc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ triode bottom
 
-* wake-up flag: set once Imf reaches about two thirds of the z input, then held until power-down
-xpw wcmp nx rx vdd sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ about a quarter of the nx current, so nx barely sees it
-xnwj wcmp waking wj vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ sinks only while waking, so the flag latches
-xnwz wj nin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ copy of the z input, the threshold: small, as nin is in the forward path
-xnwx wj nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ the x floor as xpw sees it
-xiw1p waking wcmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xiw1n waking wcmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-
-* flag held clear until nb, then pb, are up
-xizp nbz nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak: nbz falls once nb passes about 0.45 V
-xizn nbz nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xnwd wcmp nbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
-xpbr pbr pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ a pb unit against 0.6 of an nb unit
-xnbr pbr nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xnbz pbr nbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ pbr defined while powered down, so its inverter draws nothing
-xipp pbz pbr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xipn pbz pbr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-xnwp wcmp pbz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.5 ps=1.5
+* wake-up flag: a quarter-size MF copy on vcap against a share of the z input, zref
+xflag zp zref waking awake hold pbr vdd vss nb pb pd wake_flag
 
 * The GM cells stay dead until pb has settled, about 0.6 us after nb. The first divider is held off
 * until then, so GM1 cannot drive vcap while GM2 is unable to answer.
 xhz1 s1z pbr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-
-* output switch, then offset return
-xiw2p awake waking vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak, into xcw: the output switch closes over about 200 ns
-xiw2n awake waking vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak
-xcw awake vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF
-xiw3p hold awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ skewed low: the return turns on as the output switch starts to conduct
-xiw3n hold awake vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * x floor while waking: 2 uA through the Iout mirror keeps nx out of cut-off and both dividers off their rail
 xnxs nx waking nxj vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ open once awake
@@ -88,12 +68,12 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l=7.3  $ about 7.3 kohm: RC of 42 ns against 58 ns of lag, as more lifts the stopband at ff_cold
-xc zc vss sky130_fd_pr__cap_mim_m3_1 w=53.46 l=53.46  $ 5.7 pF: fast cutoff centred on the corners
-xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l=7.3  $ xrz scaled by the bank, so the slow range keeps the same lead
-xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range: three units, 3.6 C in all, as the forward lag costs the fast range more
-xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range
-xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w=56.91 l=56.91  $ slow range
+xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l={lead_len}  $ about 7.3 kohm: RC of 40 ns against 58 ns of lag, as more lifts the stopband at ff_cold
+xc zc vss sky130_fd_pr__cap_mim_m3_1 w={c_side} l={c_side}  $ 5.5 pF in the first-order top: fast cutoff centred on the corners
+xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l={bank_lead_len}  $ xrz scaled by the bank, so the slow range keeps the same lead
+xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow range: three units, 3.6 C in all, as the forward lag costs the fast range more
+xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow range
+xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow range
 
 * range switch, and the plate held at a replica of vcap while open
 xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold

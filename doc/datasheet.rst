@@ -13,8 +13,11 @@ extracted netlist inside the schematic filter, in ngspice with the sky130 models
 with the same pins, fitted at each corner from block simulations, serves system simulations and
 the records that are too long for transistors.
 
-The design has no logic. Range and power-down are CMOS pins that drive switches through inverters,
-with no state, clock or sequence, so there is no logic bench, no synthesis flow and no logic fault.
+The design has no synthesised logic. Range and power-down are CMOS pins that drive switches through
+inverters. The one piece of state is the wake flag, a transistor-level latch: power-down clears it,
+and it sets once MF's copy shows that the loop has come up, which closes the output switch and turns
+the offset return on. There is no clock, so there is no logic bench, no synthesis flow and no logic
+fault, and the flag is checked by the wake benches.
 
 Pins
 ----
@@ -82,19 +85,32 @@ subtracts it as a dark level, as it would the photodiode's own dark current.
 The chains' lag grows as the light falls (97 ns in the dark against 58 ns at 4 uA, tt), and a longer
 lag lifts the cutoff. Both x inputs carry a standing 0.38 uA beside the copies of Iout. That lowers
 the loop gain by sqrt(Imf/(Imf + 0.38 uA)), most in the dark, and holds the cutoff within 9 % of its
-4 uA value from 0.2 to 6 uA at tt (15 % at ss_cold). It leaves the static gain alone, since x enters
+4 uA value from 0.2 to 6 uA at tt (14.5 % at ss_cold). It leaves the static gain alone, since x enters
 both chains alike.
 
 The chains are not infinitely fast. The feedback chain (vcap to the copies of MF, round both
 dividers and GM2, back to vcap) lags by about 58 ns at tt and 4 uA, and the forward chain (Iin
 to GM1) by a similar amount. Inside the loop, the feedback lag would make the fast range second
-order. A kit poly resistor of about 7.3 kohm in series with C (5.7 pF) gives vcap a lead of 42 ns, and the
+order. A kit poly resistor of about 7.3 kohm in series with C (5.5 pF) gives vcap a lead of 40 ns, and the
 copies of MF that feed the chains sit on vcap, so the loop is first order again. The lead is kept
-short of the lag, because more lead lifts the stopband at 6 to 9 MHz at ff_cold (0.49 dB above a
-single pole with 7.3 kohm, 0.70 dB with 7.6 kohm). MF itself reads
+short of the lag, because more lead lifts the stopband at 6 to 9 MHz at ff_cold (0.13 dB above a
+single pole with 7.3 kohm, 0.74 dB with 8.2 kohm). MF itself reads
 the capacitor plate below the resistor, so the output carries no lead and no high-frequency current
 from the chains. The output is then a single pole, slightly delayed by the forward chain's lag. The
 slow range's bank has its own resistor, scaled to its capacitance, so both ranges keep the same lead.
+
+After power-down or a dead supply, the output switch stays open and the offset return off until
+the wake flag sets. The flag compares a quarter-size copy of MF on vcap with 0.026 of the current in
+the input mirror (its ``zref`` port) plus about 0.05 uA, so in the dark it trips near 0.6 to 0.7 of
+the final copy current, 150 to 180 nA of copy current before its final value (``wake_dark``). It then
+holds until the next power-down. While the flag is clear, 2 uA floors keep the x diode and both
+divider sums off their rails.
+
+The integrator cell is ready for a second top. C, the bank and both lead resistors are subcircuit
+parameters (``c_side``, ``lead_len``, ``bank_side``, ``bank_lead_len``, the MIM sides and poly
+lengths in um), and a copy of MF on the capacitor plate (``cpl``) feeds a next stage with no lead.
+The first-order top ties ``cpl`` to ground, where it carries no current, and ties the flag's
+``zref`` to its own input mirror.
 
 For a change of range, NMOS switches add the bank. While the fast range is selected, the
 extra plate is held at a replica of vcap that takes one more leg of the Iout mirror, so the plate
@@ -138,23 +154,23 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 939.4
-     - 644.5 (ss_hot)
-     - 44.53 kHz
+     - 932.7
+     - 644.2 (ss_hot)
+     - 44.23 kHz
      - met
      - schematic, gm_core extracted
    * - cutoff_slow
      - 150..350 kHz
-     - 233.3
+     - 233.1
      - 159.4 (ss_hot)
-     - 9.389 kHz
+     - 9.422 kHz
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast
      - 0.9..1.1 A/A
      - 0.9929
      - 0.9919 (ss_hot)
-     - 0.09187 A/A
+     - 0.09189 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow
@@ -166,70 +182,70 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 0.9884
-     - 0.9884 +- 0.07305 (30 samples)
-     - 0.06532 A/A
+     - 0.9815
+     - 0.9815 +- 0.08373 (30 samples)
+     - 0.04779 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 0.9976
-     - 0.9976 +- 0.07629 (30 samples)
-     - 0.07135 A/A
+     - 1.002
+     - 1.002 +- 0.06278 (30 samples)
+     - 0.08542 A/A
      - met
      - schematic, gm_core extracted
    * - thd
      - <= -40 dB
-     - -50.35
-     - -48.12 (ff_hot)
-     - 8.122 dB
+     - -50.05
+     - -47.86 (ff_hot)
+     - 7.86 dB
      - met
      - schematic, gm_core extracted
    * - thd_stretch (stretch)
      - <= -46 dB
-     - -46.09
-     - -46.09 (tt)
-     - 0.092 dB
-     - met
+     - -45.78
+     - -45.78 (tt)
+     - -0.2228 dB
+     - missed
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
-     - 2.391
-     - 2.839 (ss_hot)
-     - 2.161 us
+     - 2.354
+     - 2.818 (ss_hot)
+     - 2.182 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.374
-     - 2.828 (ss_hot)
-     - 2.172 us
+     - 2.335
+     - 2.808 (ss_hot)
+     - 2.192 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 6.379
-     - 8.188 (ss_hot)
-     - 11.81 us
+     - 6.238
+     - 7.963 (ss_hot)
+     - 12.04 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 6.359
-     - 8.176 (ss_hot)
-     - 11.82 us
+     - 6.219
+     - 7.95 (ss_hot)
+     - 12.05 us
      - met
      - schematic, gm_core extracted
    * - idd_active
      - <= 400 uA
-     - 186
-     - 186 (tt)
-     - 214 uA
+     - 187.4
+     - 187.4 (tt)
+     - 212.6 uA
      - met
      - schematic, gm_core extracted
    * - idd_powerdown
      - <= 500 nA
-     - 0.9816
+     - 0.9843
      - 161.3 (ff_hot)
      - 338.7 nA
      - met
@@ -243,16 +259,16 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.788
-     - 1.647 (ff_cold)
-     - 3.353 %
+     - 0.674
+     - 1.627 (ff_hot)
+     - 3.373 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.166
-     - 0.745 (ff_cold)
-     - 4.255 %
+     - 0.17
+     - 0.727 (ff_cold)
+     - 4.273 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -261,7 +277,7 @@ Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 .. end of results
 
 The stretch row ``thd_stretch`` (-46 dB at 6.4 uA p-p) is printed and gates nothing. It reads
--46.09 dB at tt, with little room: HD2 dominates, from the chains' law error and lag at the signal's
+-45.78 dB at tt, 0.22 dB short: HD2 dominates, from the chains' law error and lag at the signal's
 low end and from the input pole. The function rows read the static gain at 6 uA, which carries the
 dark pedestal of about 0.45 uA (about 7 % of 6 uA).
 
@@ -275,35 +291,36 @@ Characteristics
      - Value
      - Run
    * - Supply current, fast range, 4 uA input
-     - 186 uA at tt
+     - 187 uA at tt
      - ``signoff run``
    * - Capacitance on vcap, fast range
-     - 6.3 pF at tt, of which the MIM is 5.7 pF
+     - 6.2 pF at tt, of which the MIM is 5.5 pF
      - ``signoff sim ... first_order --corner tt``
    * - Magnitude above a single pole of the same cutoff, fc to 10 fc, fast range
-     - 0.49 dB at worst (ff_cold, at 6 to 9 MHz); none at the other corners
+     - 0.13 dB at worst (ff_cold, at 6 to 9 MHz); none at the other corners
      - ``signoff sim ... first_order``
    * - Phase at the -3 dB point, fast range
-     - -68.1 deg at tt, -63.8 to -73.2 deg over the five corners (the forward chain's delay)
+     - -68.7 deg at tt, -64.5 to -73.7 deg over the five corners (the forward chain's delay)
      - ``signoff sim ... first_order``
    * - Feedback chain lag at 0, 4 and 6 uA
      - 97.3, 58.0 and 55.4 ns at tt; 49.3 (ff_cold) to 68.9 ns (ss_hot) at 4 uA
      - ``signoff sim ... first_order``
    * - Cutoff against sqrt(2 beta I0)/(2 pi C)
-     - 0.83 to 1.13 over the five corners
+     - 0.81 to 1.09 over the five corners
      - ``signoff sim ... first_order``
    * - Step 2 to 6 uA, fast range
      - no overshoot, and no part of it ahead of a single pole at the same cutoff
      - ``signoff sim ... first_order`` (``doc/step_tt.png``)
    * - Output while waking up, 4 uA input, both ranges
-     - rises with no overshoot, least -0.011 uA, at the five corners
+     - rises with no overshoot at the five corners but ff_cold, where the fast range peaks 6 %
+       above its final value; least -0.11 uA (ss_hot, slow range)
      - ``signoff sim ... wake_fast``, ``wake_slow`` (``doc/wake_tt.png``)
    * - Static transfer from 2 to 6 uA DC
      - slope 1.000 on a pedestal of 0.41 uA at ss_cold
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
    * - Dark output, Iin = 0, after a wake-up
      - 455 nA at tt, 415 (ss_cold) to 498 nA (ff_hot) over the five corners; over 30 samples at tt
-       380 nA mean, 103 nA sigma, 72 to 689 nA at mean -+ 3 sigma
+       404 nA mean, 145 nA sigma, -31 to 839 nA at mean -+ 3 sigma (the least sample 52 nA)
      - ``make input`` (``dark``)
    * - Output at Iin = 0.1 uA
      - 554 nA at tt, 514 to 596 nA over the five corners
@@ -311,6 +328,10 @@ Characteristics
    * - Settling after a range change, 2 to 6 uA DC
      - within 1.92 us, with a glitch of 0.29 uA at most
      - ``signoff sim ... review_rng_toggle --corner tt``
+   * - Wake from dark, power-down released with Iin = 0
+     - flag set 2.23 us after release at tt (1.91 to 2.67 us), then a 4 uA light step settles in
+       0.82 us (0.60 to 1.13 us); least output -0.19 uA (ss_hot)
+     - ``signoff sim ... wake_dark``
    * - Least saturation margin, ss_cold, 1.71 V, 2 to 6 uA
      - 31 mV (ML3 of the x-side shifters in both dividers, at 6 uA)
      - ``signoff sim ... review_headroom --corner ss_cold --schematic``
@@ -344,34 +365,34 @@ its awake state by a nodeset, as after a wake-up.
      - 6 uA
      - Gain in the dark
    * - tt
-     - 1020 kHz
-     - 990 kHz
-     - 956 kHz
-     - 929 kHz
-     - 939 kHz
-     - 953 kHz
+     - 1008 kHz
+     - 979 kHz
+     - 947 kHz
+     - 922 kHz
+     - 933 kHz
+     - 946 kHz
      - 0.986
    * - ss_cold
-     - 943 kHz
-     - 919 kHz
-     - 886 kHz
-     - 844 kHz
+     - 939 kHz
+     - 916 kHz
+     - 883 kHz
+     - 843 kHz
      - 820 kHz
      - 816 kHz
      - 0.985
    * - ff_hot
-     - 1135 kHz
-     - 1091 kHz
-     - 1045 kHz
-     - 1018 kHz
+     - 1109 kHz
+     - 1068 kHz
+     - 1025 kHz
+     - 1000 kHz
+     - 1024 kHz
      - 1040 kHz
-     - 1056 kHz
      - 0.987
 
 THD against input amplitude and cutoff against I0 are records from the model fitted at tt, with
 transistor points beside them (``make record-thd`` and ``make record-tuning``, tables in
 ``doc/records/``). The model's THD stays under the -40 dB limit over the whole record, up to 7.6 uA p-p
-on a 4 uA input (-46.4 dB).
+on a 4 uA input (-46.1 dB).
 
 The cutoff follows I0 more slowly than the sqrt(I0) law. The chains' lag and the lead resistor do not
 scale with I0, and the chains' small-signal slope falls as their currents rise (1.09 at 2 uA to 1.01
@@ -388,12 +409,12 @@ I0 (``make record-tuning``, model and transistors at tt).
      - Transistors at 2 and 8 uA
    * - fast
      - 2.8 to 5.7 uA
-     - +12.0 % at 2 uA, -14.7 % at 8 uA
+     - +10.8 % at 2 uA, -14.0 % at 8 uA
      - +14.2 %, -13.9 %
    * - slow
      - 1 to 11.3 uA
-     - -13.3 % at 16 uA
-     - +2.2 %, -4.9 %
+     - -13.1 % at 16 uA
+     - +2.2 %, -5.0 %
 
 Below 1 uA nothing was simulated.
 
@@ -421,9 +442,9 @@ deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noi
      - ss_cold, fast
      - ss_cold, slow
    * - Cutoff fc
-     - 940 kHz
+     - 933 kHz
      - 233 kHz
-     - 821 kHz
+     - 820 kHz
      - 211 kHz
    * - Input-referred density at 1 kHz
      - 31.3 pA/rtHz
@@ -441,9 +462,9 @@ deck, and the dynamic range compares a 4 uA p-p sine (1.414 uA rms) with the noi
      - 6.18 nA rms
      - 4.00 nA rms
    * - Output noise, 100 Hz to 10 fc
-     - 9.06 nA rms
+     - 9.05 nA rms
      - 5.15 nA rms
-     - 8.87 nA rms
+     - 8.88 nA rms
      - 5.23 nA rms
    * - Dynamic range, 4 uA p-p against the noise to 10 fc
      - 43.9 dB
@@ -511,43 +532,43 @@ transistor filter at the same corner, and the cutoffs are compared on both range
      - Beta
      - Lag, input / feedback path
    * - tt
-     - 931.9 / 939.3 kHz
-     - 0.79 %
-     - 232.8 / 233.2 kHz
+     - 926.1 / 932.4 kHz
+     - 0.67 %
+     - 232.6 / 233.0 kHz
      - 0.17 %
      - 180.5 uA/V2
-     - 43.3 / 55.7 ns
+     - 46.2 / 55.5 ns
    * - ss_cold
-     - 819.3 / 820.2 kHz
-     - 0.11 %
+     - 820.0 / 819.6 kHz
+     - 0.04 %
      - 211.7 / 210.9 kHz
-     - 0.37 %
+     - 0.35 %
      - 233.8 uA/V2
-     - 44.7 / 56.3 ns
+     - 47.3 / 56.0 ns
    * - ff_hot
-     - 1023.1 / 1039.8 kHz
-     - 1.61 %
-     - 243.8 / 245.4 kHz
-     - 0.63 %
+     - 1006.8 / 1023.5 kHz
+     - 1.63 %
+     - 243.2 / 244.8 kHz
+     - 0.65 %
      - 136.1 uA/V2
-     - 43.0 / 56.3 ns
+     - 46.2 / 56.2 ns
    * - ff_cold
-     - 1321.1 / 1343.2 kHz
-     - 1.65 %
-     - 327.8 / 330.2 kHz
-     - 0.75 %
+     - 1302.5 / 1321.5 kHz
+     - 1.44 %
+     - 327.0 / 329.3 kHz
+     - 0.73 %
      - 241.0 uA/V2
-     - 35.7 / 46.6 ns
+     - 38.1 / 46.6 ns
    * - ss_hot
-     - 644.2 / 644.3 kHz
+     - 643.9 / 644.0 kHz
      - 0.01 %
      - 160.1 / 159.4 kHz
-     - 0.46 %
+     - 0.43 %
      - 131.5 uA/V2
-     - 52.7 / 66.5 ns
+     - 56.1 / 66.3 ns
 
 Figures from the model bench of the last ``signoff run signoff/tavsqrtfilter.toml``, gm_core extracted.
-The lags are the group delays 1/(Q w0) of the fitted sections at 4 uA. The feedback path's 55.7 ns at
+The lags are the group delays 1/(Q w0) of the fitted sections at 4 uA. The feedback path's 55.5 ns at
 tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the chains at 4 uA
 (``signoff sim signoff/tavsqrtfilter.toml first_order --corner tt``). The fitted parameters are below.
 
@@ -592,18 +613,18 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - chain slope exponent
      -
      - 1.046
-     - 0.9449
+     - 0.9446
      - 1.11
      - 1.132
-     - 0.9411
+     - 0.9409
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.02578
-     - -0.1243
-     - -0.03055
-     - -0.02244
-     - -0.1113
+     - -0.02573
+     - -0.1247
+     - -0.03042
+     - -0.02239
+     - -0.1117
    * - ``ioff_ratio``
      - offset current over I0
      -
@@ -639,67 +660,67 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
-     - 5.81
-     - 5.915
-     - 5.502
-     - 6.727
-     - 4.891
+     - 5.729
+     - 5.83
+     - 5.426
+     - 6.616
+     - 4.84
    * - ``q_ff``
      - input-path lag, Q
      -
-     - 0.6327
-     - 0.6023
-     - 0.672
-     - 0.6634
-     - 0.6179
+     - 0.6015
+     - 0.5767
+     - 0.635
+     - 0.6307
+     - 0.5865
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 4.266
-     - 4.34
-     - 4.068
-     - 4.922
-     - 3.635
+     - 4.205
+     - 4.205
+     - 4.02
+     - 4.884
+     - 3.534
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6703
-     - 0.6516
-     - 0.695
-     - 0.6931
-     - 0.6579
+     - 0.6819
+     - 0.676
+     - 0.705
+     - 0.6997
+     - 0.6797
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.2997
-     - 0.2409
-     - 0.304
-     - 0.3022
-     - 0.2359
+     - 0.2893
+     - 0.2052
+     - 0.3019
+     - 0.2998
+     - 0.2029
    * - ``cint``
      - integrating capacitor
      - pF
-     - 5.91
-     - 6.595
-     - 5.26
-     - 5.26
-     - 6.594
+     - 5.901
+     - 6.564
+     - 5.271
+     - 5.28
+     - 6.557
    * - ``rlead``
      - lead resistor
      - kohm
-     - 8.211
-     - 8.887
-     - 7.465
-     - 7.129
-     - 9.307
+     - 8.11
+     - 8.727
+     - 7.414
+     - 7.037
+     - 9.19
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.5844
-     - 0.6005
-     - 0.5722
-     - 0.5872
-     - 0.5804
+     - 0.6098
+     - 0.6229
+     - 0.6029
+     - 0.6115
+     - 0.6062
    * - ``cbank``
      - slow-range bank
      - pF
@@ -737,14 +758,14 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - pF
      - 0.3591
      - 0.3619
-     - 0.3523
+     - 0.3522
      - 0.3708
-     - 0.3467
+     - 0.3466
    * - ``beta0``
      - I0 diode beta
      - uA/V2
      - 220.1
-     - 119.6
+     - 119.9
      - 192.5
      - 302.8
      - 138.2
@@ -752,18 +773,18 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - I0 diode threshold
      - mV
      - 523.7
-     - 511.8
+     - 512.4
      - 466.3
      - 548.6
      - 478.2
    * - ``idd_ratio``
      - supply current over I0
      -
-     - 45.51
-     - 45.07
-     - 46.08
-     - 45.41
-     - 45.66
+     - 45.86
+     - 45.39
+     - 46.45
+     - 45.77
+     - 46
 
 Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 
@@ -783,9 +804,9 @@ Verilog-A source, which are near tt.
 
 The model's distortion comes only from the chain slope exponent k and its level dependence, both
 fitted from small-signal runs, so its THD is an estimate. At 4 uA p-p, 100 kHz and tt it reads
--53.8 dB against -50.4 dB from the transistors, and at 6.4 uA p-p -48.7 dB against -46.1 dB
-(``make record-thd``), so it is optimistic by 2.6 to 3.5 dB. Its cutoff at tt is within 2.7 % of
-the transistors' on the fast range and 1.0 % on the slow range at I0 = 2, 4 and 8 uA (``make
+-53.4 dB against -50.1 dB from the transistors, and at 6.4 uA p-p -48.3 dB against -45.8 dB
+(``make record-thd``), so it is optimistic by 2.5 to 3.4 dB. Its cutoff at tt is within 3.6 % of
+the transistors' on the fast range and 1.2 % on the slow range at I0 = 2, 4 and 8 uA (``make
 record-tuning``). The level laws are fitted from 2 to 8 uA with the input equal to I0. At ss_cold
 the chains' slope drops from 0.94 at 4 uA to 0.69 at 8 uA (0.73 at ss_hot), and a single power law
 fits those corners poorly away from 4 uA. Both inputs of the second chain take the feedback path's
@@ -799,11 +820,13 @@ Open items
 
 Several design budgets that are tighter than the specification's limits are not met, and
 ``signoff/pending`` lists each with its figure: the feedback lag (58.0 ns against 40 ns), the cutoff
-window over the corners (644.5 to 1343.5 and 159.4 to 330.3 kHz against 650 to 1300 and 165 to
+window over the corners (644.2 to 1321.8 and 159.4 to 329.5 kHz against 650 to 1300 and 165 to
 325 kHz), the saturation margin at ss_cold (31 mV against 50 mV), the noise (7.10 pA/rtHz against 4),
 the fast wake (2.84 us at ss_hot against 2.5 us), the output's peak above the input's on deep
-modulation (the dark pedestal) and the single-cell GM law. Every row of the specification is met,
-the stretch row by 0.09 dB. The gain mismatch over 60 samples at tt is sigma 2.53 and 2.53 % with
-gm_core extracted and 2.71 and 2.38 % on the schematic (``signoff sim signoff/tavsqrtfilter.toml ac
+modulation (the dark pedestal), the single-cell GM law, THD at 6.4 uA p-p (-45.78 dB against
+-46 dB, which is also the specification's stretch row) and the dark output's spread (mean - 3 sigma
+-30.5 nA over 30 samples at tt). Every binding row of the specification is met. The gain mismatch
+over 60 samples at tt is sigma 2.70 and 2.35 % with gm_core extracted and 2.78 and 2.98 % on the
+schematic (``signoff sim signoff/tavsqrtfilter.toml ac
 --corner tt --samples 60``, with and without ``--schematic``). The corner crossings were not rerun on
 this circuit.

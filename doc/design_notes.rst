@@ -796,10 +796,10 @@ That circuit then stood 1.29 dB above a single pole at 6 to 9 MHz at ff_cold (``
 ``shape_excess_db``). The input pole used to damp that band. The lead resistor at 7.0 kohm gave
 0.28 dB, 7.3 kohm 0.49 dB and 7.6 kohm 0.70 dB, but less lead leaves more lag, which lifts the
 cutoff by 6 % and costs THD again. Fix: the lead is 7.3 kohm and C 5.7 pF (53.46 um), with the bank
-unchanged. Final figures (``make input``, ``signoff run``): the cutoff steps are +8.6, +14.95 and
-+9.1 % at 0.2 uA (tt, ss_cold, ff_hot), the 6.4 uA p-p THD is -46.09 dB at tt and the shape
-0.49 dB at ff_cold, each inside its budget by a small margin. THD at 4 uA p-p is -48.1 dB at worst,
-against -43.8 dB before.
+unchanged. Figures then (``make input``, ``signoff run``): the cutoff steps were +8.6, +14.95 and
++9.1 % at 0.2 uA (tt, ss_cold, ff_hot), the 6.4 uA p-p THD -46.09 dB at tt and the shape 0.49 dB at
+ff_cold, each inside its budget by a small margin, and THD at 4 uA p-p -48.1 dB at worst, against
+-43.8 dB before. The wake flag's cell and the plate copy moved them again (see below).
 
 Dark output spread
 ------------------
@@ -816,7 +816,11 @@ the gate-offset estimate gives no such shift, so it comes from the kit's other m
 the pedestal was sized on the samples: with the first input mirrors 0.34 uA gave mean - 3 sigma =
 -46 nA, 0.45 uA +15 nA and 0.48 uA +35 nA. With the 15/3 um mirrors 0.48 uA gives +72 nA (mean
 380 nA, sigma 103 nA), and it is kept. An edit that adds or removes instances hands out other draws,
-so this margin is rechecked with ``make input`` after each one. The price is the static gain at 6 uA, 1.068 to 1.079 over the corners against
+so this margin is rechecked with ``make input`` after each one. The wake flag's cell and the plate
+copy did exactly that: on the new draws the same pedestal reads mean 404 nA and sigma 145 nA over the
+30 samples, and mean - 3 sigma is -30.5 nA. The lowest sample (52 nA) is also the one whose gain at
+fc/10 reads 8 % low. A larger pedestal would push the static gain at ff_hot (1.079) toward the
+function rows' 1.1, so the budget stays open in ``signoff/pending``. The price is the static gain at 6 uA, 1.068 to 1.079 over the corners against
 1.011 to 1.018 before; the function rows (0.9..1.1) are met.
 
 Tuning record off the ac bench at 4 uA
@@ -827,3 +831,56 @@ Symptom: after the input change, ``make record-tuning`` gave the transistors 923
 deck had no nodeset for the wake flag, so its operating point was left to the solver, the case the ac
 bench met before. Fix: every transistor deck of the records starts the flag awake with a nodeset
 (``model/records.py`` writes it from the deck's instance names), and the record reads 939.3 kHz.
+
+Wake flag margin
+----------------
+
+Symptom: the old flag set at 0.81, 0.72 and 0.65 of the final MF current for Iin = 0, 4 and 6 uA,
+which left about 55 nA of margin in the dark against about 17 nA of sigma. Cause: it compared a PMOS
+copy of the x diode, which also carries the waking floor, against a copy of the z input and a sink
+that stood in for that floor, two currents meant to be nearly equal. Fix: the flag is its own cell
+(``cells/wake_flag.spice``). A quarter-size copy of MF on vcap, through its own PMOS mirror, is
+compared with a share of the z input at the ``zref`` port plus an explicit offset from nb, so that a
+dark ``zref`` still leaves a threshold. The first-order top ties ``zref`` to its own input mirror.
+
+``wake_dark`` measures the margin as the copy's settled dark current less its value when the flag
+sets. The copy rises from zero to its final value in about 200 ns after release, so the comparator's
+delay counts as much as its threshold. Attempts, at tt unless said:
+
+#. Threshold 0.15 of the z input: 9 nA.
+#. 0.1 of the z input, and a faster mirror (1.5/2 um in place of 3/6 um): 6 nA, and -54 nA at ff_cold,
+   where the flag set on the copy's overshoot.
+#. 0.05 of the z input: 47 to 109 nA at the corners, but -18 nA at mean - 3 sigma over 30 samples.
+#. 0.026 of the z input: +5.5 nA at mean - 3 sigma.
+#. 0.026 of the z input and the offset halved to about 0.05 uA: kept. The 30-sample and corner
+   figures are in the design review (R31).
+
+Halving the offset with one 0.42/20 um device stopped every transient at ss_cold and ss_hot at its
+first time point (``Timestep too small``), in ``dark`` and ``wake_fast`` as well. Two 0.42/10 um
+devices in series do the same job and run.
+
+The flag now sets earlier at full light too, so the output switch closes while vcap is still on its
+way. The wake-up at ff_cold now peaks 6 % above its final value on the fast range (``wake_fast``),
+inside the design's bound of twice the final value, and the wake times are within 0.1 us of what
+they were (2.82 us at worst, ss_hot).
+
+Operating point of the ac bench at ss_hot
+-----------------------------------------
+
+Symptom: with the new flag, ``ac`` at ss_hot read 0.954 at fc/10 in the sign-off run, and its log
+showed ngspice's transient fallback again. Cause: the nodeset named only the flag's output, and the
+comparator node and the output switch's drive were left to the solver. Fix: the nodeset of ``ac``,
+``low_light`` and the record decks sets all three nodes of the latch to their awake state, and ss_hot
+reads 0.992 with a direct operating point.
+
+Plate copy and C
+----------------
+
+The integrator now takes C, the bank and both lead resistors as subcircuit parameters and exports a
+copy of MF on the capacitor plate (``cpl``), beside the two copies on vcap. That copy's gate sits on
+the plate, and it lowered the fast cutoff at tt from 929 to 891 kHz. Fix: C is 52.4 um on a side
+(5.5 pF) in the first-order top, which puts the cutoff back at 933 kHz. The magnitude at ff_cold now
+stays within 0.13 dB of a single pole. THD at 6.4 uA p-p reads -45.78 dB at tt, 0.22 dB short of the
+stretch row, where the circuit before the flag and the plate copy read -46.09 dB. A longer lead
+resistor with a smaller C (7.8 and 8.2 kohm) gave -45.94 and -46.02 dB, but 0.46 and 0.74 dB above a
+single pole at ff_cold, and the flag's copy moved to the plate gave -45.79 dB. None was kept.

@@ -242,7 +242,7 @@ and minor where a bench or budget contradicted itself.
      - major
      - The second-order section's capacitors were sized for an ideal section.
      - The section will size CA and CB from the lag figures that ``first_order`` prints.
-     - Not run yet: the section is not built.
+     - Not run yet: the section is not built. Its plate export (``cpl``) is in the integrator.
    * - R25
      - major
      - The supply doubles in the second-order section.
@@ -274,31 +274,40 @@ and minor where a bench or budget contradicted itself.
        ML2 four 0.84/6 um units (the ratio 1:4:4) and its two Ib sources 12.6/2.83 um. The shift now
        sits 6.3 mV above M3's Vth instead of 15.8 mV, which lowers M4's sensitivity to every error of
        that shifter. The divider capacitor is 0.74 pF, and C and the lead were re-centred
-       (now 5.7 pF and 7.3 kohm, R34).
+       (now 5.5 pF and 7.3 kohm, R34 and R29).
      - 60 samples at tt (``signoff sim ... ac --corner tt --samples 60``): sigma 3.42 and 3.25 %
        with gm_core extracted, 3.31 and 2.78 % on the schematic. Locked rows (30 samples, extracted):
        0.885..1.117 and 0.911..1.091, met. ``make sensitivity``: 2.85 % from the linear sum, 4.18 %
        before. The attempts and the shares are in the design notes (fifth round). With the input
-       mirrors at 15/3 um (R34) the same runs read 2.53 and 2.53 % extracted, 2.71 and 2.38 % on the
-       schematic, and the locked rows 0.915..1.061 and 0.921..1.074.
+       mirrors at 15/3 um (R34) and the wake flag's cell (R31) the same runs read 2.70 and 2.35 %
+       extracted, 2.78 and 2.98 % on the schematic, and the locked rows 0.898..1.065 and
+       0.939..1.065.
    * - R29
      - major
      - The integrator fixes C, the bank and the lead resistor, which the section needs apart.
-     - To be answered with the integrator made ready for two tops (C and lead per instance).
-     - Not run yet.
+     - The integrator takes C, the bank and both lead resistors as subcircuit parameters
+       (``c_side``, ``lead_len``, ``bank_side``, ``bank_lead_len``), and the first-order top keeps its
+       values. It also exports a copy of MF on the capacitor plate (``cpl``), so a next stage can be
+       fed with no lead (R30).
+     - The first-order rows in the results table. The section's runs are not made yet, as the
+       section is not built.
    * - R30
      - major
      - The section's plan put a lead in its forward path and sized Q for a lag the leads remove.
      - To be answered by the section's plan and build: A feeds B from its plate, leads only on B's
        feedback exports, capacitors sized with the residual lag over the corners and 0 to 6 uA.
-     - Not run yet: the section is not built.
+     - Not run yet: the section is not built. Its plate export (``cpl``) is in the integrator.
    * - R31
      - major
      - The wake flag compares two currents meant to be equal, with about 55 nA of margin in the
        dark against about 17 nA of sigma.
-     - To be answered with the integrator's wake flag (a dedicated copy against k Zref plus an
-       explicit offset, Zref from a port).
-     - Not run yet. The flag is unchanged in this round.
+     - The flag is its own cell. A quarter-size copy of MF on vcap is compared with 0.026 of the z
+       input at its ``zref`` port plus an explicit offset of about 0.05 uA from nb, so it trips near
+       0.6 to 0.7 of the final copy current in the dark and still has a threshold when ``zref`` is
+       dark, as B's will be in the section.
+     - ``wake_dark`` at the five corners: the flag sets 1.91 to 2.67 us after release, with a margin
+       of 149 to 183 nA, and the first light step settles in 0.60 to 1.13 us. Over 30 samples at tt:
+       mean 158.5 nA, sigma 35.1 nA, mean - 3 sigma +53.3 nA (``signoff sim ... wake_dark``).
    * - R32
      - major
      - The dark output can be negative on a part, and the pin only sinks.
@@ -306,8 +315,10 @@ and minor where a bench or budget contradicted itself.
        output carries a dark pedestal larger than three sigma of its spread. It costs the static
        gain at 6 uA about 6 % (1.068 to 1.079 over the corners).
      - ``dark`` at the five corners: 415 to 498 nA (``make input``). Over 30 samples at tt: mean
-       380 nA, sigma 103 nA, mean - 3 sigma +72 nA, mean + 3 sigma 689 nA. Rows ``function_tt``
-       and ``function`` in the results table.
+       404 nA, sigma 145 nA, mean - 3 sigma -30.5 nA, mean + 3 sigma 839 nA, so the budget is not
+       met on these draws; before the wake flag's cell changed the draws the same pedestal gave
+       mean 380 nA, sigma 103 nA and +72 nA. Rows ``function_tt`` and ``function`` in the results
+       table. ``signoff/pending`` keeps the budget.
    * - R33
      - minor
      - The wake plot, the model card, the output's delay and the flag's description mislead a user.
@@ -320,7 +331,8 @@ and minor where a bench or budget contradicted itself.
      - Ioff is sunk at the input pin, so the input diode never carries less than Ioff plus the
        pedestal. The input mirrors are 15/3 um (W/L 5), which raises the input pole. A standing
        0.38 uA in both x inputs lowers the loop gain in the dark and offsets the chains' longer lag
-       there. Lead and C re-centred (7.3 kohm, 5.7 pF).
-     - ``low_light`` (``make input``): from 0.2 to 6 uA the cutoff stays within +8.6 % (tt),
-       +14.95 % (ss_cold) and +9.1 % (ff_hot) of its 4 uA value, and the dark gain is 0.985 to 0.987.
-       ``thd`` -48.1 dB at worst and ``thd_stretch`` -46.09 dB at tt (``signoff run``).
+       there. Lead and C re-centred (7.3 kohm, 5.5 pF with the plate copy of R29).
+     - ``low_light`` (``make input``): from 0.2 to 6 uA the cutoff stays within +8.0 % (tt),
+       +14.45 % (ss_cold) and +8.3 % (ff_hot) of its 4 uA value, and the dark gain is 0.985 to 0.987.
+       ``thd`` -47.9 dB at worst and ``thd_stretch`` -45.78 dB at tt (``signoff run``), 0.22 dB short
+       of the stretch row, which is printed and gates nothing.

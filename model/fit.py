@@ -163,7 +163,7 @@ def main():
                         f"vout{rng}{k} out{rng}{k} 0 0.9",
                         f"iin{rng}{k} in{rng}{k} 0 {spice_number(current)}",
                         f"x{rng}{k} in{rng}{k} zz{rng}{k} out{rng}{k} nin{rng}{k} z{rng}{k} zz{rng}{k} 0 "
-                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{rng}{k} integrator"]
+                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{rng}{k} nin{rng}{k} 0 integrator"]
             probes.append(f"i(vz{rng}{k})")
     text = Template((DECKS / "blocks.sp").read_text()).substitute(subst, network="\n".join(network),
                                                                    probes=" ".join(probes))

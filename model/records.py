@@ -83,7 +83,8 @@ class ModelRun:
         # The transistor filter's wake flag is a latch: its operating point starts it awake.
         text = (DECKS / template).read_text()
         names = re.findall(r"\$\{prefix\}(\w+)", text)
-        start = "" if kind == "model" else ".nodeset " + " ".join(f"v(x{name}.xint.waking)=0" for name in names)
+        start = "" if kind == "model" else ".nodeset " + " ".join(
+            f"v(x{name}.xint.waking)=0 v(x{name}.xint.xflag.wcmp)={{vdd}} v(x{name}.xint.awake)={{vdd}}" for name in names)
         return Template(text).substitute(values, kind=kind, prefix=prefix, cell=cell, load=load, start=start,
                                          includes="\n".join(f".include {path}" for path in includes))
 

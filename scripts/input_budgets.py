@@ -1,6 +1,7 @@
-"""The input's own budgets from signoff's run folders: input_budgets.py dark|light FOLDER
+"""Own budgets of the input and the wake flag from signoff's run folders: input_budgets.py dark|flag|light FOLDER
 
 dark:  FOLDER is spec/dark of a run with samples; prints the mean, sigma and mean -+ 3 sigma of dark_na.
+flag:  the same for flag_margin_na, FOLDER being spec/wake_dark of a run with samples.
 light: FOLDER is spec/low_light of a run at one or more corners; prints each corner's widest step of the
        cutoff from its 4 uA value, in percent.
 """
@@ -13,6 +14,8 @@ import sys
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+\d.eE]+)\s*$")
 LEVELS = ("0u2", "0u5", "1u", "2u", "6u")
+# budget: (figure in each sample's log, prefix of the printed figures)
+SAMPLED = {"dark": ("dark_na", "dark"), "flag": ("flag_margin_na", "flag_margin")}
 
 
 def figures(text):
@@ -50,21 +53,22 @@ def read(path, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("budget", choices=["dark", "light"])
+    parser.add_argument("budget", choices=["dark", "flag", "light"])
     parser.add_argument("folder", type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
-        if args.budget == "dark":
+        if args.budget in SAMPLED:
+            figure, prefix = SAMPLED[args.budget]
             logs = sorted(args.folder.glob("*_sample_*/run.log"))
             if not logs:
                 raise ValueError(f"{args.folder}: no sample runs")
-            values = [read(log, "dark_na")["dark_na"] for log in logs]
+            values = [read(log, figure)[figure] for log in logs]
             mean, sigma, low, high = spread(values)
             print(f"samples = {len(values)}")
-            print(f"dark_mean_na = {mean:.1f}")
-            print(f"dark_sigma_na = {sigma:.1f}")
-            print(f"dark_low_na = {low:.1f}")
-            print(f"dark_high_na = {high:.1f}")
+            print(f"{prefix}_mean_na = {mean:.1f}")
+            print(f"{prefix}_sigma_na = {sigma:.1f}")
+            print(f"{prefix}_low_na = {low:.1f}")
+            print(f"{prefix}_high_na = {high:.1f}")
         else:
             logs = sorted(log for log in args.folder.glob("*/run.log") if "_sample_" not in log.parent.name)
             if not logs:

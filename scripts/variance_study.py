@@ -18,7 +18,7 @@ GROUPS = {
     "shifter sources and sinks": ("vth_shift.spice", r"xib\w+"),
     "isolator shunts and copies": ("isolator.spice", r"x(sh|cp)\w*"),
     "input and matched z mirrors": ("integrator.spice", r"x(pin|pin2|nint|ninb|nin2t|nin2b|pz|pz2|not|nob|no2t|no2b)"),
-    "Iout copies": ("integrator.spice", r"x(mf|mfa|mc1|mc2|px|px1|px2)"),
+    "Iout copies": ("integrator.spice", r"x(mf|mfa|mc1|mc2|mpl|px|px1|px2)"),
     "offset units": ("offset.spice", r"x(sn\w+|sp[tb]|pret\w*)"),
     "zn mirror": ("integrator.spice", r"xnz\w+"),
     "divider output pair and bleed": ("sqdiv.spice", r"x(mq|mq2|bl)"),

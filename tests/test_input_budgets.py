@@ -56,3 +56,15 @@ def test_missing_or_garbled_input_fails(tmp_path):
     sample.mkdir()
     (sample / "run.log").write_text("dark_na = garbled\n")
     assert input_budgets.main(["dark", str(tmp_path)]) == 1
+
+
+def test_flag_margin_from_sample_logs(tmp_path, capsys):
+    for index, value in enumerate([150.0, 170.0], start=1):
+        folder = tmp_path / f"tt_sample_{index}"
+        folder.mkdir()
+        (folder / "run.log").write_text(f"flag_set_us = 2.2\nflag_margin_na = {value:e}\n")
+    assert input_budgets.main(["flag", str(tmp_path)]) == 0
+    printed = input_budgets.figures(capsys.readouterr().out)
+    assert printed["flag_margin_mean_na"] == pytest.approx(160.0)
+    assert printed["flag_margin_low_na"] == pytest.approx(160.0 - 3 * math.sqrt(200.0), abs=0.05)
+    assert input_budgets.main(["dark", str(tmp_path)]) == 1

@@ -55,23 +55,23 @@ Every row of the specification, from the last whole sign-off run. The table is w
 |---|---|---|---|---|---|---|
 | function_tt | 0.9..1.1 A/A | 1.073 | 1.073 (tt) | 0.02742 A/A | met | schematic, gm_core extracted |
 | function | 0.9..1.1 A/A | 1.073 | 1.079 (ff_hot) | 0.02113 A/A | met | schematic, gm_core extracted |
-| cutoff_fast | 600..1400 kHz | 939.4 | 644.5 (ss_hot) | 44.53 kHz | met | schematic, gm_core extracted |
-| cutoff_slow | 150..350 kHz | 233.3 | 159.4 (ss_hot) | 9.389 kHz | met | schematic, gm_core extracted |
-| gain_tenth_fast | 0.9..1.1 A/A | 0.9929 | 0.9919 (ss_hot) | 0.09187 A/A | met | schematic, gm_core extracted |
+| cutoff_fast | 600..1400 kHz | 932.7 | 644.2 (ss_hot) | 44.23 kHz | met | schematic, gm_core extracted |
+| cutoff_slow | 150..350 kHz | 233.1 | 159.4 (ss_hot) | 9.422 kHz | met | schematic, gm_core extracted |
+| gain_tenth_fast | 0.9..1.1 A/A | 0.9929 | 0.9919 (ss_hot) | 0.09189 A/A | met | schematic, gm_core extracted |
 | gain_tenth_slow | 0.9..1.1 A/A | 0.9928 | 0.9918 (ss_hot) | 0.09181 A/A | met | schematic, gm_core extracted |
-| gain_tenth_fast_mismatch | 0.85..1.15 A/A | 0.9884 | 0.9884 +- 0.07305 (30 samples) | 0.06532 A/A | met | schematic, gm_core extracted |
-| gain_tenth_slow_mismatch | 0.85..1.15 A/A | 0.9976 | 0.9976 +- 0.07629 (30 samples) | 0.07135 A/A | met | schematic, gm_core extracted |
-| thd | <= -40 dB | -50.35 | -48.12 (ff_hot) | 8.122 dB | met | schematic, gm_core extracted |
-| thd_stretch (stretch) | <= -46 dB | -46.09 | -46.09 (tt) | 0.092 dB | met | schematic, gm_core extracted |
-| wake_zero_fast | <= 5 us | 2.391 | 2.839 (ss_hot) | 2.161 us | met | schematic, gm_core extracted |
-| wake_pd_fast | <= 5 us | 2.374 | 2.828 (ss_hot) | 2.172 us | met | schematic, gm_core extracted |
-| wake_zero_slow | <= 20 us | 6.379 | 8.188 (ss_hot) | 11.81 us | met | schematic, gm_core extracted |
-| wake_pd_slow | <= 20 us | 6.359 | 8.176 (ss_hot) | 11.82 us | met | schematic, gm_core extracted |
-| idd_active | <= 400 uA | 186 | 186 (tt) | 214 uA | met | schematic, gm_core extracted |
-| idd_powerdown | <= 500 nA | 0.9816 | 161.3 (ff_hot) | 338.7 nA | met | schematic, gm_core extracted |
+| gain_tenth_fast_mismatch | 0.85..1.15 A/A | 0.9815 | 0.9815 +- 0.08373 (30 samples) | 0.04779 A/A | met | schematic, gm_core extracted |
+| gain_tenth_slow_mismatch | 0.85..1.15 A/A | 1.002 | 1.002 +- 0.06278 (30 samples) | 0.08542 A/A | met | schematic, gm_core extracted |
+| thd | <= -40 dB | -50.05 | -47.86 (ff_hot) | 7.86 dB | met | schematic, gm_core extracted |
+| thd_stretch (stretch) | <= -46 dB | -45.78 | -45.78 (tt) | -0.2228 dB | missed | schematic, gm_core extracted |
+| wake_zero_fast | <= 5 us | 2.354 | 2.818 (ss_hot) | 2.182 us | met | schematic, gm_core extracted |
+| wake_pd_fast | <= 5 us | 2.335 | 2.808 (ss_hot) | 2.192 us | met | schematic, gm_core extracted |
+| wake_zero_slow | <= 20 us | 6.238 | 7.963 (ss_hot) | 12.04 us | met | schematic, gm_core extracted |
+| wake_pd_slow | <= 20 us | 6.219 | 7.95 (ss_hot) | 12.05 us | met | schematic, gm_core extracted |
+| idd_active | <= 400 uA | 187.4 | 187.4 (tt) | 212.6 uA | met | schematic, gm_core extracted |
+| idd_powerdown | <= 500 nA | 0.9843 | 161.3 (ff_hot) | 338.7 nA | met | schematic, gm_core extracted |
 | stability | >= 45 deg | 60.21 | 56.26 (ff_cold) | 11.26 deg | met | schematic, gm_core extracted |
-| model_cutoff_fast | <= 5 % | 0.788 | 1.647 (ff_cold) | 3.353 % | met | model against the schematic, gm_core extracted |
-| model_cutoff_slow | <= 5 % | 0.166 | 0.745 (ff_cold) | 4.255 % | met | model against the schematic, gm_core extracted |
+| model_cutoff_fast | <= 5 % | 0.674 | 1.627 (ff_hot) | 3.373 % | met | model against the schematic, gm_core extracted |
+| model_cutoff_slow | <= 5 % | 0.17 | 0.727 (ff_cold) | 4.273 % | met | model against the schematic, gm_core extracted |
 
 Run: signoff run signoff/tavsqrtfilter.toml, 2026-12-25
 <!-- end of results -->
@@ -92,6 +92,7 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 | `make sim` | the filter at typical with gm_core extracted: the Bode plot, step response and wake-up in `doc/` |
 | `make test` | pytest, then `signoff run signoff/tavsqrtfilter.toml` whole, then the pending list |
 | `make review` | the own benches that answer the design review, each at its corner |
+| `make flag` | the wake flag's own budget: `wake_dark` at the five corners and its trip margin over 30 samples at tt |
 | `make input` | the input's own budgets: the cutoff against the light level (`low_light`) and the dark output over the corners and 30 samples (`dark`), with `scripts/input_budgets.py` |
 | `make noise` | the noise bench at tt and ss_cold, then each block's share of the noise at tt (`scripts/noise_shares.py`) |
 | `make table` | the results table above, from the last sign-off run |
@@ -111,14 +112,14 @@ caught by the fast cutoff row at ff_cold), and a strap in the layout script that
 M4's (`tests/faults/gm_core_drain_strap.patch`, caught by LVS). On a patched copy the MF fault moves
 the model's fitted beta from 181 to 262 uA/V2 and its fast cutoff from 932 to 1139 kHz at tt
 (`signoff sim ... model --corner tt`), and the transistors' fast cutoff at ff_cold from 1344 to
-1651 kHz, over the row's 1400 kHz (the sign-off's own run of the fault). The mirror fault leaves the
-filter with no output at tt (DC gain 5e-8).
+1651 kHz, over the row's 1400 kHz (the sign-off's own run of the fault). The mirror fault leaves MF at
+about half of its input current, and the step bench reads a DC gain of 0.40 at tt.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | gm_quad, vth_shift, isolator, gm_core and its load beside each instance, sqdiv, integrator, bias and the top tavsqrtfilter |
+| `cells/` | gm_quad, vth_shift, isolator, gm_core and its load beside each instance, sqdiv, integrator with its wake flag, offset, bias and the top tavsqrtfilter |
 | `benches/` | ngspice decks for every row, the own review benches and their post scripts |
 | `signoff/` | the sign-off configurations (the filter's and gm_core's), the locked limits and the pending list |
 | `crossings/` | the corner crossings, a configuration that CI does not run |
