@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review input flag noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending sim review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -37,8 +37,8 @@ sim: layout
 		'i(vouts)=2 to 6 uA input step at 4 us' --title "step response, fast range, tt, gm_core extracted"
 	signoff sim $(CONFIG) wake_fast --corner tt
 	$(PYTHON) scripts/plot_wake.py $(SIM).wake_fast/spec/wake_fast/tt/wake_fast.raw doc/wake_tt.png \
-		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)=power-down released at 2 us' \
-		--title "wake-up, fast range, 4 uA input, tt, gm_core extracted" --ymax 30
+		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)@2e-6=power-down released at 2 us' \
+		--title "wake-up, fast range, 4 uA input, tt, gm_core extracted"
 
 # own benches answering the design review, each at its corner
 review:
@@ -94,6 +94,13 @@ sizing:
 	$(PYTHON) sizing/gmid.py --out sizing/tables --jobs 2
 
 # the Verilog-A model against transistor points at tt, outside CI; CSV and PNG are committed with their generators
+# the tt model card, whole, from the model bench: committed as model/tavsqrtfilter_tt.spice and shown in the datasheet
+model-card: layout
+	signoff sim $(CONFIG) model --corner tt --out build/model-card
+	cp build/model-card/spec/model/tt/model_params.spice model/tavsqrtfilter_tt.spice
+	(printf '::\n\n'; sed 's/^/    /' model/tavsqrtfilter_tt.spice) > build/model_card.rst
+	$(PYTHON) scripts/splice.py doc/datasheet.rst build/model_card.rst card
+
 record-thd: layout
 	$(PYTHON) model/record_thd.py
 

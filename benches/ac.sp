@@ -53,5 +53,18 @@ meas ac gain_tenth_slow find gain_slow at=tenth_slow
 let fc_fast_khz = fc_fast/1000
 let fc_slow_khz = fc_slow/1000
 print fc_fast_khz fc_slow_khz
+
+* group delay of the output, -d(phase)/d(omega), at fc/10 and at fc
+let delay_fast = -deriv(cph(i(voutf)))/(2*pi)
+let delay_slow = -deriv(cph(i(vouts)))/(2*pi)
+meas ac delay_tenth_fast find delay_fast at=tenth_fast
+meas ac delay_fc_fast find delay_fast at=fc_fast
+meas ac delay_tenth_slow find delay_slow at=tenth_slow
+meas ac delay_fc_slow find delay_slow at=fc_slow
+let delay_tenth_fast_ns = delay_tenth_fast*1e9
+let delay_fc_fast_ns = delay_fc_fast*1e9
+let delay_tenth_slow_ns = delay_tenth_slow*1e9
+let delay_fc_slow_ns = delay_fc_slow*1e9
+print delay_tenth_fast_ns delay_fc_fast_ns delay_tenth_slow_ns delay_fc_slow_ns
 .endc
 .end

@@ -322,8 +322,13 @@ and minor where a bench or budget contradicted itself.
    * - R33
      - minor
      - The wake plot, the model card, the output's delay and the flag's description mislead a user.
-     - To be answered with the integrator's documents.
-     - Not run yet.
+     - The wake plot draws each trace from its own start (``scripts/plot_wake.py``, ``VECTOR@START``).
+       ``make model-card`` copies the tt card that ``model/fit.py`` writes, with every parameter and a
+       line saying where it comes from, to ``model/tavsqrtfilter_tt.spice`` and into the datasheet. The
+       ac bench prints the output's group delay at fc/10 and at fc. The datasheet describes the wake
+       flag as the latch it is, and its operation section names the runs of its lag and resistor.
+     - ``make sim`` (``doc/wake_tt.png``), ``make model-card``, ``signoff sim ... ac``: at tt 238 and
+       158 ns on the fast range, 753 and 420 ns on the slow range.
    * - R34
      - major
      - The cutoff falls at low light and the input pole is the main distortion, as the input

@@ -64,6 +64,19 @@ def read_op(path):
     return values
 
 
+def model_card(params, corner, source):
+    """The .model card of a fit, four to a line: the fitted values, then the source's fixed ones."""
+    fixed = {name: float(value) for name, value in
+             re.findall(r"parameter real (\w+) = ([-+\d.eE]+)", source) if name not in params}
+    lines = [f"* tavsqrtfilter model card at {corner}, written by model/fit.py from block runs; not hand-edited",
+             ".model tavsqrtfilter_model tavsqrtfilter"]
+    for group in (params, fixed):
+        names = list(group)
+        for start in range(0, len(names), 4):
+            lines.append("+ " + " ".join(f"{name}={group[name]:.6g}" for name in names[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
 # model equations, as in tavsqrtfilter.va
 
 def overdrive(v, n):
@@ -285,8 +298,8 @@ def main():
         idd_ratio=(nominal["idd"] - NOMINAL) / i0,
     )
     (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
-    card = " ".join(f"{name}={value:.6g}" for name, value in params.items())
-    (workdir / "model_params.spice").write_text(f".model tavsqrtfilter_model tavsqrtfilter {card}\n")
+    source = (ROOT / "model" / "tavsqrtfilter.va").read_text()
+    (workdir / "model_params.spice").write_text(model_card(params, os.environ["SIGNOFF_CORNER"], source))
 
     # compile, then the model and the transistors on the same bench
     osdi = workdir / "tavsqrtfilter.osdi"

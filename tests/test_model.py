@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -65,3 +66,20 @@ def test_unity_gain_and_cutoff(osdi, tmp_path):
 def test_power_down(osdi, tmp_path):
     off = simulate(osdi, tmp_path, pd=1.8, iin="0")
     assert abs(off["i(vout)"]) < 1e-9 and abs(off["i(vdd)"]) < 1e-9
+
+
+def test_model_card_gives_every_parameter():
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+
+    params = {"beta": 180.5e-6, "vth": 0.4175, "nslope": 1.393, "kslope": 1.046, "ioff_ratio": 0.5427}
+    source = (ROOT / "model" / "tavsqrtfilter.va").read_text()
+    card = fit.model_card(params, "tt", source).splitlines()
+    assert card[0].startswith("* ") and "model/fit.py" in card[0] and "tt" in card[0]
+    assert card[1] == ".model tavsqrtfilter_model tavsqrtfilter"
+    assert all(line.startswith("+ ") for line in card[2:])
+    given = dict(word.split("=") for line in card[2:] for word in line[2:].split())
+    assert {name: float(given[name]) for name in params} == pytest.approx(params, rel=1e-5)
+    declared = set(re.findall(r"parameter real (\w+)", source))
+    assert set(given) == declared
+    assert float(given["vout_knee"]) == pytest.approx(0.1)

@@ -221,3 +221,19 @@ def test_model_table_needs_every_corner(tmp_path):
     (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
     done = run(["scripts/model_table.py", tmp_path])
     assert done.returncode != 0 and "model_params.json" in done.stderr
+
+
+def test_wake_plot_draws_each_trace_from_its_own_start(write_raw, tmp_path):
+    from scripts import plot_wake
+
+    time = np.linspace(0, 10e-6, 11)
+    shown, values = plot_wake.from_start(time, time * 2, 2.5e-6)
+    assert shown[0] == pytest.approx(3e-6) and values[0] == pytest.approx(6e-6)
+    assert len(shown) == 8
+    with pytest.raises(ValueError):
+        plot_wake.from_start(time, time, 11e-6)
+    path = write_raw("wake.raw", ["time", "i(voutz)", "i(voutp)"], [time, time, time])
+    done = run(["scripts/plot_wake.py", path, tmp_path / "wake.png", "i(voutz)=zero", "i(voutp)@2e-6=release"])
+    assert done.returncode == 0, done.stderr
+    done = run(["scripts/plot_wake.py", path, tmp_path / "late.png", "i(voutp)@20e-6=release"])
+    assert done.returncode == 1

@@ -95,6 +95,7 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 | `make flag` | the wake flag's own budget: `wake_dark` at the five corners and its trip margin over 30 samples at tt |
 | `make input` | the input's own budgets: the cutoff against the light level (`low_light`) and the dark output over the corners and 30 samples (`dark`), with `scripts/input_budgets.py` |
 | `make noise` | the noise bench at tt and ss_cold, then each block's share of the noise at tt (`scripts/noise_shares.py`) |
+| `make model-card` | the tt model card that `model/fit.py` writes, whole, into `model/tavsqrtfilter_tt.spice` and the datasheet |
 | `make table` | the results table above, from the last sign-off run |
 | `make layout` | `build/gds/gm_core.gds` from `layout/gm_core.py`; the GDS is built, never committed. `signoff run signoff/gm_core.toml` then checks it |
 | `make layout-png` | the picture `doc/gm_core_layout.png` of that layout, drawn by KLayout |
