@@ -853,5 +853,6 @@ modulation (the dark pedestal), the single-cell GM law, THD at 6.4 uA p-p (-45.7
 -30.5 nA over 30 samples at tt). Every binding row of the specification is met. The gain mismatch
 over 60 samples at tt is sigma 2.70 and 2.35 % with gm_core extracted and 2.78 and 2.98 % on the
 schematic (``signoff sim signoff/tavsqrtfilter.toml ac
---corner tt --samples 60``, with and without ``--schematic``). The corner crossings were not rerun on
-this circuit.
+--corner tt --samples 60``, with and without ``--schematic``). The ten corner crossings were rerun on this
+circuit (``make crossings``, ``doc/crossings.rst``): every measured row is met there, and the least
+loop margin is 46.0 deg, at ss, 1.71 V, -20 C with low capacitors.

@@ -884,3 +884,13 @@ stays within 0.13 dB of a single pole. THD at 6.4 uA p-p reads -45.78 dB at tt, 
 stretch row, where the circuit before the flag and the plate copy read -46.09 dB. A longer lead
 resistor with a smaller C (7.8 and 8.2 kohm) gave -45.94 and -46.02 dB, but 0.46 and 0.74 dB above a
 single pole at ff_cold, and the flag's copy moved to the plate gave -45.79 dB. None was kept.
+
+Loop margin at the cold crossing with low capacitors
+----------------------------------------------------
+
+``make crossings`` on this circuit finds every measured row met, but the least loop margin at ss,
+1.71 V, -20 C with low capacitors is 46.0 deg against the row's 45 deg (48.9 deg on the crossings
+page before the biased input). It is the divider loop, whose 0.74 pF capacitor is at the low-cap
+corner there while the slow cold devices leave the rest of the loop slow. The five locked corners keep
+56.3 deg at least. Nothing was changed; the case is on the crossings page, and a smaller divider
+capacitor, which would shorten the lag, is ruled out by it.
