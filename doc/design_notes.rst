@@ -890,7 +890,7 @@ Loop margin at the cold crossing with low capacitors
 
 ``make crossings`` on this circuit finds every measured row met, but the least loop margin at ss,
 1.71 V, -20 C with low capacitors is 46.0 deg against the row's 45 deg (48.9 deg on the crossings
-page before the biased input). It is the divider loop, whose 0.74 pF capacitor is at the low-cap
-corner there while the slow cold devices leave the rest of the loop slow. The five locked corners keep
-56.3 deg at least. Nothing was changed; the case is on the crossings page, and a smaller divider
+page before the biased input). It is the second divider's loop (``xsd2``, unity gain at 6.7 MHz),
+with its 0.74 pF capacitor at the low-capacitor corner. The five locked corners keep 56.3 deg at
+least. Nothing was changed; the case is on the crossings page, and a smaller divider
 capacitor, which would shorten the lag, is ruled out by it.
