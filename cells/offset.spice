@@ -8,7 +8,7 @@ xsnba snc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4
 xsnbb snc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * dark pedestal: about half a unit more in than the return takes back
-xspt oin nb spc vss sky130_fd_pr__nfet_01v8 w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5  $ about 0.48 uA, over three sigma of the dark output's spread
+xspt oin nb spc vss sky130_fd_pr__nfet_01v8 w=0.95 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5  $ about 0.48 uA, sized on 30 mismatch samples of the dark output
 xspb spc nb vss vss sky130_fd_pr__nfet_01v8 w=0.95 l=4 ad=0.28 as=0.28 pd=2.5 ps=2.5
 
 * return at the output

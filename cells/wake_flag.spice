@@ -13,7 +13,7 @@ xnwzt wj zref wzc vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 
 xnwzb wzc zref wzd vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ triode bottom in two halves, 0.026 of 2/4
 xnwzc wzd zref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.13 as=0.13 pd=1.5 ps=1.5
 xnwo wj nb wo vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ explicit offset, so a dark zref still leaves a threshold
-xnwp2 wo nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ in series: about 0.05 uA
+xnwo2 wo nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ in series: about 0.05 uA
 xiw1p waking wcmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xiw1n waking wcmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
 

@@ -33,16 +33,20 @@ def test_widest_step_picks_the_larger_of_either_sign(low, high):
     assert level == ("2u" if low < high else "0u2")
 
 
-def test_dark_from_sample_logs(tmp_path, capsys):
+@pytest.mark.parametrize("budget, figure, prefix", [("dark", "dark_na", "dark"),
+                                                     ("flag", "flag_margin_na", "flag_margin")])
+def test_spread_from_sample_logs(tmp_path, capsys, budget, figure, prefix):
     for index, value in enumerate([100.0, 200.0, 300.0], start=1):
         folder = tmp_path / f"tt_sample_{index}"
         folder.mkdir()
-        (folder / "run.log").write_text(f"noise\ndark_na = {value:e}\nlow_na = 1\n")
-    assert input_budgets.main(["dark", str(tmp_path)]) == 0
+        (folder / "run.log").write_text(f"noise\n{figure} = {value:e}\nother_na = 1\n")
+    assert input_budgets.main([budget, str(tmp_path)]) == 0
     printed = input_budgets.figures(capsys.readouterr().out)
-    assert printed["dark_mean_na"] == pytest.approx(200.0)
-    assert printed["dark_sigma_na"] == pytest.approx(100.0)
-    assert printed["dark_low_na"] == pytest.approx(-100.0)
+    assert printed[f"{prefix}_mean_na"] == pytest.approx(200.0)
+    assert printed[f"{prefix}_sigma_na"] == pytest.approx(100.0)
+    assert printed[f"{prefix}_low_na"] == pytest.approx(-100.0)
+    other = "flag" if budget == "dark" else "dark"
+    assert input_budgets.main([other, str(tmp_path)]) == 1
 
 
 def test_missing_or_garbled_input_fails(tmp_path):
@@ -55,16 +59,4 @@ def test_missing_or_garbled_input_fails(tmp_path):
     sample = tmp_path / "tt_sample_1"
     sample.mkdir()
     (sample / "run.log").write_text("dark_na = garbled\n")
-    assert input_budgets.main(["dark", str(tmp_path)]) == 1
-
-
-def test_flag_margin_from_sample_logs(tmp_path, capsys):
-    for index, value in enumerate([150.0, 170.0], start=1):
-        folder = tmp_path / f"tt_sample_{index}"
-        folder.mkdir()
-        (folder / "run.log").write_text(f"flag_set_us = 2.2\nflag_margin_na = {value:e}\n")
-    assert input_budgets.main(["flag", str(tmp_path)]) == 0
-    printed = input_budgets.figures(capsys.readouterr().out)
-    assert printed["flag_margin_mean_na"] == pytest.approx(160.0)
-    assert printed["flag_margin_low_na"] == pytest.approx(160.0 - 3 * math.sqrt(200.0), abs=0.05)
     assert input_budgets.main(["dark", str(tmp_path)]) == 1

@@ -40,8 +40,8 @@ MF is a square-law transistor on the capacitor node, so Iout = (beta/2)(vcap - V
 divider-square-root-multiplier chains (SD then GM) drive the capacitor with
 Ic = sqrt(I0/Iout) (Iin - Iout), which makes the filter linear although every inner node is not.
 An offset of 2 uA is sunk at `iin` and taken back at `iout`, so the input diode and every chain stay
-biased with no light. The sink takes about 0.45 uA more than the return, and that dark pedestal
-rides on the output, so that a part whose chains read a few percent low still sinks a positive
+biased with no light. The sink takes about 0.48 uA more than the return, and that dark pedestal
+(0.45 uA at the output at tt) rides on the output, so that a part whose chains read a few percent low still sinks a positive
 current in the dark.
 [doc/datasheet.rst](doc/datasheet.rst) describes the blocks, pins and figures.
 
