@@ -3,18 +3,25 @@
 CONFIG := signoff/tavsqrtfilter.toml
 RUN := build/signoff/tavsqrtfilter
 SIM := build/signoff/tavsqrtfilter.sim
+# the own budgets, and the benches that no locked row uses
+BUDGETS := signoff/budgets.toml
+BUDGETS_SIM := build/signoff/budgets.sim
+# the second-order section
+BIQUAD := signoff/tavsqrtbiquad.toml
 PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending sim review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending pending-figures sim review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
-# pytest, the layout, then both sign-offs whole; the pending list is printed whatever the verdicts
+# pytest, the layout, then the four sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	signoff run signoff/gm_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run $(BIQUAD) || status=1; \
+	signoff run $(BUDGETS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pytest:
@@ -27,13 +34,18 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
+# the figures of the unmet own rows in signoff/pending, from the last runs of their configurations
+pending-figures:
+	$(PYTHON) scripts/pending_figures.py build/signoff/budgets/report.json signoff/pending
+	$(PYTHON) scripts/pending_figures.py build/signoff/tavsqrtbiquad/report.json signoff/pending
+
 # the filter at typical, gm_core extracted: figures, Bode plot, step response and wake-up
 sim: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) scripts/bode.py $(SIM).ac/spec/ac/tt/ac.raw doc/bode_tt.png \
 		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, gm_core extracted"
-	signoff sim $(CONFIG) first_order --corner tt
-	$(PYTHON) scripts/plot_wake.py $(SIM).first_order/spec/first_order/tt/first_order.raw doc/step_tt.png \
+	signoff sim $(BUDGETS) first_order --corner tt
+	$(PYTHON) scripts/plot_wake.py $(BUDGETS_SIM).first_order/spec/first_order/tt/first_order.raw doc/step_tt.png \
 		'i(vouts)=2 to 6 uA input step at 4 us' --title "step response, fast range, tt, gm_core extracted"
 	signoff sim $(CONFIG) wake_fast --corner tt
 	$(PYTHON) scripts/plot_wake.py $(SIM).wake_fast/spec/wake_fast/tt/wake_fast.raw doc/wake_tt.png \
@@ -42,35 +54,35 @@ sim: layout
 
 # own benches answering the design review, each at its corner
 review:
-	signoff sim $(CONFIG) review_headroom --corner ss_cold --schematic
-	signoff sim $(CONFIG) review_gm_law --corner tt --schematic
-	signoff sim $(CONFIG) review_sqdiv_law --corner tt
-	signoff sim $(CONFIG) review_dark --corner ff_hot
-	signoff sim $(CONFIG) review_rng_toggle --corner tt
-	signoff sim $(CONFIG) first_order --corner tt,ss_cold,ff_cold
-	signoff sim $(CONFIG) deep_modulation --corner tt
+	signoff sim $(BUDGETS) review_headroom --corner ss_cold
+	signoff sim $(BUDGETS) review_gm_law --corner tt --schematic
+	signoff sim $(BUDGETS) review_sqdiv_law --corner tt
+	signoff sim $(BUDGETS) review_dark --corner ff_hot
+	signoff sim $(BUDGETS) review_rng_toggle --corner tt
+	signoff sim $(BUDGETS) first_order --corner tt,ss_cold,ff_cold
+	signoff sim $(BUDGETS) deep_modulation --corner tt
 
 # the input's own budgets: cutoff against the light level, and the dark output over 30 samples
 input:
-	signoff sim $(CONFIG) low_light --corner tt,ss_cold,ff_hot --out build/input
+	signoff sim $(BUDGETS) low_light --corner tt,ss_cold,ff_hot --out build/input
 	$(PYTHON) scripts/input_budgets.py light build/input/spec/low_light
-	signoff sim $(CONFIG) dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/input
-	signoff sim $(CONFIG) dark --corner tt --samples 30 --out build/input-samples
+	signoff sim $(BUDGETS) dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/input
+	signoff sim $(BUDGETS) dark --corner tt --samples 30 --out build/input-samples
 	$(PYTHON) scripts/input_budgets.py dark build/input-samples/spec/dark
 
 # the wake flag's own budget: a dark wake at the five corners, and its trip margin over 30 samples
 flag:
-	signoff sim $(CONFIG) wake_dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/flag
-	signoff sim $(CONFIG) wake_dark --corner tt --samples 30 --out build/flag-samples
+	signoff sim $(BUDGETS) wake_dark --corner tt,ss_cold,ff_hot,ff_cold,ss_hot --out build/flag
+	signoff sim $(BUDGETS) wake_dark --corner tt --samples 30 --out build/flag-samples
 	$(PYTHON) scripts/input_budgets.py flag build/flag-samples/spec/wake_dark
 
 # noise figures at tt and ss_cold, then each block's share at tt, fast range
 noise: layout
-	signoff sim $(CONFIG) noise --corner tt,ss_cold
+	signoff sim $(BUDGETS) noise --corner tt,ss_cold
 	@echo "density at 100 kHz, tt, fast range:"
-	$(PYTHON) scripts/noise_shares.py $(SIM).noise/spec/noise/tt/noise_fast_100k.raw
+	$(PYTHON) scripts/noise_shares.py $(BUDGETS_SIM).noise/spec/noise/tt/noise_fast_100k.raw
 	@echo "output noise to 10 fc, tt, fast range:"
-	$(PYTHON) scripts/noise_shares.py $(SIM).noise/spec/noise/tt/noise_fast_10fc.raw
+	$(PYTHON) scripts/noise_shares.py $(BUDGETS_SIM).noise/spec/noise/tt/noise_fast_10fc.raw
 
 # each block's shortest bench at the corner crossings, outside CI; the page is written even when a row misses
 crossings:

@@ -40,5 +40,10 @@ meas tran pulse_out_peak max i(voutp) from=0 to=110u
 let excursion_ua = (sine_out_peak - sine_in_peak)*1e6
 let pulse_excursion_ua = (pulse_out_peak - pulse_in_peak)*1e6
 print excursion_ua pulse_excursion_ua
+* the budget's figure: the larger excursion above the input's peak, none when both stay below
+let sine_larger = excursion_ua gt pulse_excursion_ua
+let above_ua = sine_larger*excursion_ua + (1 - sine_larger)*pulse_excursion_ua
+let excursion_above_ua = above_ua*(above_ua gt 0)
+print excursion_above_ua
 .endc
 .end

@@ -135,5 +135,9 @@ let pole = iout_start + (iout_end - iout_start)*(1 - exp(-2*pi*ac1.fc*rise))
 let ahead = 100*(i(vouts) - pole)/(iout_end - iout_start)
 meas tran fast_part_pct max ahead from=4u to=4.1u
 print overshoot_pct fast_part_pct
+* the budget's figures: only a part above the pole or ahead of it counts
+let shape_above_pole_db = ac1.shape_excess_db*(ac1.shape_excess_db gt 0)
+let fast_ahead_pct = fast_part_pct*(fast_part_pct gt 0)
+print shape_above_pole_db fast_ahead_pct
 .endc
 .end

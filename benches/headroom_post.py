@@ -10,7 +10,11 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from tavmeas.oppoint import instance, least_headroom, read_mos, read_show  # noqa: E402
+from tavmeas.oppoint import extracted_names, instance, least_headroom, read_mos, read_show  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+# drawn cells whose extraction numbers the devices; their schematic names are matched back
+DRAWN = ["gm_core"]
 
 # Switches, inverters, the triode/saturation pair of each quad and the bottom devices of the
 # self-cascodes run out of saturation by design.
@@ -26,6 +30,29 @@ NOT_SATURATED = [
     "*.xint.xflag.xpbr", "*.xint.xflag.xnbr", "*.xint.xflag.xnbz", "*.xint.xhz1", "*.xint.xnx[stb]",
     "*.xint.xz[sf][12]",
 ]
+
+
+def schematic_paths(folder):
+    """A device-name map that gives each extracted device of a drawn cell its schematic path."""
+    try:
+        netlist = (folder / "cells.spice").read_text()
+    except OSError as error:
+        raise ValueError(f"cells.spice cannot be read: {error}") from None
+    schematic = "\n".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
+    names = {}
+    for cell in DRAWN:
+        found = extracted_names(netlist, schematic, cell)
+        if set(found) & set(names):
+            raise ValueError(f"{cell}'s extracted device names are used by another drawn cell too")
+        names.update(found)
+
+    def rename(device):
+        parts = device.split(".")
+        if len(parts) > 3 and parts[-2] in names:
+            parts[-2:-1] = names[parts[-2]].split(".")
+        return ".".join(parts)
+
+    return rename
 
 
 def main(argv=None):
@@ -47,6 +74,9 @@ def main(argv=None):
                 raise ValueError(f"{name} cannot be read: {error}") from None
         points = read_show(texts[args.show])
         devices = read_mos(texts[args.listing])
+        rename = schematic_paths(folder)
+        points = {rename(device): values for device, values in points.items()}
+        devices = [rename(device) for device in devices]
         judged = {}
         for top in args.instances:
             judged[top] = [device for device in devices if instance(device).split(".")[0] == top.lower()]

@@ -38,6 +38,7 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_0u2 when g=third
+set fc_0u2_hz = $&fc_0u2
 let fc_0u2_khz = fc_0u2/1000
 print fc_0u2_khz
 
@@ -47,6 +48,7 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_0u5 when g=third
+set fc_0u5_hz = $&fc_0u5
 let fc_0u5_khz = fc_0u5/1000
 print fc_0u5_khz
 
@@ -56,6 +58,7 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_1u when g=third
+set fc_1u_hz = $&fc_1u
 let fc_1u_khz = fc_1u/1000
 print fc_1u_khz
 
@@ -65,6 +68,7 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_2u when g=third
+set fc_2u_hz = $&fc_2u
 let fc_2u_khz = fc_2u/1000
 print fc_2u_khz
 
@@ -74,6 +78,7 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_4u when g=third
+set fc_4u_hz = $&fc_4u
 let fc_4u_khz = fc_4u/1000
 print fc_4u_khz
 
@@ -83,8 +88,20 @@ let g = abs(i(vout))
 meas ac g0 find g at=1k
 let third = 0.70711*g0
 meas ac fc_6u when g=third
+set fc_6u_hz = $&fc_6u
 let fc_6u_khz = fc_6u/1000
 print fc_6u_khz
+
+* the budget's figure: the largest move of the cutoff from its 4 uA value, 0.2 to 6 uA
+* (each ac run is its own plot, so the cutoffs travel as variables)
+let moves = vector(5)
+let moves[0] = abs($fc_0u2_hz/$fc_4u_hz - 1)
+let moves[1] = abs($fc_0u5_hz/$fc_4u_hz - 1)
+let moves[2] = abs($fc_1u_hz/$fc_4u_hz - 1)
+let moves[3] = abs($fc_2u_hz/$fc_4u_hz - 1)
+let moves[4] = abs($fc_6u_hz/$fc_4u_hz - 1)
+let fc_move_pct = 100*vecmax(moves)
+print fc_move_pct
 
 .endc
 .end

@@ -54,5 +54,9 @@ let final_pd_ua = ip_end*1e6
 let peak_pd_ua = ip_max*1e6
 let least_pd_ua = ip_min*1e6
 print final_zero_ua peak_zero_ua least_zero_ua final_pd_ua peak_pd_ua least_pd_ua
+* peak against the final value, for the bound of twice it
+let peak_ratio_zero = iz_max/iz_end
+let peak_ratio_pd = ip_max/ip_end
+print peak_ratio_zero peak_ratio_pd
 .endc
 .end

@@ -1,6 +1,6 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
 .subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl
-+ params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3
++ params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3 outer_lead_len=0.5
 * C, the bank and both lead resistors per instance: MIM sides and poly lengths in um
 
 * photodiode input mirror, Iin plus the offset cell's sink into s1z
@@ -17,9 +17,9 @@ xmf mfd zc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2
 xswo iout awake mfd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ output switch, closed once awake
 
 * copies on vcap: the feedback chain sees the lead
-xmfa nx zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs
-xmc1 c1 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
-xmc2 c2 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only
+xmfa nx zm vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ Iout copy for the x inputs
+xmc1 c1 zm vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only: its own loop
+xmc2 c2 zp vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy, one load only: on the top tap, for a loop with two chains' lag
 xmpl cpl zc vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ exported copy on the plate, for a next stage fed with no lead
 
 * Iout copies into both divider x inputs
@@ -34,7 +34,7 @@ xnst nx nb nsc vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.6 ps=2
 xnsb nsc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ triode bottom
 
 * wake-up flag: a quarter-size MF copy on vcap against a share of the z input, zref
-xflag zp zref waking awake hold pbr vdd vss nb pb pd wake_flag
+xflag zm zref waking awake hold pbr vdd vss nb pb pd wake_flag
 
 * The GM cells stay dead until pb has settled, about 0.6 us after nb. The first divider is held off
 * until then, so GM1 cannot drive vcap while GM2 is unable to answer.
@@ -68,7 +68,8 @@ xnz2t zp zn nzc2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xnz2b nzc2 zn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ triode bottom
 
 * integrating capacitor C behind the lead resistor, and the slow-range bank 3C
-xrz zp zc vss sky130_fd_pr__res_high_po w=0.35 l={lead_len}  $ about 7.3 kohm: RC of 40 ns against 58 ns of lag, as more lifts the stopband at ff_cold
+xrz2 zp zm vss sky130_fd_pr__res_high_po w=0.35 l={outer_lead_len}  $ top tap's extra lead; shortest in the first-order top, where c2 is unused
+xrz zm zc vss sky130_fd_pr__res_high_po w=0.35 l={lead_len}  $ about 7.3 kohm: RC of 40 ns against 58 ns of lag, as more lifts the stopband at ff_cold
 xc zc vss sky130_fd_pr__cap_mim_m3_1 w={c_side} l={c_side}  $ 5.5 pF in the first-order top: fast cutoff centred on the corners
 xr3 p3 p3c vss sky130_fd_pr__res_high_po w=1.34 l={bank_lead_len}  $ xrz scaled by the bank, so the slow range keeps the same lead
 xc3a p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow range: three units, 3.6 C in all, as the forward lag costs the fast range more
@@ -76,7 +77,7 @@ xc3b p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow rang
 xc3c p3c vss sky130_fd_pr__cap_mim_m3_1 w={bank_side} l={bank_side}  $ slow range
 
 * range switch, and the plate held at a replica of vcap while open
-xsr zp rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
+xsr zm rngi p3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ range switch, 315 ohm at vcap 0.66 V, ss_cold
 xsh p3 rngb vrep vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ holds the open plate at vrep
 xrep vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2  $ MF replica at Iout
 xpx4 vrep nx rx vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ replica leg of the Iout mirror, so vrep follows vcap

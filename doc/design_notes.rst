@@ -894,3 +894,49 @@ page before the biased input). It is the second divider's loop (``xsd2``, unity 
 with its 0.74 pF capacitor at the low-capacitor corner. The five locked corners keep 56.3 deg at
 least. Nothing was changed; the case is on the crossings page, and a smaller divider
 capacitor, which would shorten the lag, is ruled out by it.
+
+Section: the bias reference of the added I0 copies
+--------------------------------------------------
+
+Symptom: the first ac run of tavsqrtbiquad fell to ngspice's transient operating point at every
+corner, with "singular matrix: check node xfast.xi0.vss", and read gains of 0.52 to 0.98. Cause: the
+new ``i0_pair`` cell tied its wire load to a node ``vss`` that was not one of its ports, so that node
+floated. Fix: ``vss`` is a port of ``i0_pair``.
+
+Section: the operating point of the lossless integrator
+-------------------------------------------------------
+
+Symptom: ``bq_ac`` read a gain of 0.39 to 0.97 at 1 kHz on some corners and some sizings, with no
+pattern, while the DC output current of the same run was right to five digits. Cause: A is lossless,
+so its plate is set at DC only through the section's outer loop, and Newton's steps stall at the
+microvolt there. ngspice then takes a transient operating point, whose DC is right but whose ac
+linearisation reads 3 to 8 % low (the DC gain from two operating points of that run is 0.998; the ac
+at 1 kHz read 0.927). Neither more iterations, a larger gmin, KLU nor a longer transient fallback
+mended it. Fix: the section's ac decks shunt every node with 10 Gohm (under 0.1 nA), ease the voltage
+tolerance to 10 uV, and start the ac's operating point from a solution found at an input a little
+off, which Newton then reaches. The ac's gain at 1 kHz is checked against the DC gain of two
+operating points, and a run where they disagree by more than 1 % after six starts is voided.
+
+Section: which export takes the outer loop
+------------------------------------------
+
+Symptom: with one lead on both of B's exports, the section peaked 1.4 to 2.3 dB at every corner for
+CA 7.8 pF and CB 3.9 pF, and a longer lead lowered the cutoff without flattening it. Cause: the outer
+loop (A to B and back) holds two chains' lag and B's own loop one, and the first cut fed A from the
+export on the shorter tap. Fix: the integrator has a second lead resistor above the first
+(``outer_lead_len``), so the export ``c2`` on the top node carries the longer lead, and B's ``c2``
+feeds A. With the taps the right way round the peaking fell under 0.3 dB.
+
+Section: cutoff spread over the corners
+---------------------------------------
+
+The section's -3 dB point moves more over the corners than the first-order filter's, as its Q follows
+the product of the cutoff and the lag. Without leads (CA 10.7 pF, CB 2.8 pF) the fast range ran from
+685 to 1629 kHz (2.38 to 1) at ss_hot and ff_cold, over the 1400 kHz row. With leads on B (CB
+3.9 pF), own and outer lead lengths of 10/10, 13/13, 10/16, 16/10, 20/6 and 16/4 um gave spreads of
+2.24, 2.18, 2.24, 2.14, 2.10 and 2.13 to 1; a longer own lead with a short outer one narrows it. The
+section keeps 24 and 2 um (about 25 and 27 kohm), CA 7.5 pF and CB 3.75 pF: 630 to 1307 kHz, and
+peaking of 0.30 dB at most (``signoff sim signoff/tavsqrtbiquad.toml bq_ac`` at the five corners).
+The slow range does not keep the fast range's Q when both banks grow in proportion, because the lag
+counts four times less there: three units of each C gave 137 to 147 kHz in a delay model. Its banks
+are sized on their own (25.8 and 13.7 pF), which gives 160 to 329 kHz.

@@ -84,3 +84,89 @@ def least_headroom(points, devices, skip=()):
     if worst is None:
         raise ValueError("every device was skipped")
     return worst
+
+
+_NUMBERED = re.compile(r"^x\d+$")
+
+
+def _subcircuits(text):
+    """{name: (ports, [instance lines])} of every .subckt in a SPICE text, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].lower().startswith("x"):
+            cells[current][1].append([w.lower() for w in words])
+    return cells
+
+
+def _device_key(words, rename):
+    """(model, w, l, drain and source as a pair, gate, body) of a kit MOS instance line."""
+    nets = [rename(net) for net in words[1:5]]
+    size = {}
+    for word in words[6:]:
+        if "=" in word:
+            name, value = word.split("=", 1)
+            size[name] = value
+    try:
+        w, l = round(float(size["w"]), 3), round(float(size["l"]), 3)
+    except (KeyError, ValueError):
+        raise ValueError(f"{words[0]} has no plain w and l") from None
+    return words[5], w, l, tuple(sorted((nets[0], nets[2]))), nets[1], nets[3]
+
+
+def _flatten(cells, cell, prefix="", ports=None):
+    """[(path, key)] of every kit MOS inside cell; inner nets named PATH_NET as Magic names them."""
+    formal, body = cells[cell]
+    binding = dict(zip(formal, ports or formal))
+
+    def rename(net):
+        return binding.get(net, f"{prefix}{net}")
+
+    devices = []
+    for words in body:
+        name, model = words[0], next((w for w in reversed(words[1:]) if "=" not in w), "")
+        if model.startswith("sky130_fd_pr__") and "fet" in model:
+            devices.append((prefix.replace("_", ".") + name, _device_key(words, rename)))
+        elif model in cells:
+            nets = [rename(net) for net in words[1:1 + len(cells[model][0])]]
+            devices += _flatten(cells, model, f"{prefix}{name}_", nets)
+    return devices
+
+
+def extracted_names(extracted_text, schematic_text, cell):
+    """{numbered device: schematic path} for an extracted cell, matched on model, size and nets.
+
+    Magic names the extracted devices x0, x1, ... and keeps the schematic's inner nets as
+    INSTANCE_NET; each extracted device is given the path of a schematic device with the same model,
+    W, L and nets (parallel units are alike, so any of them serves). An unmatched device raises.
+    """
+    extracted = _subcircuits(extracted_text)
+    if cell not in extracted:
+        return {}
+    numbered = [words for words in extracted[cell][1] if _NUMBERED.match(words[0])]
+    if not numbered:
+        return {}
+    schematic = {}
+    for path, key in _flatten(_subcircuits(schematic_text), cell):
+        schematic.setdefault(key, path)
+    names = {}
+    for words in numbered:
+        if not any(w.startswith("sky130_fd_pr__") and "fet" in w for w in words):
+            continue
+        key = _device_key(words, lambda net: net)
+        if key not in schematic:
+            raise ValueError(f"extracted {cell}.{words[0]} matches no schematic device: {key}")
+        names[words[0]] = schematic[key]
+    return names

@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from test_scripts import run
-from tavmeas.oppoint import instance, least_headroom, read_mos, read_show
+from tavmeas.oppoint import extracted_names, instance, least_headroom, read_mos, read_show
 
 SHOW = """m.xd2.xint.xpx.msky130_fd_pr__pfet_01v8:
     model              = xd2.xint.xpx:pshort_model.3
@@ -85,6 +85,7 @@ def test_missing_device_fails():
 def test_headroom_post(tmp_path):
     (tmp_path / "h.show").write_text(SHOW)
     (tmp_path / "h.listing").write_text(LISTING)
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
     done = run(["benches/headroom_post.py", "h.show", "h.listing", "xd2"], {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
@@ -114,3 +115,33 @@ def test_listings_from_ngspice(tmp_path):
     # m2 is a diode at 20 uA: Vdsat = Vgs - Vto = sqrt(2 I / (kp W/L)) = 0.2 V, Vds = 0.7 V
     assert points["m.xp.m2"]["vdsat"] == pytest.approx(0.2, rel=1e-3)
     assert points["m.xp.m2"]["vds"] == pytest.approx(0.7, rel=1e-3)
+
+
+SCHEMATIC = """.subckt pair a b vdd vss
+xup a b r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ switch
+xdn r b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends pair
+.subckt top a b vdd vss
+xp a b vdd vss pair
+.ends top
+"""
+
+EXTRACTED = """.subckt top a b vdd vss
+X0 xp_r b vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=1
+X1 xp_r b a vdd sky130_fd_pr__pfet_01v8 ad=0.72 pd=4.72 as=0.72 ps=4.72 w=2 l=0.5
+X2 a b sky130_fd_pr__cap_mim_m3_1 l=7 w=7
+.ends top
+"""
+
+
+def test_extracted_names_follow_model_size_and_nets():
+    assert extracted_names(EXTRACTED, SCHEMATIC, "top") == {"x0": "xp.xdn", "x1": "xp.xup"}
+
+
+def test_extracted_device_without_a_schematic_twin_raises():
+    with pytest.raises(ValueError, match="matches no schematic device"):
+        extracted_names(EXTRACTED.replace("w=1 l=1", "w=1 l=2"), SCHEMATIC, "top")
+
+
+def test_schematic_netlist_gives_no_names():
+    assert extracted_names(SCHEMATIC, SCHEMATIC, "top") == {}

@@ -237,3 +237,37 @@ def test_wake_plot_draws_each_trace_from_its_own_start(write_raw, tmp_path):
     assert done.returncode == 0, done.stderr
     done = run(["scripts/plot_wake.py", path, tmp_path / "late.png", "i(voutp)@20e-6=release"])
     assert done.returncode == 1
+
+
+def test_pending_figures_renews_and_removes(tmp_path):
+    from scripts.pending_figures import renew
+    lines = ["budgets:spec:lag_budget the divider loop; signoff prints: 60 ns (at most 40) at tt",
+             "budgets:spec:noise_budget the mirrors",
+             "other:spec:noise_budget kept as it is",
+             "R29 design review"]
+    items = {"lag_budget": ("fail", "58.02 ns (at most 40) at tt"), "noise_budget": ("pass", "3.9 pA/rtHz")}
+    out, notes = renew(lines, "budgets", items)
+    assert out == ["budgets:spec:lag_budget the divider loop; signoff prints: 58.02 ns (at most 40) at tt",
+                   "other:spec:noise_budget kept as it is", "R29 design review"]
+    assert notes == ["budgets:spec:noise_budget removed: the row passed (3.9 pA/rtHz)"]
+
+
+def test_pending_figures_refuses_a_row_the_run_lacks():
+    from scripts.pending_figures import renew
+    with pytest.raises(ValueError, match="no spec item"):
+        renew(["budgets:spec:gone_budget words"], "budgets", {})
+
+
+def test_bode_takes_a_trace_from_another_run(write_raw, tmp_path):
+    frequency = np.logspace(3, 9, 121)
+    first = write_raw("first.raw", ["frequency", "i(vout)"],
+                      [frequency.astype(complex), 1 / (1 + 1j * frequency / 1e6)], plotname="AC Analysis")
+    other_frequency = np.logspace(2, 9, 281)
+    s = 1j * other_frequency / 1e6
+    second = write_raw("second.raw", ["frequency", "i(vout)"],
+                       [other_frequency.astype(complex), 1 / (1 + 1.4142 * s + s * s)], plotname="AC Analysis")
+    done = run(["scripts/bode.py", first, tmp_path / "both.png", "i(vout)=first order",
+                f"{second}:i(vout)=second order", "--floor", "-60"])
+    assert done.returncode == 0, done.stderr
+    found = [float(line.split("=")[1].split()[0]) for line in done.stdout.splitlines()]
+    assert found == pytest.approx([1000, 1000], rel=0.02)
