@@ -12,7 +12,7 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending pending-figures sim review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff pending pending-figures sim section review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
 # pytest, the layout, then the four sign-offs whole; the pending list is printed whatever the verdicts
 test: layout
@@ -51,6 +51,23 @@ sim: layout
 	$(PYTHON) scripts/plot_wake.py $(SIM).wake_fast/spec/wake_fast/tt/wake_fast.raw doc/wake_tt.png \
 		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)@2e-6=power-down released at 2 us' \
 		--title "wake-up, fast range, 4 uA input, tt, gm_core extracted"
+
+# the section at typical, gm_core extracted: its Bode plot beside the first-order filter's, step and wake-up
+# (make sim first, for the first-order ac run)
+section: layout
+	signoff sim $(BIQUAD) bq_ac --corner tt --samples 0
+	$(PYTHON) scripts/bode.py build/signoff/tavsqrtbiquad.sim.bq_ac/spec/bq_ac/tt/bq_ac.raw doc/bode_section_tt.png \
+		'i(voutf)=section, fast range' 'i(vouts)=section, slow range' \
+		'$(SIM).ac/spec/ac/tt/ac.raw:i(voutf)=first order, fast range' \
+		'$(SIM).ac/spec/ac/tt/ac.raw:i(vouts)=first order, slow range' \
+		--floor -60 --title "tavsqrtbiquad and tavsqrtfilter at tt, gm_core extracted"
+	signoff sim $(BIQUAD) bq_step --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/tavsqrtbiquad.sim.bq_step/spec/bq_step/tt/bq_step.raw doc/step_section_tt.png \
+		'i(vout)@10e-6=2 to 6 uA input step at 15 us' --title "section step response, fast range, tt, gm_core extracted"
+	signoff sim $(BIQUAD) bq_wake_fast --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/tavsqrtbiquad.sim.bq_wake_fast/spec/bq_wake_fast/tt/bq_wake_fast.raw doc/wake_section_tt.png \
+		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)@2e-6=power-down released at 2 us' \
+		--title "section wake-up, fast range, 4 uA input, tt, gm_core extracted"
 
 # own benches answering the design review, each at its corner
 review:
@@ -127,7 +144,7 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/gm_core.gds doc/gm_core_layout.png 900
 
-# README and datasheet tables from the last sign-off run
+# README and datasheet tables from the last sign-off runs of both tops
 table:
 	$(PYTHON) scripts/results_table.py $(RUN)/spec/values.csv --extracted gm_core --run "signoff run $(CONFIG), $$(date +%F)" > build/results.md
 	$(PYTHON) scripts/splice.py README.md build/results.md
@@ -135,6 +152,10 @@ table:
 	$(PYTHON) scripts/splice.py doc/datasheet.rst build/results.rst
 	$(PYTHON) scripts/model_table.py $(RUN) --run-name "signoff run $(CONFIG), $$(date +%F)" > build/model.rst
 	$(PYTHON) scripts/splice.py doc/datasheet.rst build/model.rst model
+	$(PYTHON) scripts/results_table.py build/signoff/tavsqrtbiquad/spec/values.csv --limits $(BIQUAD) --name tavsqrtbiquad --extracted gm_core --run "signoff run $(BIQUAD), $$(date +%F)" > build/section_results.md
+	$(PYTHON) scripts/splice.py README.md build/section_results.md section
+	$(PYTHON) scripts/results_table.py build/signoff/tavsqrtbiquad/spec/values.csv --limits $(BIQUAD) --name tavsqrtbiquad --extracted gm_core --format rst --run "signoff run $(BIQUAD), $$(date +%F)" > build/section_results.rst
+	$(PYTHON) scripts/splice.py doc/datasheet.rst build/section_results.rst section
 
 clean:
 	rm -rf build spec

@@ -59,6 +59,7 @@ icap 0 vcapc dc 0 ac 1
 * Feedback lag. vcap is driven through 1 F, so the loop finds its own operating point. Run once with
 * both divider outputs free and once frozen; the difference is the chains' transconductance from vcap
 * back to vcap, and the frozen run leaves vcap's own admittance.
+* The copies read the tap zm behind the top resistor, so the transconductance is taken from zm's voltage.
 xi0l i0l vb tuning_source
 iinl inl 0 dc 4u
 xpdl inl 0 photodiode
@@ -114,8 +115,9 @@ foreach k 0 4 6
   alter cq2 c = 1
   ac lin 3 90k 110k
   let tfb = i(vacl)
-  let t_lo = tfb[0] - ($lo_re + j($lo_im))
-  let t_hi = tfb[2] - ($hi_re + j($hi_im))
+  let tap = v(xlag.xint.zm)/v(vcl)
+  let t_lo = (tfb[0] - ($lo_re + j($lo_im)))/tap[0]
+  let t_hi = (tfb[2] - ($hi_re + j($hi_im)))/tap[2]
   let lag_ns_{$k}u = -1e9*(cph(t_hi) - cph(t_lo))/(2*pi*20k)
   let gfb_us_{$k}u = 1e6*abs(t_lo)
   print lag_ns_{$k}u gfb_us_{$k}u

@@ -1,6 +1,6 @@
 """Post script of the wake, dark-start and range-toggle benches: 1 % settling times in us.
 
-    python3 benches/settle_post.py FILE FIGURE:VECTOR:START:END [...]
+    python3 benches/settle_post.py FILE FIGURE:VECTOR:START:END [...] [--largest FIGURE]
 """
 
 import argparse
@@ -26,7 +26,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("file")
     parser.add_argument("windows", nargs="+", type=window, metavar="FIGURE:VECTOR:START:END")
+    parser.add_argument("--largest", metavar="FIGURE", help="also print the longest of the times under this name")
     args = parser.parse_args(argv)
+    names = [figure for figure, *_ in args.windows]
+    if args.largest is not None and (not args.largest.isidentifier() or args.largest in names):
+        parser.error(f"--largest needs a new figure name, not {args.largest!r}")
     figures = {}
     try:
         for figure, vector, start, end in args.windows:
@@ -38,6 +42,8 @@ def main(argv=None):
     except (RawFileError, ValueError) as error:
         print(f"settle_post: {error}", file=sys.stderr)
         return 1
+    if args.largest is not None:
+        figures[args.largest] = max(figures.values())
     for figure, value in figures.items():
         print(f"{figure} = {value:.4f}")
     return 0

@@ -9,10 +9,13 @@ xi0 i0c i0d vdd vss pb pd i0_pair
 xoff iin iout vdd vss nb pb pd holdb offset
 
 * A: x = I1, z = Iin and z = I2 from B's export c2; its plate copy feeds B's input with no lead.
-* Its output switch and both vcap copies sit at zero drain voltage and carry nothing.
+* Its output switch and its copy c2 sit at zero drain voltage and carry nothing.
 * CA 7.5 pF, bank 25.8 pF; its leads reach only its own x copy and flag, so they are shortest
-xa iin az2 vss anin acap vss vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin integrator
+xa iin az2 vss anin acap ac1 vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin integrator
 + c_side=61.2 lead_len=1 bank_side=65.6 bank_lead_len=1 outer_lead_len=0.5
+* Until B's flag is set, B's exports carry almost nothing and the lossless A would integrate the whole
+* input, so A's own copy c1 closes A's loop as a first-order filter while B wakes.
+xswa az2 holdb ac1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ open once B is awake
 xsda1 as1x as1z qa1 vdd vss nb pb pd sqdiv
 xsda2 as2x as2z qa2 vdd vss nb pb pd sqdiv
 xgma1 i0a qa1 acap ga1d3 ga1d4 ga1n3 ga1n4 vdd vss nb pb pd gm_core

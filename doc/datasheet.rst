@@ -154,16 +154,16 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 932.7
-     - 644.2 (ss_hot)
-     - 44.23 kHz
+     - 934.7
+     - 645.2 (ss_hot)
+     - 45.22 kHz
      - met
      - schematic, gm_core extracted
    * - cutoff_slow
      - 150..350 kHz
      - 233.1
-     - 159.4 (ss_hot)
-     - 9.422 kHz
+     - 159.5 (ss_hot)
+     - 9.455 kHz
      - met
      - schematic, gm_core extracted
    * - gain_tenth_fast
@@ -182,21 +182,21 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 0.9815
-     - 0.9815 +- 0.08373 (30 samples)
-     - 0.04779 A/A
+     - 0.9847
+     - 0.9847 +- 0.08794 (30 samples)
+     - 0.04677 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 1.002
-     - 1.002 +- 0.06278 (30 samples)
-     - 0.08542 A/A
+     - 0.999
+     - 0.999 +- 0.07542 (30 samples)
+     - 0.07358 A/A
      - met
      - schematic, gm_core extracted
    * - thd
      - <= -40 dB
-     - -50.05
+     - -50.06
      - -47.86 (ff_hot)
      - 7.86 dB
      - met
@@ -205,35 +205,35 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - <= -46 dB
      - -45.78
      - -45.78 (tt)
-     - -0.2228 dB
+     - -0.2214 dB
      - missed
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
      - 2.354
-     - 2.818 (ss_hot)
-     - 2.182 us
+     - 2.815 (ss_hot)
+     - 2.185 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.335
+     - 2.33
      - 2.808 (ss_hot)
      - 2.192 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 6.238
-     - 7.963 (ss_hot)
-     - 12.04 us
+     - 6.249
+     - 7.976 (ss_hot)
+     - 12.02 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 6.219
-     - 7.95 (ss_hot)
-     - 12.05 us
+     - 6.229
+     - 7.964 (ss_hot)
+     - 12.04 us
      - met
      - schematic, gm_core extracted
    * - idd_active
@@ -259,16 +259,16 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 0.674
-     - 1.627 (ff_hot)
-     - 3.373 %
+     - 1.613
+     - 2.346 (ff_hot)
+     - 2.654 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.17
-     - 0.727 (ff_cold)
-     - 4.273 %
+     - 0.706
+     - 1.308 (ff_cold)
+     - 3.692 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -626,8 +626,8 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
    * - ``k_exp``
      - its exponent on I0 Iout
      -
-     - -0.02573
-     - -0.1247
+     - -0.02574
+     - -0.1246
      - -0.03042
      - -0.02239
      - -0.1117
@@ -682,67 +682,67 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
-     - 4.205
-     - 4.205
-     - 4.02
-     - 4.884
-     - 3.534
+     - 4.218
+     - 4.226
+     - 4.029
+     - 4.894
+     - 3.549
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6819
-     - 0.676
-     - 0.705
-     - 0.6997
-     - 0.6797
+     - 0.6799
+     - 0.6728
+     - 0.7034
+     - 0.6981
+     - 0.6769
    * - ``lag_exp``
      - lag corner exponent on I0 Iout
      -
-     - 0.2893
-     - 0.2052
-     - 0.3019
-     - 0.2998
-     - 0.2029
+     - 0.2904
+     - 0.2074
+     - 0.3024
+     - 0.3004
+     - 0.2046
    * - ``cint``
      - integrating capacitor
      - pF
-     - 5.901
-     - 6.564
-     - 5.271
-     - 5.28
-     - 6.557
+     - 5.955
+     - 6.677
+     - 5.323
+     - 5.314
+     - 6.642
    * - ``rlead``
      - lead resistor
      - kohm
-     - 8.11
-     - 8.727
-     - 7.414
-     - 7.037
-     - 9.19
+     - 8.126
+     - 8.713
+     - 7.397
+     - 7.061
+     - 9.195
    * - ``cpar``
      - other capacitance on vcap
      - pF
-     - 0.6098
-     - 0.6229
-     - 0.6029
-     - 0.6115
-     - 0.6062
+     - 0.3428
+     - 0.3641
+     - 0.3767
+     - 0.3159
+     - 0.3834
    * - ``cbank``
      - slow-range bank
      - pF
-     - 19.55
-     - 21.86
-     - 17.34
-     - 17.33
-     - 21.86
+     - 19.65
+     - 21.97
+     - 17.44
+     - 17.44
+     - 21.97
    * - ``rbank``
      - bank resistor and switch
      - kohm
-     - 2.327
-     - 2.693
-     - 2.065
-     - 1.911
-     - 2.886
+     - 2.317
+     - 2.676
+     - 2.056
+     - 1.896
+     - 2.867
    * - ``betain``
      - input diode beta
      - uA/V2
@@ -817,11 +817,12 @@ The tt card gives every parameter, so none falls back on the defaults in the Ver
     .model tavsqrtfilter_model tavsqrtfilter
     + beta=0.000180537 vth=0.417548 nslope=1.39292 beta0=0.00022014
     + vth0=0.523668 betain=0.000213358 vthin=0.994153 cin=3.59131e-13
-    + kslope=1.04595 k_exp=-0.0257329 ioff_ratio=0.542741 iped_ratio=0.109906
+    + kslope=1.04593 k_exp=-0.0257417 ioff_ratio=0.542741 iped_ratio=0.109906
     + ixs_ratio=0.092968 qmax=5.29843e-05 f0_ff=5.7289e+06 q_ff=0.601541
-    + f0_fb=4.20483e+06 q_fb=0.681919 lag_exp=0.289327 iref0=3.99983e-06
-    + irefm=6.61048e-06 cpar=6.09831e-13 cint=5.90148e-12 rlead=8110.34
-    + cbank=1.95485e-11 rbank=2327.48 idd_ratio=45.8596
+    + f0_fb=4.21829e+06 q_fb=0.679864 lag_exp=0.29042 iref0=3.99983e-06
+    + irefm=6.61048e-06 cpar=3.42819e-13 router=1490.38 cmid=2.54896e-13
+    + rlead=8125.59 cint=5.95545e-12 rbank=2317.07 cbank=1.96472e-11
+    + idd_ratio=45.8596
     + rswitch=1 ghold=4e-05 gdischarge=1e-06 vout_knee=0.1
     + gleak=1e-12 vlogic=0.05
 
@@ -840,19 +841,226 @@ stands for the sum. The model has no mismatch, noise or divider slewing, and its
 been compared with the transistors'. It has no wake-up flag either: its output follows vcap from
 the first instant.
 
+tavsqrtbiquad, the second-order section
+---------------------------------------
+
+tavsqrtbiquad is a second-order low-pass section built from the same cells, for a channel that needs
+40 dB per decade ahead of its sampler. It has the first-order filter's pins, and they behave the same
+way: ``iin`` sources the photocurrent, ``iout`` sinks the output, ``i0`` takes the 4 uA tuning
+current, ``rng`` selects the range and ``pd`` powers every branch down.
+
+Two integrators share one bias, with two more I0 copies (``i0_pair``) for the second integrator's GM
+cells. Integrator A is lossless and holds the state I1 on CA, and integrator B is the first-order
+filter with I1 as its input, holding the output I2 on CB. With g = sqrt(2 beta I0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - x input
+     - z inputs
+     - State equation
+   * - A (``xa``)
+     - I1, its own copy
+     - Iin and I2
+     - CA dI1/dt = g (Iin - I2)
+   * - B (``xb``)
+     - I2, its own copy
+     - I1 and I2
+     - CB dI2/dt = g (I1 - I2)
+
+This gives H(s) = 1/(1 + s CA/g + s^2 CA CB/g^2), with w0 = g/sqrt(CA CB) and Q = sqrt(CB/CA). A
+feeds B from the copy of MF on its plate, so the forward path carries no lead. B returns I2 through
+two copies: ``c1``, on the tap below its top lead resistor, to its own second z input, and ``c2``, on
+the top, to A's. The outer loop holds two chains' lag and B's own loop one, which is why the outer
+copy takes the longer lead. The offset current is sunk once at ``iin`` and taken back once at
+``iout``, so both states carry Iin plus Ioff and the pin gives Iin plus the dark pedestal.
+
+The chains' lag raises Q above sqrt(CB/CA) and widens the spread of the -3 dB point over the
+corners, so CA, CB and B's leads were set on the transistor section's response at the five corners.
+CA is 7.5 pF, CB 3.75 pF, and B's leads are about 25 and 27 kohm. The slow range adds a bank of
+25.8 pF to A and 13.7 pF to B, sized on their own because the lag counts four times less there. The
+section holds 50.7 pF of MIM in all. A's leads reach only its own x copy and flag, and are the
+shortest the cell allows.
+
+Every row of the section, from its last sign-off run:
+
+.. section results: generated by scripts/results_table.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst (where)
+     - Margin
+     - Status
+     - Source
+   * - bq_cutoff_fast
+     - 600..1400 kHz
+     - 914.3
+     - 630.3 (ss_hot)
+     - 30.31 kHz
+     - met
+     - schematic, gm_core extracted
+   * - bq_cutoff_slow
+     - 150..350 kHz
+     - 232.7
+     - 159.6 (ss_hot)
+     - 9.608 kHz
+     - met
+     - schematic, gm_core extracted
+   * - bq_peaking_fast
+     - <= 1 dB
+     - 0.09774
+     - 0.2992 (ff_hot)
+     - 0.7008 dB
+     - met
+     - schematic, gm_core extracted
+   * - bq_peaking_slow
+     - <= 1 dB
+     - 0.003836
+     - 0.01806 (ff_hot)
+     - 0.9819 dB
+     - met
+     - schematic, gm_core extracted
+   * - bq_stopband
+     - >= 34 dB
+     - 48.04
+     - 40.28 (ss_cold)
+     - 6.284 dB
+     - met
+     - schematic, gm_core extracted
+   * - bq_gain_tenth_mismatch
+     - 0.85..1.15 A/A
+     -
+     -
+     -
+     - pending
+     -
+   * - bq_function_tt
+     - 0.9..1.1 A/A
+     - 1.073
+     - 1.073 (tt)
+     - 0.02743 A/A
+     - met
+     - schematic, gm_core extracted
+   * - bq_function
+     - 0.9..1.1 A/A
+     - 1.073
+     - 1.079 (ff_hot)
+     - 0.02114 A/A
+     - met
+     - schematic, gm_core extracted
+   * - bq_thd
+     - <= -40 dB
+     - -47.54
+     - -45.23 (ff_hot)
+     - 5.232 dB
+     - met
+     - schematic, gm_core extracted
+   * - bq_wake_fast
+     - <= 5 us
+     - 4.344
+     - 5.066 (ss_hot)
+     - -0.0658 us
+     - pending
+     - schematic, gm_core extracted
+   * - bq_wake_slow
+     - <= 20 us
+     - 10.08
+     - 12.54 (ss_hot)
+     - 7.461 us
+     - met
+     - schematic, gm_core extracted
+   * - bq_idd_active
+     - <= 400 uA
+     - 368.9
+     - 368.9 (tt)
+     - 31.13 uA
+     - met
+     - schematic, gm_core extracted
+   * - bq_idd_powerdown
+     - <= 500 nA
+     - 1.586
+     - 243.1 (ff_hot)
+     - 256.9 nA
+     - met
+     - schematic, gm_core extracted
+   * - bq_model_cutoff_fast
+     - <= 5 %
+     - 1.734
+     - 1.898 (ss_hot)
+     - 3.102 %
+     - met
+     - schematic, gm_core extracted
+   * - bq_model_cutoff_slow
+     - <= 5 %
+     - 0.359
+     - 0.991 (ss_hot)
+     - 4.009 %
+     - met
+     - schematic, gm_core extracted
+
+Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
+
+.. end of section results
+
+The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted. Two rows
+are open. The fast wake ends at 5.07 us at ss_hot against 5 us (4.34 us at tt). The gain at fc/10
+over 30 samples gave no figure for two samples, whose operating point fell to ngspice's transient
+one from every start that the ac bench tries. The other 28 read mean 0.987 and sigma 2.7 %, which is
+0.907 to 1.067 at mean +- 3 sigma against 0.85 to 1.15.
+
+.. image:: bode_section_tt.png
+   :alt: Bode plot of the section and of the first-order filter on both ranges at tt
+
+The response at tt is flat to within 0.1 dB on the fast range (914 kHz) and falls 48 dB at ten
+times the cutoff, where the first-order filter falls 20 dB (``make section``). Over the corners the
+fast range runs from 630 to 1307 kHz with at most 0.30 dB of peaking, and the stopband at ten times
+the cutoff stays above 40.3 dB.
+
+.. image:: step_section_tt.png
+   :alt: step response of the section, 2 to 6 uA, fast range, tt
+
+.. image:: wake_section_tt.png
+   :alt: wake-up of the section from a dead supply and from power-down, fast range, tt
+
+A is lossless, so until B's flag is set B's exports carry almost nothing and A would integrate the
+whole input. A switch (``xswa``) therefore ties A's own copy ``c1`` to its second z input while B's
+``hold`` is high, and A runs as a first-order filter until B is awake. The output then peaks at 1.06
+times its final value at tt on the fast range, and at 1.12 times at most over both ranges and every
+corner (the wake benches of the section's run).
+
+With no light the section settles with both states near 2.4 uA (Ioff plus the pedestal), and the
+least either reaches after the light goes off is 1.72 uA. The first 4 uA step after 1 ms of dark
+settles to 1 % in 1.6 to 2.6 us over the corners, and the output in the dark is 415 to 498 nA
+(``signoff sim signoff/tavsqrtbiquad.toml bq_dark`` at the five corners, run before ``xswa`` was
+added; that switch is open once B is awake). The dark bench has no row.
+
+The supply current at tt is 369 uA on the fast range, and 243 nA at most when powered down
+(ff_hot). The section's noise bench has not been run.
+
+The section's Verilog-A model (``model/tavsqrtbiquad.va``) has two model integrators with the
+first-order model's beta, chain laws and lag, fitted from the same block runs at each corner with the
+section's own C and leads (``model/fit_biquad.py``, the ``bq_model`` bench). Its -3 dB point is within
+1.9 % of the transistors' on the fast range and 1.0 % on the slow range at every corner. It reads
+THD 4.2 dB better than the transistors at 4 uA p-p, so distortion is taken from the transistor bench.
+
 Open items
 ----------
 
-Several design budgets that are tighter than the specification's limits are not met, and
-``signoff/pending`` lists each with its figure: the feedback lag (58.0 ns against 40 ns), the cutoff
-window over the corners (644.2 to 1321.8 and 159.4 to 329.5 kHz against 650 to 1300 and 165 to
-325 kHz), the saturation margin at ss_cold (31 mV against 50 mV), the noise (7.10 pA/rtHz against 4),
-the fast wake (2.84 us at ss_hot against 2.5 us), the output's peak above the input's on deep
-modulation (the dark pedestal), the single-cell GM law, THD at 6.4 uA p-p (-45.78 dB against
--46 dB, which is also the specification's stretch row) and the dark output's spread (mean - 3 sigma
--30.5 nA over 30 samples at tt). Every binding row of the specification is met. The gain mismatch
-over 60 samples at tt is sigma 2.70 and 2.35 % with gm_core extracted and 2.78 and 2.98 % on the
-schematic (``signoff sim signoff/tavsqrtfilter.toml ac
---corner tt --samples 60``, with and without ``--schematic``). The ten corner crossings were rerun on this
-circuit (``make crossings``, ``doc/crossings.rst``): every measured row is met there, and the least
-loop margin is 46.0 deg, at ss, 1.71 V, -20 C with low capacitors.
+The design budgets, tighter than the specification's limits, are rows of their own configuration,
+``signoff/budgets.toml``, which CI runs after the two tops. Those not met stand in
+``signoff/pending`` under their row keys, each with the figure that signoff printed: the feedback
+lag, the cutoff window over the corners, the saturation margin at ss_cold, the noise, the fast wake
+at ss_hot, the output's peak above the input's on deep modulation (the dark pedestal), the
+single-cell GM law, THD at 6.4 uA p-p (which is also the specification's stretch row) and the model's
+fast cutoff at ff_hot and ff_cold. Every binding row of the specification is met. The dark output's
+budget is met over 30 samples in the budgets run (+59.1 nA at mean - 3 sigma), with the pedestal unchanged since it read
+-30.5 nA at mean - 3 sigma: adding an instance to the integrator handed the devices other draws,
+which shows that this margin is within the sampling spread of 30 samples. The ten corner crossings
+were rerun on the first-order filter before the section was built (``make crossings``,
+``doc/crossings.rst``): every measured row is met there, and the least loop margin is 46.0 deg, at
+ss, 1.71 V, -20 C with low capacitors.

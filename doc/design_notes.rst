@@ -915,7 +915,10 @@ at 1 kHz read 0.927). Neither more iterations, a larger gmin, KLU nor a longer t
 mended it. Fix: the section's ac decks shunt every node with 10 Gohm (under 0.1 nA), ease the voltage
 tolerance to 10 uV, and start the ac's operating point from a solution found at an input a little
 off, which Newton then reaches. The ac's gain at 1 kHz is checked against the DC gain of two
-operating points, and a run where they disagree by more than 1 % after six starts is voided.
+operating points, and a run where they disagree by more than 1 % after six starts is voided. In the
+section's sign-off run 18 of the 35 ac runs met the transient fallback at least once; 33 gave a
+figure, one sample was voided after all six starts and one was stopped at the bench's time limit,
+so the mismatch row stays open until the operating point converges on every sample.
 
 Section: which export takes the outer loop
 ------------------------------------------
@@ -940,3 +943,36 @@ peaking of 0.30 dB at most (``signoff sim signoff/tavsqrtbiquad.toml bq_ac`` at 
 The slow range does not keep the fast range's Q when both banks grow in proportion, because the lag
 counts four times less there: three units of each C gave 137 to 147 kHz in a delay model. Its banks
 are sized on their own (25.8 and 13.7 pF), which gives 160 to 329 kHz.
+
+First-order model after the top tap
+-----------------------------------
+
+Symptom: with the integrator's second lead resistor (``outer_lead_len``) in place, the first-order
+model bench read 5.23 % on the slow range at tt, over the 5 % row. Cause: the copies and the bank now
+sit on the tap ``zm`` behind that resistor, and the fit still took the capacitor network from vcap.
+Fix: the fit reads ``zm``, the plate and the bank from the same block run, and the model has the tap
+as a node with its own resistor and capacitance (``router``, ``cmid``). The model then reads 1.61 and
+0.71 % at tt (``signoff sim signoff/tavsqrtfilter.toml model --corner tt``).
+
+First-order lag after the top tap
+---------------------------------
+
+Symptom: ``first_order`` printed 67.1 ns of feedback lag at tt, 9 ns more than before the tap, while
+every cutoff stayed within 1 kHz. Cause: the bench forces vcap and reads the chains' current there,
+but the copies now read ``zm``, which lags vcap by the top resistor against C when vcap is forced as a
+voltage. In the filter the chains drive vcap as a current, and the resistor adds nothing. Fix: the
+bench divides the transconductance by zm's voltage over vcap's, and reads 58.0 ns again.
+
+Section wake-up
+---------------
+
+Symptom: the section's fast wake took 5.24 us at ss_cold and 5.38 us at ss_hot, against 5 us, and
+peaked at 1.66 to 1.86 times its final value. Cause: until B's flag is set, B's exports carry almost
+nothing, so the lossless A integrates the whole input and reaches about 12 uA against 6.4 uA final; B
+then overshoots and rings down for about 2 us. The bias takes about 1.2 us to bring pb down, and A's
+and B's flags set at 2.9 and 3.3 us at ss_hot. Attempts: a switch that ties A's own copy c1 to its
+second z input while B's ``hold`` is high, so that A runs as a first-order filter until B is awake,
+gave 5.03 and 5.07 us with a peak of 1.05 times final; the same switch on A's ``hold`` gave 5.01 and
+5.25 us; on B's ``waking`` (a scratch copy with that node brought out of the integrator) it gave 4.80
+and 4.81 us. The switch on B's ``hold`` is kept, and the row stays in ``signoff/pending``: bringing
+``waking`` out changes every deck that probes the integrator's latch by name.

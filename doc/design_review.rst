@@ -241,13 +241,19 @@ and minor where a bench or budget contradicted itself.
    * - R24
      - major
      - The second-order section's capacitors were sized for an ideal section.
-     - The section will size CA and CB from the lag figures that ``first_order`` prints.
-     - Not run yet: the section is not built. Its plate export (``cpl``) is in the integrator.
+     - CA, CB and B's leads were sized on the transistor section's ac at the five corners, not for
+       the ideal section: CA 7.5 pF, CB 3.75 pF (design Q 0.71 with the leads), leads of about 25 and
+       27 kohm. The attempts are in the design notes.
+     - ``signoff run signoff/tavsqrtbiquad.toml``: -3 dB point 630 to 1307 kHz and 160 to 329 kHz,
+       peaking 0.30 dB at most, 40.3 dB at ten times the cutoff at least. Met. The lag from each z
+       port of the section has not been printed yet (listed in ``signoff/pending``).
    * - R25
      - major
      - The supply doubles in the second-order section.
      - The first-order filter keeps its supply at or under 190 uA at tt.
-     - ``signoff run`` at tt: 171.3 uA. Met for the first-order filter. The section itself is not built yet.
+     - ``signoff run`` at tt: 187.4 uA for the first-order filter, and 368.9 uA for the section
+       (``signoff run signoff/tavsqrtbiquad.toml``, against its 400 uA row and a budget of about
+       380 uA). Met.
    * - R26
      - major
      - A bound of a few I0 on the divider output would clip specified signals.
@@ -260,9 +266,11 @@ and minor where a bench or budget contradicted itself.
      - The integrator takes its second z input from a port iz2 and exports two MF copies as single
        lvt units, one for each load. The offset source and its return are their own cell, placed once
        in the top. The first-order top ties one copy to iz2 and parks the other at zero drain voltage.
-     - Every row of the first-order filter is met with the split cell but the two gain mismatch rows
-       (see R11 and ``signoff/pending``). The section's function rows, its dark bench and the fault
-       of the doubly tied copy are not run yet.
+     - The section's function rows: DC gain 1.068 to 1.079 over the corners. Its dark bench: both
+       states settle near 2.4 uA in the dark and never fall under 1.72 uA after the light goes off
+       (``bq_dark`` at the five corners). The fault of the doubly tied copy
+       (``tests/faults/bq_shared_copy.patch``) reads a DC gain of 2.46 at tt and is caught by
+       ``bq_function_tt``. Met.
    * - R28
      - critical
      - The gain mismatch rows were out of their window again after the stage of R19 to R27:
@@ -289,14 +297,18 @@ and minor where a bench or budget contradicted itself.
        (``c_side``, ``lead_len``, ``bank_side``, ``bank_lead_len``), and the first-order top keeps its
        values. It also exports a copy of MF on the capacitor plate (``cpl``), so a next stage can be
        fed with no lead (R30).
-     - The first-order rows in the results table. The section's runs are not made yet, as the
-       section is not built.
+     - The first-order rows in the results table, and the section's ac at every corner
+       (``signoff run signoff/tavsqrtbiquad.toml``): CA and CB apart, and B's own and outer leads on
+       two taps (``lead_len``, ``outer_lead_len``). Met.
    * - R30
      - major
      - The section's plan put a lead in its forward path and sized Q for a lag the leads remove.
-     - To be answered by the section's plan and build: A feeds B from its plate, leads only on B's
-       feedback exports, capacitors sized with the residual lag over the corners and 0 to 6 uA.
-     - Not run yet: the section is not built. Its plate export (``cpl``) is in the integrator.
+     - A feeds B from its plate copy, with no lead. Leads sit only on B's two feedback exports, the
+       longer on the outer loop's. CA, CB and the leads were sized on the section's own response over
+       the five corners.
+     - ``signoff run signoff/tavsqrtbiquad.toml``: 40.3 to 59.3 dB at ten times the cutoff (row
+       34 dB), peaking 0.30 dB at most. From 1 ms of dark, the first 4 uA step settles to 1 % in 1.6
+       to 2.6 us (``bq_dark``). Met.
    * - R31
      - major
      - The wake flag compares two currents meant to be equal, with about 55 nA of margin in the

@@ -64,12 +64,12 @@ def read_op(path):
     return values
 
 
-def model_card(params, corner, source):
+def model_card(params, corner, source, module="tavsqrtfilter", script="model/fit.py"):
     """The .model card of a fit, four to a line: the fitted values, then the source's fixed ones."""
     fixed = {name: float(value) for name, value in
              re.findall(r"parameter real (\w+) = ([-+\d.eE]+)", source) if name not in params}
-    lines = [f"* tavsqrtfilter model card at {corner}, written by model/fit.py from block runs; not hand-edited",
-             ".model tavsqrtfilter_model tavsqrtfilter"]
+    lines = [f"* {module} model card at {corner}, written by {script} from block runs; not hand-edited",
+             f".model {module}_model {module}"]
     for group in (params, fixed):
         names = list(group)
         for start in range(0, len(names), 4):
@@ -121,20 +121,42 @@ def lag_fit(freq, data, weight, fmin, fmax):
     return best + (rms,)
 
 
-def branch_fit(freq, admittance):
-    """admittance / jw ~ cpar + c / (1 + jw tau): tau by search, cpar and c by least squares."""
-    w = 2 * np.pi * freq
-    target = admittance / (1j * w)
-    best = None
-    for tau in np.geomspace(1e-9, 1e-5, 2001):
-        columns = np.stack([np.ones_like(w), 1 / (1 + 1j * w * tau)], axis=1)
-        real = np.concatenate([columns.real, columns.imag])
-        rhs = np.concatenate([target.real, target.imag])
-        coef, *_ = np.linalg.lstsq(real, rhs, rcond=None)
-        error = np.sum((real @ coef - rhs) ** 2)
-        if best is None or error < best[0]:
-            best = (error, coef[0], coef[1], tau)
-    return best[1], best[2], best[3]
+def least_squares(columns, target):
+    """Real coefficients of complex columns that best give target."""
+    matrix = np.stack(columns, axis=1)
+    real = np.concatenate([matrix.real, matrix.imag])
+    rhs = np.concatenate([target.real, target.imag])
+    coef, *_ = np.linalg.lstsq(real, rhs, rcond=None)
+    return coef
+
+
+def capacitances(columns, target):
+    """Least squares with every capacitance at zero or above. With short leads zm and the plate move together,
+    so their split is ill-posed and may come out negative: such a column is dropped and the rest refitted."""
+    keep = list(range(len(columns)))
+    while True:
+        coef = least_squares([columns[k] for k in keep], target)
+        if coef.min() >= 0 or len(keep) == 1:
+            values = np.zeros(len(columns))
+            values[keep] = coef
+            return values
+        del keep[int(np.argmin(coef))]
+
+
+def network_fit(freq, fast, slow):
+    """The state network driven at zp: cpar there, the outer lead to zm (cmid), the lead to the plate (cint),
+    and the bank behind the range switch on zm. fast and slow hold the admittance y and the transfers zm, zc, bank."""
+    s = 2j * np.pi * freq
+    cpar, cmid, cint = capacitances([s, s * fast["zm"], s * fast["zc"]], fast["y"])
+    (tau_lead,) = least_squares([s * fast["zc"]], fast["zm"] - fast["zc"])
+    (router,) = least_squares([s * (cmid * fast["zm"] + cint * fast["zc"])], 1 - fast["zm"])
+    into_bank = slow["y"] - s * (cpar + cmid * slow["zm"] + cint * slow["zc"])
+    (cbank,) = least_squares([s * slow["bank"]], into_bank)
+    (tau_bank,) = least_squares([s * slow["bank"]], slow["zm"] - slow["bank"])
+    model = s * (cpar + cmid * fast["zm"] + cint * fast["zc"])
+    rms = float(np.sqrt(np.sum(abs(fast["y"] - model) ** 2) / np.sum(abs(fast["y"]) ** 2)))
+    return dict(cpar=cpar, cmid=cmid, cint=cint, router=router, rlead=tau_lead / cint,
+                cbank=cbank, rbank=tau_bank / cbank, rms=rms)
 
 
 def cutoff(freq, gain):
@@ -148,12 +170,21 @@ def cutoff(freq, gain):
     return float(np.exp(x0 + (level - gain[i - 1]) * (x1 - x0) / (gain[i] - gain[i - 1])))
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
+def corner_environment():
+    """What the bench gives a command at one corner."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    subst = {"header": header, "netlist": netlist, "root": str(ROOT)}
+    return dict(workdir=Path(os.environ["SIGNOFF_DIR"]), header=header, netlist=netlist,
+                vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
+                corner=os.environ["SIGNOFF_CORNER"],
+                subst={"header": header, "netlist": netlist, "root": str(ROOT)})
+
+
+def fit_blocks(env, instances=None):
+    """The model's parameters from block runs; instances adds integrators with their own C and leads,
+    whose state networks are fitted at the nominal operating point."""
+    workdir, subst, vdd = env["workdir"], env["subst"], env["vdd"]
+    instances = instances or {}
 
     # open loop at three currents, vcap held
     loops = {}
@@ -167,17 +198,22 @@ def main():
         loops[current] = dict(freq=freq, vin=vin, ic_ff=-(int_a + gm_a), y_total=int_b + gm_b,
                               op=read_op(workdir / f"op_{tag}.txt"))
 
-    # MF, input diode and the vcap network at each operating point
-    network, probes = [], []
-    for k, current in enumerate(CURRENTS):
+    # MF, input diode and the state network at each operating point, the added instances at the nominal one
+    network, probes, networks = [], [], []
+    points = [(f"{k}", current, "") for k, current in enumerate(CURRENTS)]
+    points += [(name, NOMINAL, " ".join(f"{key}={value:g}" for key, value in sizes.items()))
+               for name, sizes in instances.items()]
+    for name, current, sizes in points:
         vcap = loops[current]["op"]["v(vca)"]
         for rng, level in (("f", "lo"), ("s", "hi")):
-            network += [f"vz{rng}{k} z{rng}{k} 0 dc {vcap:.6f} ac 1",
-                        f"vout{rng}{k} out{rng}{k} 0 0.9",
-                        f"iin{rng}{k} in{rng}{k} 0 {spice_number(current)}",
-                        f"x{rng}{k} in{rng}{k} zz{rng}{k} out{rng}{k} nin{rng}{k} z{rng}{k} zz{rng}{k} 0 "
-                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{rng}{k} nin{rng}{k} 0 integrator"]
-            probes.append(f"i(vz{rng}{k})")
+            node = f"{rng}{name}"
+            network += [f"vz{node} z{node} 0 dc {vcap:.6f} ac 1",
+                        f"vout{node} out{node} 0 0.9",
+                        f"iin{node} in{node} 0 {spice_number(current)}",
+                        f"x{node} in{node} zz{node} out{node} nin{node} z{node} zz{node} 0 "
+                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{node} nin{node} 0 integrator {sizes}".rstrip()]
+            probes += [f"i(vz{node})", f"v(x{node}.zm)", f"v(x{node}.zc)", f"v(x{node}.p3c)"]
+            networks.append((name, rng))
     text = Template((DECKS / "blocks.sp").read_text()).substitute(subst, network="\n".join(network),
                                                                    probes=" ".join(probes))
     run_deck(workdir, "blocks", text, ["mf_iv.txt", "in_iv.txt", "in_ac.txt", "net_ac.txt"])
@@ -187,7 +223,7 @@ def main():
     mf = mf[np.argsort(mf[:, 0])]
     v_mf, i_mf = mf[:, 0], np.abs(mf[:, 1])
     beta, vth = square_law_fit(v_mf, i_mf, 2.5e-6, 12e-6)
-    thermal = BOLTZMANN_OVER_Q * (273.15 + float(os.environ["SIGNOFF_TEMP"]))
+    thermal = BOLTZMANN_OVER_Q * (273.15 + env["temp"])
     weak = (i_mf >= NOMINAL / 1000) & (i_mf <= NOMINAL / 100)
     if np.count_nonzero(weak) < 5:
         raise RunError("mf_iv.txt: too few points in weak inversion")
@@ -218,31 +254,35 @@ def main():
     vth_in = vsg - np.sqrt(2 * NOMINAL / beta_in)
     c_in = float(np.median((y_in.imag / (2 * np.pi * freq_in))[freq_in < 1e6]))
 
-    # vcap network: fast branch, then the bank from the slow-minus-fast difference
+    # state networks: admittance at zp, and how zm, the plate and the bank follow it
     freq_net, columns = read_complex(workdir / "net_ac.txt", len(probes))
-    y_fast = {c: -columns[2 * k] for k, c in enumerate(CURRENTS)}
-    y_slow = {c: -columns[2 * k + 1] for k, c in enumerate(CURRENTS)}
-    cpar, cint, tau_lead = branch_fit(freq_net, y_fast[NOMINAL])
-    _, cbank, tau_bank = branch_fit(freq_net, y_slow[NOMINAL] - y_fast[NOMINAL])
+    responses = {}
+    for k, (name, rng) in enumerate(networks):
+        y, zm, zc, bank = columns[4 * k:4 * k + 4]
+        responses.setdefault(name, {})[rng] = dict(y=-y, zm=zm, zc=zc, bank=bank)
+    fits = {name: network_fit(freq_net, responses[name]["f"], responses[name]["s"]) for name in responses}
+    nominal_network = fits[f"{CURRENTS.index(NOMINAL)}"]
 
     # chain lags at each current, weighted to the band around the cutoff
     lags = {}
-    for current in CURRENTS:
+    for k, current in enumerate(CURRENTS):
         loop = loops[current]
+        fast = responses[f"{k}"]["f"]
         freq = loop["freq"]
-        s = 2j * np.pi * freq
+        if not np.allclose(freq, freq_net):
+            raise RunError("openloop and blocks ac on different frequencies")
         gm_here = -1 / loop["vin"][0].real
         forward = loop["ic_ff"] / (-loop["vin"] * gm_here)
-        feedback = loop["y_total"] - y_fast[current]
+        # the copies read zm, behind the outer lead
+        feedback = (loop["y_total"] - fast["y"]) / fast["zm"]
         vcap = loop["op"]["v(vca)"]
         g_mf = float(np.interp(vcap, v_mf, np.gradient(i_mf, v_mf)))
-        # MF reads the plate, which follows vcap through the lead resistor
-        plate = 1 / (1 + s * tau_lead)
-        closed = gm_here / (gm_here + s * (c_in + PHOTODIODE)) * forward * g_mf * plate / loop["y_total"]
+        closed = gm_here / (gm_here + 2j * np.pi * freq * (c_in + PHOTODIODE)) * forward * g_mf * fast["zc"] \
+            / loop["y_total"]
         fc_blocks = cutoff(freq, closed)
         band = (fc_blocks / 3, 2 * fc_blocks)
         ff = lag_fit(freq, forward, 1 / abs(forward) ** 2, *band)
-        fb = lag_fit(freq, feedback, 1 / abs(loop["y_total"]) ** 2, *band)
+        fb = lag_fit(freq, feedback, abs(fast["zm"]) ** 2 / abs(loop["y_total"]) ** 2, *band)
         i0 = loop["op"]["i(vi0a)"]
         i_out = abs(loop["op"]["i(vouta)"])
         i_core = float(square_law(vcap, beta, vth, smooth))
@@ -294,32 +334,59 @@ def main():
         f0_ff=nominal["ff"][1], q_ff=nominal["ff"][2],
         f0_fb=nominal["fb"][1], q_fb=nominal["fb"][2],
         lag_exp=lag_exp, iref0=i0, irefm=i_core_model,
-        cpar=cpar, cint=cint, rlead=tau_lead / cint, cbank=cbank, rbank=tau_bank / cbank,
+        **{name: nominal_network[name] for name in NETWORK},
         idd_ratio=(nominal["idd"] - NOMINAL) / i0,
     )
-    (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
-    source = (ROOT / "model" / "tavsqrtfilter.va").read_text()
-    (workdir / "model_params.spice").write_text(model_card(params, os.environ["SIGNOFF_CORNER"], source))
+    return dict(params=params, lags=lags, k_forward=k_forward, networks={name: fits[name] for name in instances},
+                network=nominal_network)
 
-    # compile, then the model and the transistors on the same bench
-    osdi = workdir / "tavsqrtfilter.osdi"
+
+# state network parameters, in the model's names
+NETWORK = ("cpar", "router", "cmid", "rlead", "cint", "rbank", "cbank")
+
+
+def compile_model(workdir, name):
+    osdi = workdir / f"{name}.osdi"
     osdi.unlink(missing_ok=True)
-    compiled = subprocess.run(["openvaf", str(ROOT / "model" / "tavsqrtfilter.va"), "-o", str(osdi)],
+    compiled = subprocess.run(["openvaf", str(ROOT / "model" / f"{name}.va"), "-o", str(osdi)],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or not osdi.exists():
         raise RunError("openvaf: " + (compiled.stdout + compiled.stderr).strip()[-300:])
+    return osdi
+
+
+def bench_deck(bench, header, netlist, files, data, write):
+    """A transistor bench with the corner's header and cells in place of its own includes,
+    and its raw file written as text."""
+    text = re.sub(r"(?m)^\.include .*\n", "", (ROOT / "benches" / bench).read_text())
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {ROOT / path}" for path in files]
+    title, rest = text.split("\n", 1)
+    if write not in rest:
+        raise RunError(f"benches/{bench}: no line {write!r}")
+    vectors = write.split(None, 2)[2]
+    return title + "\n" + "\n".join(includes) + "\n" + rest.replace(write, f"wrdata {data} {vectors}")
+
+
+def main():
+    env = corner_environment()
+    workdir = env["workdir"]
+    fit = fit_blocks(env)
+    params, lags, network = fit["params"], fit["lags"], fit["network"]
+    (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
+    source = (ROOT / "model" / "tavsqrtfilter.va").read_text()
+    (workdir / "model_params.spice").write_text(model_card(params, env["corner"], source))
+
+    # compile, then the model and the transistors on the same bench
+    osdi = compile_model(workdir, "tavsqrtfilter")
     text = Template((DECKS / "model_ac.sp").read_text()).substitute(
-        subst, params=str(workdir / "model_params.spice"), osdi=str(osdi), current=spice_number(NOMINAL))
+        env["subst"], params=str(workdir / "model_params.spice"), osdi=str(osdi), current=spice_number(NOMINAL),
+        model="tavsqrtfilter_model")
     run_deck(workdir, "model_ac", text, ["model_ac.txt"])
     freq_m, (fast_m, slow_m) = read_complex(workdir / "model_ac.txt", 2)
 
-    bench = (ROOT / "benches" / "ac.sp").read_text()
-    bench = re.sub(r"(?m)^\.include .*\n", "", bench)
-    includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {ROOT / path}" for path in TRANSISTOR_FILES]
-    title, rest = bench.split("\n", 1)
-    bench = title + "\n" + "\n".join(includes) + "\n" + rest
-    bench = bench.replace("write ac.raw i(voutf) i(vouts)", "wrdata transistor_ac.txt i(voutf) i(vouts)")
+    bench = bench_deck("ac.sp", env["header"], env["netlist"], TRANSISTOR_FILES, "transistor_ac.txt",
+                       "write ac.raw i(voutf) i(vouts)")
     run_deck(workdir, "transistor_ac", bench, ["transistor_ac.txt"])
     freq_t, (fast_t, slow_t) = read_complex(workdir / "transistor_ac.txt", 2)
 
@@ -329,16 +396,16 @@ def main():
         print(f"fc_err_{name}_pct = {100 * abs(model / transistor - 1):.3f}")
         print(f"fc_model_{name}_khz = {model / 1e3:.2f}")
         print(f"fc_transistor_{name}_khz = {transistor / 1e3:.2f}")
-    print(f"beta_ua_per_v2 = {beta * 1e6:.2f}")
-    print(f"vth_mv = {vth * 1e3:.1f}")
-    print(f"nslope = {nslope:.3f}")
-    print(f"qmax_ua = {qmax * 1e6:.2f}")
-    print(f"kslope = {kslope:.4f}")
-    print(f"k_exp = {k_exp:.4f}")
-    print(f"k_forward = {k_forward:.4f}")
-    print(f"ioff_ratio = {ioff_ratio:.4f}")
-    print(f"iped_ratio = {iped_ratio:.4f}")
-    print(f"ixs_ratio = {ixs_ratio:.4f}")
+    print(f"beta_ua_per_v2 = {params['beta'] * 1e6:.2f}")
+    print(f"vth_mv = {params['vth'] * 1e3:.1f}")
+    print(f"nslope = {params['nslope']:.3f}")
+    print(f"qmax_ua = {params['qmax'] * 1e6:.2f}")
+    print(f"kslope = {params['kslope']:.4f}")
+    print(f"k_exp = {params['k_exp']:.4f}")
+    print(f"k_forward = {fit['k_forward']:.4f}")
+    print(f"ioff_ratio = {params['ioff_ratio']:.4f}")
+    print(f"iped_ratio = {params['iped_ratio']:.4f}")
+    print(f"ixs_ratio = {params['ixs_ratio']:.4f}")
     print(f"lag_ff_mhz = {params['f0_ff'] / 1e6:.3f}")
     print(f"lag_ff_q = {params['q_ff']:.3f}")
     print(f"lag_fb_mhz = {params['f0_fb'] / 1e6:.3f}")
@@ -346,7 +413,7 @@ def main():
     # a second-order section delays by 1/(Q w0) well below its corner
     for path in ("ff", "fb"):
         print(f"lag_{path}_ns = {1e9 / (2 * np.pi * params['f0_' + path] * params['q_' + path]):.1f}")
-    print(f"lag_exp = {lag_exp:.3f}")
+    print(f"lag_exp = {params['lag_exp']:.3f}")
     for current in CURRENTS:
         tag = f"{current * 1e6:g}u"
         print(f"fc_blocks_khz_{tag} = {lags[current]['fc_blocks'] / 1e3:.2f}")
@@ -354,11 +421,18 @@ def main():
         print(f"lag_ff_mhz_{tag} = {lags[current]['ff'][1] / 1e6:.3f}")
         print(f"lag_fit_rms_{tag} = {max(lags[current]['ff'][3], lags[current]['fb'][3]):.4f}")
         print(f"kslope_{tag} = {lags[current]['k']:.4f}")
-    print(f"cint_pf = {cint * 1e12:.3f}")
-    print(f"cpar_pf = {cpar * 1e12:.3f}")
-    print(f"rlead_kohm = {tau_lead / cint / 1e3:.3f}")
-    print(f"cbank_pf = {cbank * 1e12:.3f}")
-    print(f"rbank_kohm = {tau_bank / cbank / 1e3:.3f}")
+    print_network(network)
+
+
+def print_network(network, suffix=""):
+    print(f"cint{suffix}_pf = {network['cint'] * 1e12:.3f}")
+    print(f"cpar{suffix}_pf = {network['cpar'] * 1e12:.3f}")
+    print(f"cmid{suffix}_pf = {network['cmid'] * 1e12:.3f}")
+    print(f"rlead{suffix}_kohm = {network['rlead'] / 1e3:.3f}")
+    print(f"router{suffix}_kohm = {network['router'] / 1e3:.3f}")
+    print(f"cbank{suffix}_pf = {network['cbank'] * 1e12:.3f}")
+    print(f"rbank{suffix}_kohm = {network['rbank'] / 1e3:.3f}")
+    print(f"network_fit_rms{suffix} = {network['rms']:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""THD of the model against input amplitude, with transistor points, as doc/records/thd_amplitude.csv and doc/thd_amplitude.png."""
+"""THD of the models against input amplitude, with transistor points: the filter as doc/records/thd_amplitude.csv and
+doc/thd_amplitude.png, the section as doc/records/thd_amplitude_biquad.csv and doc/thd_amplitude_biquad.png."""
 
 import math
 import sys
@@ -10,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from records import ROOT, RunError, comment_line, model_run, simulate  # noqa: E402
+from records import ROOT, RunError, comment_line, model_runs, simulate  # noqa: E402
 from tavmeas.raw import RawFileError, read  # noqa: E402
 from tavmeas.thd import thd_db  # noqa: E402
 
@@ -21,9 +22,10 @@ FREQUENCY = 100e3
 PERIODS = 4
 POINTS = 4096
 LIMIT = -40
-CSV = ROOT / "doc" / "records" / "thd_amplitude.csv"
-PNG = ROOT / "doc" / "thd_amplitude.png"
-WORK = ROOT / "build" / "records" / "thd"
+OUTPUTS = {"tavsqrtfilter": ("thd", ROOT / "doc" / "records" / "thd_amplitude.csv", ROOT / "doc" / "thd_amplitude.png"),
+           "tavsqrtbiquad": ("thd_biquad", ROOT / "doc" / "records" / "thd_amplitude_biquad.csv",
+                             ROOT / "doc" / "thd_amplitude_biquad.png")}
+WORK = ROOT / "build" / "records"
 
 
 def measure(raw):
@@ -46,18 +48,16 @@ def draw(model, transistors, run, out):
     axes.set_xlim(0, 8)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right")
-    axes.set_title(f"THD at 100 kHz, fast range, {run.corner} (make record-thd)", fontsize=11)
+    axes.set_title(f"{run.design.name} THD at 100 kHz, fast range, {run.corner} (make record-thd)", fontsize=11)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def record(run, argv):
     start = time.monotonic()
-    run = model_run(argv, __doc__)
-
-    outputs = simulate(run, WORK, "record_thd.sp", {"transistors": TRANSISTOR_AMPLITUDES, "model": AMPLITUDES},
+    folder, csv, png = OUTPUTS[run.design.name]
+    outputs = simulate(run, WORK / folder, "record_thd.sp", {"transistors": TRANSISTOR_AMPLITUDES, "model": AMPLITUDES},
                        ".raw", lambda amplitude, raw: {"peak": f"{amplitude / 2:g}u", "raw": raw})
     model = {a: measure(raw) for a, raw in outputs["model"].items()}
     transistors = {a: measure(raw) for a, raw in outputs["transistors"].items()}
@@ -79,14 +79,20 @@ def main(argv=None):
 
     if not all(math.isfinite(value) for value in [*model.values(), *transistors.values()]):
         raise RunError("a THD figure is not finite")
-    CSV.parent.mkdir(parents=True, exist_ok=True)
+    csv.parent.mkdir(parents=True, exist_ok=True)
     lines = [comment_line("record-thd", "model/record_thd.py", argv, run),
              f"# sine at 100 kHz on 4 uA DC, fast range, tran 5n 110u, thd_db over the last {PERIODS} periods, "
              f"{POINTS} points",
              "amplitude_ua_pp,model_thd_db,transistor_thd_db", *rows]
-    CSV.write_text("\n".join(lines) + "\n")
-    draw(model, transistors, run, PNG)
-    print(f"wrote {CSV.relative_to(ROOT)} and {PNG.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+    csv.write_text("\n".join(lines) + "\n")
+    draw(model, transistors, run, png)
+    print(f"wrote {csv.relative_to(ROOT)} and {png.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    for run in model_runs(argv, __doc__):
+        record(run, argv)
     return 0
 
 

@@ -1,4 +1,5 @@
-"""Cutoff of the model against I0 in both ranges, with transistor points, as doc/records/tuning.csv and doc/tuning.png."""
+"""Cutoff of the models against I0 in both ranges, with transistor points: the filter as doc/records/tuning.csv and
+doc/tuning.png, the section as doc/records/tuning_biquad.csv and doc/tuning_biquad.png."""
 
 import math
 import sys
@@ -10,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from fit import cutoff, read_complex  # noqa: E402
-from records import ROOT, RunError, comment_line, model_run, simulate  # noqa: E402
+from records import ROOT, SECTION, RunError, comment_line, model_runs, simulate  # noqa: E402
 
 CURRENTS = (1, 1.4, 2, 2.8, 4, 5.7, 8, 11.3, 16)
 TRANSISTOR_CURRENTS = (2, 4, 8)
@@ -19,9 +20,10 @@ RANGES = ("fast", "slow")
 LIMIT_PCT = 5
 TRACKING_PCT = 10
 KHZ_TICKS = (100, 150, 200, 300, 500, 700, 1000, 1500, 2000)
-CSV = ROOT / "doc" / "records" / "tuning.csv"
-PNG = ROOT / "doc" / "tuning.png"
-WORK = ROOT / "build" / "records" / "tuning"
+OUTPUTS = {"tavsqrtfilter": ("tuning", ROOT / "doc" / "records" / "tuning.csv", ROOT / "doc" / "tuning.png"),
+           "tavsqrtbiquad": ("tuning_biquad", ROOT / "doc" / "records" / "tuning_biquad.csv",
+                             ROOT / "doc" / "tuning_biquad.png")}
+WORK = ROOT / "build" / "records"
 
 
 def measure(data):
@@ -69,19 +71,20 @@ def draw(model, transistors, law, run, out):
     axes.minorticks_off()
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
-    axes.set_title(f"cutoff against I0, {run.corner}, {run.gm_core} (make record-tuning)", fontsize=11)
+    axes.set_title(f"{run.design.name} cutoff against I0, {run.corner}, {run.gm_core} (make record-tuning)",
+                   fontsize=11)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def record(run, argv):
     start = time.monotonic()
-    run = model_run(argv, __doc__)
-
-    outputs = simulate(run, WORK, "record_tuning.sp", {"transistors": TRANSISTOR_CURRENTS, "model": CURRENTS},
-                       ".txt", lambda current, data: {"current": f"{current:g}u", "data": data})
+    folder, csv, png = OUTPUTS[run.design.name]
+    # the section's ac needs its bench's retries from a nearby operating point
+    section_ac = run.section_ac if run.design is SECTION else None
+    outputs = simulate(run, WORK / folder, "record_tuning.sp", {"transistors": TRANSISTOR_CURRENTS, "model": CURRENTS},
+                       ".txt", lambda current, data: {"current": f"{current:g}u", "data": data}, section_ac)
     model = {c: measure(data) for c, data in outputs["model"].items()}
     transistors = {c: measure(data) for c, data in outputs["transistors"].items()}
     law = {c: {name: model[NOMINAL][name] * math.sqrt(c / NOMINAL) for name in RANGES} for c in CURRENTS}
@@ -113,15 +116,23 @@ def main(argv=None):
         rows.append(",".join(values))
         print("  ".join(value.rjust(len(title)) for value, title in zip(values, header)))
 
-    CSV.parent.mkdir(parents=True, exist_ok=True)
+    csv.parent.mkdir(parents=True, exist_ok=True)
     lines = [comment_line("record-tuning", "model/record_tuning.py", argv, run),
              "# input DC equal to I0, I0 from the fixture's PMOS mirror at each reference current; "
              "cutoff at -3 dB from the 1 kHz gain, ac dec 40 1k 100meg",
-             "# model, sqrt(I0) law through the 4 uA point: " + "; ".join(spans),
-             ",".join(header), *rows]
-    CSV.write_text("\n".join(lines) + "\n")
-    draw(model, transistors, law, run, PNG)
-    print(f"wrote {CSV.relative_to(ROOT)} and {PNG.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+             "# model, sqrt(I0) law through the 4 uA point: " + "; ".join(spans)]
+    if run.design is SECTION:
+        lines.append("# transistor section on benches/bq_ac.sp, its input, step and nearby starts scaled to each I0")
+    lines += [",".join(header), *rows]
+    csv.write_text("\n".join(lines) + "\n")
+    draw(model, transistors, law, run, png)
+    print(f"wrote {csv.relative_to(ROOT)} and {png.relative_to(ROOT)} in {time.monotonic() - start:.0f} s")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    for run in model_runs(argv, __doc__):
+        record(run, argv)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Shared parts of the model records: the model bench's run folder, the decks and their runs."""
+"""Shared parts of the model records: the model benches' run folders, the decks and their runs."""
 
 import argparse
 import re
@@ -14,22 +14,45 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
 from fit import TRANSISTOR_FILES, RunError, run_deck  # noqa: E402
+from fit_biquad import SECTION_FILES, section_ac_deck  # noqa: E402
 
-CONFIG = "signoff/tavsqrtfilter.toml"
 DECKS = ROOT / "model" / "decks"
-RUNS = ROOT / "build" / "signoff" / "tavsqrtfilter.sim.model" / "spec" / "model"
-RUN_FILES = ("header.spice", "cells.spice", "model_params.spice", "tavsqrtfilter.osdi")
+SECTION_BENCH = ROOT / "benches" / "bq_ac.sp"
 # the machine is shared
 WORKERS = 2
+
+
+class Design:
+    """A top whose model a bench fits: its configuration and bench, and the transistor cell with its files."""
+
+    def __init__(self, name, config, bench, files, integrators):
+        self.name = name
+        self.config = config
+        self.bench = bench
+        self.files = files
+        self.integrators = integrators
+
+    def runs(self, config=None):
+        config = config or self.config
+        return ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{self.bench}" / "spec" / self.bench
+
+    def run_files(self):
+        return ("header.spice", "cells.spice", "model_params.spice", f"{self.name}.osdi")
+
+
+FILTER = Design("tavsqrtfilter", "signoff/tavsqrtfilter.toml", "model", TRANSISTOR_FILES, ("xint",))
+SECTION = Design("tavsqrtbiquad", "signoff/tavsqrtbiquad.toml", "bq_model", SECTION_FILES, ("xa", "xb"))
 
 
 class ModelRun:
     """The model bench's run folder at one corner, and how it came about."""
 
-    def __init__(self, folder, given):
+    def __init__(self, folder, given, design=FILTER, config=None):
         self.folder = Path(folder).resolve()
         self.given = given
-        missing = [name for name in RUN_FILES if not (self.folder / name).is_file()]
+        self.design = design
+        self.config = config or design.config
+        missing = [name for name in design.run_files() if not (self.folder / name).is_file()]
         if missing:
             raise RunError(f"{self.folder}: no {', '.join(missing)}")
         first = (self.folder / "header.spice").read_text().split("\n", 1)[0]
@@ -40,19 +63,20 @@ class ModelRun:
         self.gm_core = "gm_core extracted" if "* gm_core, extracted" in cells else "gm_core schematic"
 
     @classmethod
-    def fit(cls, corner):
-        command = ["signoff", "sim", CONFIG, "model", "--corner", corner]
+    def fit(cls, corner, design=FILTER, config=None):
+        config = config or design.config
+        command = ["signoff", "sim", config, design.bench, "--corner", corner]
         print(" ".join(command), flush=True)
         start = time.monotonic()
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = (result.stdout + result.stderr).strip()
         if result.returncode != 0:
-            raise RunError(f"signoff sim model: exit {result.returncode}\n{output[-2000:]}")
+            raise RunError(f"signoff sim {design.bench}: exit {result.returncode}\n{output[-2000:]}")
         for line in output.splitlines():
-            if line.startswith(f"model {corner}:") or line.startswith("row "):
+            if line.startswith(f"{design.bench} {corner}:") or line.startswith("row "):
                 print(f"  {line}")
         print(f"  {time.monotonic() - start:.0f} s", flush=True)
-        run = cls(RUNS / corner, given=False)
+        run = cls(design.runs(config) / corner, given=False, design=design, config=config)
         if run.corner != corner:
             raise RunError(f"{run.folder} holds corner {run.corner}, not {corner}")
         return run
@@ -65,28 +89,47 @@ class ModelRun:
             except ValueError:
                 folder = self.folder
             return f"model fitted at {self.corner} in {folder}"
-        return f"model fitted at {self.corner} by signoff sim {CONFIG} model --corner {self.corner}"
+        return (f"model fitted at {self.corner} by signoff sim {self.config} {self.design.bench} "
+                f"--corner {self.corner}")
+
+    def includes(self, kind):
+        if kind == "model":
+            return [self.folder / "header.spice", ROOT / "benches" / "fixture.spice",
+                    self.folder / "model_params.spice"]
+        return [self.folder / "header.spice", self.folder / "cells.spice", *(ROOT / name for name in self.design.files)]
 
     def deck(self, template, kind, **values):
-        """A record deck for the model or the transistor filter, from its template in model/decks."""
+        """A record deck for the model or the transistor top, from its template in model/decks."""
+        name = self.design.name
         if kind == "model":
-            includes = [self.folder / "header.spice", ROOT / "benches" / "fixture.spice",
-                        self.folder / "model_params.spice"]
-            prefix, cell = "n", "tavsqrtfilter_model"
-            load = f"pre_osdi {self.folder / 'tavsqrtfilter.osdi'}"
+            prefix, cell, load = "n", f"{name}_model", f"pre_osdi {self.folder / f'{name}.osdi'}"
         elif kind == "transistors":
-            includes = [self.folder / "header.spice", self.folder / "cells.spice"]
-            includes += [ROOT / name for name in TRANSISTOR_FILES]
-            prefix, cell, load = "x", "tavsqrtfilter", ""
+            prefix, cell, load = "x", name, ""
         else:
             raise ValueError(f"no deck kind {kind}")
-        # The transistor filter's wake flag is a latch: its operating point starts it awake.
         text = (DECKS / template).read_text()
-        names = re.findall(r"\$\{prefix\}(\w+)", text)
-        start = "" if kind == "model" else ".nodeset " + " ".join(
-            f"v(x{name}.xint.waking)=0 v(x{name}.xint.xflag.wcmp)={{vdd}} v(x{name}.xint.awake)={{vdd}}" for name in names)
-        return Template(text).substitute(values, kind=kind, prefix=prefix, cell=cell, load=load, start=start,
-                                         includes="\n".join(f".include {path}" for path in includes))
+        start = ""
+        if kind == "transistors":
+            # The wake flags are latches: the operating point starts them awake.
+            names = re.findall(r"\$\{prefix\}(\w+)", text)
+            start = ".nodeset " + " ".join(
+                f"v(x{name}.{integrator}.waking)=0 v(x{name}.{integrator}.xflag.wcmp)={{vdd}} "
+                f"v(x{name}.{integrator}.awake)={{vdd}}" for name in names for integrator in self.design.integrators)
+            if self.design is SECTION:
+                # the section's operating point needs its ac bench's shunts, tolerance and transient fallback
+                options, optran = (re.findall(pattern, SECTION_BENCH.read_text(), re.M)
+                                   for pattern in (r"^\.options .*$", r"^optran .*$"))
+                if len(options) != 1 or len(optran) != 1:
+                    raise RunError(f"{SECTION_BENCH.name}: not one .options line and one optran line")
+                start += "\n" + options[0]
+                load = optran[0]
+        return Template(text).substitute(values, design=self.design.name, kind=kind, prefix=prefix, cell=cell,
+                                         load=load, start=start,
+                                         includes="\n".join(f".include {path}" for path in self.includes(kind)))
+
+    def section_ac(self, current, data):
+        """The section's ac bench at I0 = Iin = current, on this run's corner and cells."""
+        return section_ac_deck(self.includes("transistors"), data, current=current * 1e-6)
 
 
 def comment_line(target, script, argv, run):
@@ -125,23 +168,34 @@ def tag(value):
     return f"{value:g}u".replace(".", "p")
 
 
-def model_run(argv, description):
-    """The model bench's run folder that --run names, or a new fit at --corner."""
+def model_runs(argv, description):
+    """The model bench's run folders that --run and --section-run name, or new fits at --corner, one at a time."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--run", help="run folder of the model bench, instead of running it")
+    parser.add_argument("--run", help="run folder of the filter's model bench, instead of running it")
+    parser.add_argument("--section-run", help="run folder of the section's model bench, instead of running it")
+    parser.add_argument("--section-config", default=SECTION.config, help="configuration with the section's bench")
     args = parser.parse_args(argv)
-    return ModelRun(args.run, given=True) if args.run else ModelRun.fit(args.corner)
+    for folder, design, config in ((args.run, FILTER, None), (args.section_run, SECTION, args.section_config)):
+        if folder:
+            yield ModelRun(folder, given=True, design=design, config=config)
+        else:
+            yield ModelRun.fit(args.corner, design, config)
 
 
-def simulate(run, workdir, template, points, suffix, values):
-    """One deck a point, {kind: {point: output file}}; values(point, output) fills the template.
+def simulate(run, workdir, template, points, suffix, values, transistor_deck=None):
+    """One deck a point, {kind: {point: output file}}; values(point, output) fills the template, and
+    transistor_deck(point, output), where given, writes the transistor decks instead.
     The transistor decks go first, as they take longest."""
     jobs, outputs = [], {}
     for kind in ("transistors", "model"):
         for point in points[kind]:
             output = f"{kind}_{tag(point)}{suffix}"
-            jobs.append((output, run.deck(template, kind, **values(point, output)), [output]))
+            if kind == "transistors" and transistor_deck:
+                text = transistor_deck(point, output)
+            else:
+                text = run.deck(template, kind, **values(point, output))
+            jobs.append((output, text, [output]))
             outputs.setdefault(kind, {})[point] = workdir / output
     print(f"{len(jobs)} runs in {workdir.relative_to(ROOT)}", flush=True)
     run_all(workdir, jobs)

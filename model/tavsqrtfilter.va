@@ -7,8 +7,8 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     inout iin, iout, i0, rng, pd, vdd, vss;
     electrical iin, iout, i0, rng, pd, vdd, vss;
 
-    // vcap, the capacitor plate behind the lead resistor, and the slow-range bank
-    electrical vc, zc, p3, p3c;
+    // vcap, the tap behind the outer lead, the capacitor plate behind the lead resistor, and the slow-range bank
+    electrical vc, zm, zc, p3, p3c;
     // chain lags, a second-order section each (node voltage in uA)
     electrical ffy, ffu, fby, fbu;
 
@@ -43,8 +43,10 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
     parameter real iref0 = 4e-6 from (0:inf);
     parameter real irefm = 6e-6 from (0:inf);
 
-    // vcap, the lead resistor to the plate, the bank
+    // vcap, the outer lead to the tap, the lead resistor to the plate, the bank
     parameter real cpar = 0.3e-12 from [0:inf);
+    parameter real router = 1.2e3 from (0:inf);
+    parameter real cmid = 0.2e-12 from [0:inf);
     parameter real cint = 6.6e-12 from (0:inf);
     parameter real rlead = 9e3 from (0:inf);
     parameter real cbank = 19.8e-12 from (0:inf);
@@ -91,10 +93,10 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         I(vdd, iin) <+ isig + gleak * V(vdd, iin);
         I(iin, vss) <+ ddt(cin * V(iin, vss));
 
-        // MF reads the plate and gives the output, its copies read vcap and feed the chains
+        // MF reads the plate and gives the output, its copies read the tap and feed the chains
         vov = overdrive(V(zc, vss) - vth, 2 * nslope * vt);
         imf = 0.5 * beta * vov * vov;
-        vov = overdrive(V(vc, vss) - vth, 2 * nslope * vt);
+        vov = overdrive(V(zm, vss) - vth, 2 * nslope * vt);
         icopy = 0.5 * beta * vov * vov;
 
         // offset and dark pedestal sunk at the input, so the diode carries them; the offset is taken back at the output
@@ -131,12 +133,14 @@ module tavsqrtfilter(iin, iout, i0, rng, pd, vdd, vss);
         ic = on * (f1 - f2);
         I(vss, vc) <+ ic;
         I(vc, vss) <+ ddt(cpar * V(vc, vss)) + (gleak + (1 - on) * gdischarge) * V(vc, vss);
-        I(vc, zc) <+ V(vc, zc) / rlead;
+        I(vc, zm) <+ V(vc, zm) / router;
+        I(zm, vss) <+ ddt(cmid * V(zm, vss));
+        I(zm, zc) <+ V(zm, zc) / rlead;
         I(zc, vss) <+ ddt(cint * V(zc, vss));
 
-        // slow range: bank switched onto vcap, else its plate follows vcap
-        I(vc, p3) <+ (slow / rswitch + gleak) * V(vc, p3);
-        I(p3, vss) <+ (1 - slow) * ghold * (V(p3, vss) - V(vc, vss));
+        // slow range: bank switched onto the tap, else its plate follows the tap
+        I(zm, p3) <+ (slow / rswitch + gleak) * V(zm, p3);
+        I(p3, vss) <+ (1 - slow) * ghold * (V(p3, vss) - V(zm, vss));
         I(p3, p3c) <+ V(p3, p3c) / rbank;
         I(p3c, vss) <+ ddt(cbank * V(p3c, vss));
 

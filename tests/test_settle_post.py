@@ -36,3 +36,29 @@ def test_settle_post_fails_without_a_figure(write_raw, tmp_path, args):
     (tmp_path / "cut.raw").write_bytes(path.read_bytes()[:-100])
     done = run(["benches/settle_post.py", *args], {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0 and done.stdout == "" and done.stderr
+
+
+def test_settle_post_prints_the_largest_time_under_its_own_name(write_raw, tmp_path):
+    write_raw("toggle.raw", ["time", "i(vout)"], list(two_steps()))
+    done = run(["benches/settle_post.py", "toggle.raw", "t_up_us:i(vout):2e-6:12e-6", "t_down_us:i(vout):12e-6:22e-6",
+                "--largest", "t_wake_us"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert list(figures) == ["t_up_us", "t_down_us", "t_wake_us"]
+    assert figures["t_wake_us"] == figures["t_down_us"]
+    assert float(figures["t_up_us"]) < float(figures["t_wake_us"])
+
+
+@pytest.mark.parametrize("name", ["t_up_us", "t wake", ""])
+def test_settle_post_refuses_a_largest_name_in_use_or_malformed(write_raw, tmp_path, name):
+    write_raw("toggle.raw", ["time", "i(vout)"], list(two_steps()))
+    done = run(["benches/settle_post.py", "toggle.raw", "t_up_us:i(vout):2e-6:12e-6", "--largest", name],
+               {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0 and done.stdout == "" and done.stderr
+
+
+def test_settle_post_prints_no_largest_when_a_window_fails(write_raw, tmp_path):
+    write_raw("toggle.raw", ["time", "i(vout)"], list(two_steps()))
+    done = run(["benches/settle_post.py", "toggle.raw", "t_up_us:i(vout):2e-6:12e-6", "t_down_us:i(vin):12e-6:22e-6",
+                "--largest", "t_wake_us"], {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0 and done.stdout == "" and done.stderr

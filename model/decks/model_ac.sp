@@ -1,4 +1,4 @@
-* tavsqrtfilter model ac response, fast and slow range, on the transistor bench's fixture
+* $model ac response, fast and slow range, on the transistor bench's fixture
 .include $header
 .include $root/benches/fixture.spice
 .include $params
@@ -15,7 +15,7 @@ rslow hi rngs 1k
 xi0f i0f vb tuning_source
 iinf iinf 0 dc $current ac 1
 xpdf iinf 0 photodiode
-nfast iinf ioutf i0f rngf pd vdd 0 tavsqrtfilter_model
+nfast iinf ioutf i0f rngf pd vdd 0 $model
 voutf af ioutf 0
 xldf af vb output_load
 
@@ -23,7 +23,7 @@ xldf af vb output_load
 xi0s i0s vb tuning_source
 iins iins 0 dc $current ac 1
 xpds iins 0 photodiode
-nslow iins iouts i0s rngs pd vdd 0 tavsqrtfilter_model
+nslow iins iouts i0s rngs pd vdd 0 $model
 vouts as iouts 0
 xlds as vb output_load
 

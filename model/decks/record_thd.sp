@@ -1,4 +1,4 @@
-* tavsqrtfilter THD, $peak peak on 4 uA at 100 kHz, fast range, $kind
+* $design THD, $peak peak on 4 uA at 100 kHz, fast range, $kind
 $includes
 
 $start

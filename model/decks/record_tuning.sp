@@ -1,4 +1,4 @@
-* tavsqrtfilter ac response at I0 = Iin = $current, fast and slow range, $kind
+* $design ac response at I0 = Iin = $current, fast and slow range, $kind
 $includes
 
 * the fixture's tuning source with its reference current set
