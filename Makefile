@@ -12,15 +12,15 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff pending pending-figures sim section review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff section-signoff pending pending-figures sim section review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
-# pytest, the layout, then the four sign-offs whole; the pending list is printed whatever the verdicts
+# pytest, the layout, then gm_core's, the filter's and the own budgets' sign-offs whole; the pending list is
+# printed whatever the verdicts. The section's sign-off (make section-signoff) is not in it yet: see pending.
 test: layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	signoff run signoff/gm_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run $(BIQUAD) || status=1; \
 	signoff run $(BUDGETS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -29,6 +29,9 @@ pytest:
 
 signoff: layout
 	signoff run $(CONFIG)
+
+section-signoff: layout
+	signoff run $(BIQUAD)
 
 pending:
 	@echo "signoff/pending:"

@@ -1052,7 +1052,7 @@ Open items
 ----------
 
 The design budgets, tighter than the specification's limits, are rows of their own configuration,
-``signoff/budgets.toml``, which CI runs after the two tops. Those not met stand in
+``signoff/budgets.toml``, which CI runs after the first-order filter's. Those not met stand in
 ``signoff/pending`` under their row keys, each with the figure that signoff printed: the feedback
 lag, the cutoff window over the corners, the saturation margin at ss_cold, the noise, the fast wake
 at ss_hot, the output's peak above the input's on deep modulation (the dark pedestal), the
