@@ -12,15 +12,16 @@ PYTHON ?= python3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff section-signoff pending pending-figures sim section review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
+.PHONY: test pytest signoff section-signoff section-review pending pending-figures sim section review input flag model-card noise crossings variance sensitivity sizing record-thd record-tuning table layout layout-png clean
 
-# pytest, the layout, then gm_core's, the filter's and the own budgets' sign-offs whole; the pending list is
-# printed whatever the verdicts. The section's sign-off (make section-signoff) is not in it yet: see pending.
+# pytest, the layout, then gm_core's, the filter's, the section's and the own budgets' sign-offs whole; the
+# pending list is printed whatever the verdicts
 test: layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	signoff run signoff/gm_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run $(BIQUAD) || status=1; \
 	signoff run $(BUDGETS) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -47,7 +48,8 @@ sim: layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 	$(PYTHON) scripts/bode.py $(SIM).ac/spec/ac/tt/ac.raw doc/bode_tt.png \
 		'i(voutf)=fast range' 'i(vouts)=slow range' --title "tavsqrtfilter at tt, gm_core extracted"
-	signoff sim $(BUDGETS) first_order --corner tt
+	# signoff exits 1 on the unmet lag budget; the plot then fails if the run left no raw file
+	-signoff sim $(BUDGETS) first_order --corner tt
 	$(PYTHON) scripts/plot_wake.py $(BUDGETS_SIM).first_order/spec/first_order/tt/first_order.raw doc/step_tt.png \
 		'i(vouts)=2 to 6 uA input step at 4 us' --title "step response, fast range, tt, gm_core extracted"
 	signoff sim $(CONFIG) wake_fast --corner tt
@@ -58,9 +60,11 @@ sim: layout
 # the section at typical, gm_core extracted: its Bode plot beside the first-order filter's, step and wake-up
 # (make sim first, for the first-order ac run)
 section: layout
-	signoff sim $(BIQUAD) bq_ac --corner tt --samples 0
-	$(PYTHON) scripts/bode.py build/signoff/tavsqrtbiquad.sim.bq_ac/spec/bq_ac/tt/bq_ac.raw doc/bode_section_tt.png \
-		'i(voutf)=section, fast range' 'i(vouts)=section, slow range' \
+	signoff sim $(BIQUAD) bq_ac_fast --corner tt --samples 0
+	signoff sim $(BIQUAD) bq_ac_slow --corner tt --samples 0
+	$(PYTHON) scripts/bode.py build/signoff/tavsqrtbiquad.sim.bq_ac_fast/spec/bq_ac_fast/tt/bq_ac.raw doc/bode_section_tt.png \
+		'i(vout)=section, fast range' \
+		'build/signoff/tavsqrtbiquad.sim.bq_ac_slow/spec/bq_ac_slow/tt/bq_ac.raw:i(vout)=section, slow range' \
 		'$(SIM).ac/spec/ac/tt/ac.raw:i(voutf)=first order, fast range' \
 		'$(SIM).ac/spec/ac/tt/ac.raw:i(vouts)=first order, slow range' \
 		--floor -60 --title "tavsqrtbiquad and tavsqrtfilter at tt, gm_core extracted"
@@ -71,6 +75,13 @@ section: layout
 	$(PYTHON) scripts/plot_wake.py build/signoff/tavsqrtbiquad.sim.bq_wake_fast/spec/bq_wake_fast/tt/bq_wake_fast.raw doc/wake_section_tt.png \
 		'i(voutz)=zero state, supply ramp at 0 us' 'i(voutp)@2e-6=power-down released at 2 us' \
 		--title "section wake-up, fast range, 4 uA input, tt, gm_core extracted"
+
+# the section's benches with no row: lag and noise at tt, headroom at ss_cold, the dark input at tt
+section-review: layout
+	signoff sim $(BIQUAD) bq_lag --corner tt
+	signoff sim $(BIQUAD) bq_noise --corner tt
+	signoff sim $(BIQUAD) bq_headroom --corner ss_cold
+	signoff sim $(BIQUAD) bq_dark --corner tt
 
 # own benches answering the design review, each at its corner
 review:

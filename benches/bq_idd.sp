@@ -6,7 +6,6 @@
 
 * The active section's supply starts at 0 V, so the operating point holds one section unpowered and one
 * powered down, both easy for Newton; the active one then wakes from its ramp and settles.
-* No .nodeset on the wake flags: neither section's flags are set at that point.
 
 vb vb 0 {vdd}
 vlo lo 0 0
@@ -37,6 +36,8 @@ xldp ap vb output_load
 .save i(vdda) i(vddp) i(vouta)
 .control
 set num_threads=1
+* no transient operating point: one that the solver cannot reach fails the run
+optran 1 1 1 0 10u 0
 tran 10n 20u
 meas tran idd avg i(vdda) from=15u to=20u
 meas tran ipd avg i(vddp) from=15u to=20u

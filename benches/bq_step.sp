@@ -4,8 +4,8 @@
 .include ../cells/gm_core_load.spice
 .include fixture.spice
 
-* The section's operating point is hard for Newton and may fall back to a wrong transient one, so the
-* run starts with every node at 0 V and the supply ramping in 100 ns. The step waits for the wake.
+* The run starts from a zero state, every node at 0 V and the supply ramping in 100 ns, as the
+* section powers up. The step waits for the wake.
 * No .nodeset on the wake flags: under uic a nodeset is taken as the node's starting value.
 
 vdd vdd 0 pwl(0 0 100n {vdd})

@@ -6,9 +6,9 @@
 
 * the top level with vcap and the divider outputs brought out, for the lag
 .subckt filter_open iin iout i0 vcap q1 q2 vdd vss
-xbias i0 pd vdd vss nb pb pdb i0a i0b bias
+xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
 xoff iin iout vdd vss nb pb pd hold offset
-xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss integrator
+xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw integrator
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv
 xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 vdd vss nb pb pd gm_core
@@ -46,8 +46,8 @@ xlds as vb output_load
 xi0c i0c vb tuning_source
 iinc iinc 0 dc 4u
 xpdc iinc 0 photodiode
-xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc bias
-xintc iinc z2c ioutc ninc vcapc z2c 0 mid mid mid mid znc rng vdd 0 nbc pbc pd holdc ninc 0 integrator
+xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc twc bias
+xintc iinc z2c ioutc ninc vcapc z2c 0 mid mid mid mid znc rng vdd 0 nbc pbc pd holdc ninc 0 twc integrator
 vmid mid 0 0.6
 izn vdd znc dc 4u
 rhold vcapc vhold 1g

@@ -8,7 +8,7 @@ vpd pd 0 0
 
 * bias from the tuning source; i0a feeds x, i0b a diode in place of the other GM cell
 xi0 i0 vb tuning_source
-xbias i0 pd vdd 0 nb pb pdb i0a i0b bias
+xbias i0 pd vdd 0 nb pb pdb i0a i0b tw bias
 xlb i0b i0b 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2
 
 * core, y from the bench, s into an MF-like diode

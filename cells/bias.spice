@@ -1,5 +1,5 @@
 * Bias: I0 in at i0; 4 uA to i0a, i0b; 1 uA unit lines nb, pb
-.subckt bias i0 pd vdd vss nb pb pdb i0a i0b
+.subckt bias i0 pd vdd vss nb pb pdb i0a i0b tw
 
 * power-down inverter
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ power-down inverter
@@ -46,6 +46,14 @@ xspb rb pd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16
 * bias lines parked while off
 xpkp pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ parks pb at vdd while off
 xpkn nb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ parks nb at vss while off
+
+* Wake window: tw is precharged to vdd while powered down, follows vdd up from a zero state through
+* its capacitor, and is run down by a weak sink once nb is up. The flags take its end as set, so at an
+* operating point, where the window has long ended, every flag has one state and no nodeset is needed.
+xtwp tw pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ precharge while off
+xtwa tw nb twm vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ sink, as the flag's offset: about 0.05 uA
+xtwb twm nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5
+xctw tw vdd sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ 2.3 pF: window of about 35 us
 
 * wire loads
 cwn nb vss 50f

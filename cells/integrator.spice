@@ -1,5 +1,5 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
-.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl tw
 + params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3 outer_lead_len=0.5
 * C, the bank and both lead resistors per instance: MIM sides and poly lengths in um
 
@@ -34,7 +34,7 @@ xnst nx nb nsc vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.6 ps=2
 xnsb nsc nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ triode bottom
 
 * wake-up flag: a quarter-size MF copy on vcap against a share of the z input, zref
-xflag zm zref waking awake hold pbr vdd vss nb pb pd wake_flag
+xflag zm zref waking awake hold pbr vdd vss nb pb pd tw wake_flag
 
 * The GM cells stay dead until pb has settled, about 0.6 us after nb. The first divider is held off
 * until then, so GM1 cannot drive vcap while GM2 is unable to answer.

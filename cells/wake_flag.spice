@@ -1,5 +1,5 @@
 * Wake-up flag: sets once a quarter-size copy of MF passes a share of the z input plus an offset, held until power-down
-.subckt wake_flag sense zref waking awake hold pbr vdd vss nb pb pd
+.subckt wake_flag sense zref waking awake hold pbr vdd vss nb pb pd tw
 
 * sense: MF's copy on vcap, into its own PMOS mirror
 xms ws sense vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=6 ad=0.35 as=0.35 pd=2.8 ps=2.8  $ a quarter of MF's width
@@ -16,6 +16,10 @@ xnwo wj nb wo vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=
 xnwo2 wo nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ in series: about 0.05 uA
 xiw1p waking wcmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xiw1n waking wcmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+
+* set once the wake window has ended, whatever the comparator reads: stronger than the clears below
+xset wcmp tw vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xpbs pbr tw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ pb taken as up
 
 * flag held clear until nb, then pb, are up
 xizp nbz nb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.13 as=0.13 pd=1.5 ps=1.5  $ weak: nbz falls once nb passes about 0.45 V

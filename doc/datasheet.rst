@@ -106,6 +106,15 @@ the final copy current, 150 to 180 nA of copy current before its final value (``
 holds until the next power-down. While the flag is clear, 2 uA floors keep the x diode and both
 divider sums off their rails.
 
+A wake window in the bias sets every flag if its comparator has not. Its node ``tw`` is precharged to
+vdd while powered down and follows vdd up from a dead supply through a 2.3 pF capacitor. Once nb is
+up, a 0.05 uA sink runs it down, and when it has fallen about 0.6 V a PMOS in each flag sets the
+comparator node and takes pb as up. The window lasts 17.2 to 29.9 us over the corners
+(``wake_window``), which is more than twice the latest flag on either top (6.8 us, the section's slow
+range at ss_hot), so it moves no wake. At an operating point the window has long ended, so every
+flag is set and the solver meets no latch. No nodeset is needed, and a chip-level operating point
+finds the filter awake.
+
 The integrator cell is ready for a second top. C, the bank and both lead resistors are subcircuit
 parameters (``c_side``, ``lead_len``, ``bank_side``, ``bank_lead_len``, the MIM sides and poly
 lengths in um), and a copy of MF on the capacitor plate (``cpl``) feeds a next stage with no lead.
@@ -1007,11 +1016,10 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
 
 .. end of section results
 
-The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted. Two rows
-are open. The fast wake ends at 5.07 us at ss_hot against 5 us (4.34 us at tt). The gain at fc/10
-over 30 samples gave no figure for two samples, whose operating point fell to ngspice's transient
-one from every start that the ac bench tries. The other 28 read mean 0.987 and sigma 2.7 %, which is
-0.907 to 1.067 at mean +- 3 sigma against 0.85 to 1.15.
+The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
+it. One row is open. The fast wake ends at 5.07 us at ss_hot against 5 us (4.34 us at tt). Every
+one of the 30 mismatch samples gives its gain at fc/10, 0.932 to 1.072 at mean +- 3 sigma against
+0.85 to 1.15.
 
 .. image:: bode_section_tt.png
    :alt: Bode plot of the section and of the first-order filter on both ranges at tt
@@ -1034,13 +1042,25 @@ times its final value at tt on the fast range, and at 1.12 times at most over bo
 corner (the wake benches of the section's run).
 
 With no light the section settles with both states near 2.4 uA (Ioff plus the pedestal), and the
-least either reaches after the light goes off is 1.72 uA. The first 4 uA step after 1 ms of dark
-settles to 1 % in 1.6 to 2.6 us over the corners, and the output in the dark is 415 to 498 nA
-(``signoff sim signoff/tavsqrtbiquad.toml bq_dark`` at the five corners, run before ``xswa`` was
-added; that switch is open once B is awake). The dark bench has no row.
+least either reaches after the light goes off is 1.76 uA. The first 4 uA step after 1 ms of dark
+settles to 1 % in 2.0 us, and the output in the dark is 455 nA at tt (``make section-review``,
+``bq_dark``). The dark bench has no row.
 
 The supply current at tt is 369 uA on the fast range, and 243 nA at most when powered down
-(ff_hot). The section's noise bench has not been run.
+(ff_hot). Input-referred noise at 100 kHz is 7.22 pA/rtHz at tt on the fast range, and the output
+noise to ten times the cutoff is 12.0 nA (``bq_noise``). The least saturation margin at ss_cold,
+1.71 V, over 2 to 6 uA is 30.8 mV, set by the same shifter device as in the first-order filter
+(``bq_headroom``). The chains' lag from each z port to its plate at tt and 4 uA is 50 to 78 ns
+(``bq_lag``).
+
+Every loop of the section keeps its phase margin at every corner: the four dividers, the eight GM
+isolators, B's own loop and the outer loop on both ranges (``bq_stab``, row ``bq_stability``). The
+outer loop always has the least, 55.2 deg at ff_cold.
+
+The section needs no nodeset for its operating point, since the wake window sets both flags. Its
+ac bench runs one section a deck with ngspice's transient operating point switched off, and over
+the five corners and 30 samples of each range every operating point was found by gmin stepping
+or, in six runs at ss_cold and on the slow range, by source stepping.
 
 The section's Verilog-A model (``model/tavsqrtbiquad.va``) has two model integrators with the
 first-order model's beta, chain laws and lag, fitted from the same block runs at each corner with the

@@ -976,3 +976,46 @@ gave 5.03 and 5.07 us with a peak of 1.05 times final; the same switch on A's ``
 5.25 us; on B's ``waking`` (a scratch copy with that node brought out of the integrator) it gave 4.80
 and 4.81 us. The switch on B's ``hold`` is kept, and the row stays in ``signoff/pending``: bringing
 ``waking`` out changes every deck that probes the integrator's latch by name.
+
+Section: the operating point and the wake flags
+-----------------------------------------------
+
+Symptom: the section's operating point was never found by Newton, and gmin stepping failed at every
+corner once the ac bench set the flags awake by nodeset. Only source stepping or ngspice's
+transient fallback reached it. The lossless A was blamed first (see the note above), but a nodeset
+of both plates at their solution or a 10 Mohm leak on A's plate changed nothing.
+
+Cause: the wake flags are latches with no defined DC state. We bisected on probe decks of the fast
+section alone (op only, transient operating point switched off, signoff's own start-up file):
+
+- With every node set at its solution by nodeset, direct Newton converges in 2 s, so the solution is
+  well conditioned and the trouble is the path to it.
+- With B's flag held awake by a source on its comparator node, gmin stepping converges at all five
+  corners. Holding A's flag alone does not help.
+- With ``xswa`` held open and the flags' nodesets kept, gmin stepping converges at four corners, and
+  at all five once B's floors are held off as well. A flag with its latch removed (the threshold
+  never switched off) still fails.
+- At fixed gshunt from 1e-5 down to 5e-8 S both flags stay in their waking state, the comparator
+  balanced at mid-rail, while the rest of the section is nearly settled. Their bias-ready clears
+  (``pbz``) release only near 2e-7 S.
+
+So gmin stepping decides the flags last. When B's flips, it opens ``xswa`` and B's floors, which
+moves A's loop and B's dividers too far for the next step. In the first-order top the same flip
+moves only balanced floors, and gmin stepping usually gets through.
+
+Fix: a wake window in the bias cell. Its node ``tw`` is precharged to vdd while powered down, follows
+vdd up from a zero state through its 2.3 pF capacitor, and is run down by a 0.05 uA sink once nb is
+up. When it has fallen, a PMOS in each flag sets the comparator node and another takes pb as up,
+both stronger than the clears. At an operating point the window has long ended, so every flag is set
+and the bias gate released, with no nodeset, and gmin stepping meets no latch. The window lasts 17.2
+to 29.9 us over the corners (``wake_window``), against 6.8 us for the latest flag, B's on the slow
+range at ss_hot. It does not move any wake: the section's fast wake is still 5.07 us at ss_hot, the
+first-order fast and slow wakes 2.83 and 7.99 us, and the dark flag's margin 151 nA at tt.
+
+The section's ac bench is now one section a deck (``bq_ac_fast``, ``bq_ac_slow``) with one operating
+point before the ac and ngspice's transient operating point switched off (``optran 1 1 1 0 10u 0``), so
+an op that cannot be reached fails its run. No shunt, tolerance or restart is left. Over the five
+corners and 30 samples of each range, every op converged: 64 of the 70 by gmin stepping, and six by
+source stepping in 10 to 13 s (the fast and slow ranges at ss_cold and four slow-range samples).
+Along the gmin path at ss_cold, A's first divider sits starved, with its sum node near 0 V and its q
+output railed, where the stepping stalls.

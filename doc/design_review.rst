@@ -1,16 +1,16 @@
 Design review
 =============
 
-The plan of tavsqrtfilter was reviewed before any design work by reading the specification, the plan
-and the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found
-(R1 to R8). The first cut was then read and measured as a whole (netlists, waveforms, the sign-off
-run, three crossings), which found ten more (R9 to R18). The built filter and the plan of the second-order
-section were then read as a user of an anti-alias stage would, which found nine more (R19 to R27).
-The filter after those changes, and the revised plan of the section, were read and measured once
-more, which found seven more (R28 to R34). The table gives each failing case, how severe it is, what
-the design does about it and the
-test or run that covers it. Figures name the run that made them: ``signoff sim
-signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
+The plan of tavsqrtfilter was reviewed before any design work by reading the specification, the plan and
+the kit's model cards, with one PMOS operating point checked in ngspice. Eight faults were found (R1 to
+R8). The first cut was then read and measured as a whole (netlists, waveforms, the sign-off run, three
+crossings), which found ten more (R9 to R18). The built filter and the plan of the second-order section
+were then read as a user of an anti-alias stage would, which found nine more (R19 to R27). The filter
+after those changes, and the revised plan of the section, were read and measured once more, which found
+seven more (R28 to R34). The built section and the plan of the drawn rest were measured and read last,
+which found seven more (R35 to R41). The table gives each failing case, how severe it is, what the
+design does about it and the test or run that covers it. Figures name the run that made them: ``signoff
+sim signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
 ``signoff run``.
 
 Severity is critical where the circuit could not work as planned, major where a locked row is at risk
@@ -353,3 +353,50 @@ and minor where a bench or budget contradicted itself.
        +14.45 % (ss_cold) and +8.3 % (ff_hot) of its 4 uA value, and the dark gain is 0.985 to 0.987.
        ``thd`` -47.9 dB at worst and ``thd_stretch`` -45.78 dB at tt (``signoff run``), 0.22 dB short
        of the stretch row, which is printed and gates nothing.
+   * - R35
+     - critical
+     - The section's operating point is not found by Newton or gmin stepping. Only source stepping
+       or the transient fallback reach it, and the ac at a transient operating point reads 3 to 8 %
+       low, so the section was out of CI and two mismatch samples gave no figure.
+     - The wake flags were latches with no defined DC state, decided last on the gmin path, and B's
+       flag switches A's loop (``xswa``) and B's floors when it flips. A wake window in the bias
+       sets every flag and releases the bias gate once it ends, so an operating point has one flag
+       state with no nodeset. The section's ac is one section a deck with one op before the ac and
+       the transient operating point switched off.
+     - ``bq_ac_fast`` and ``bq_ac_slow`` at the five corners and over 30 samples: no transient
+       operating point in any run, 64 of 70 ops by gmin stepping and six by source stepping. The
+       section's configuration runs in ``make test``. ``wake_window``: 17.2 to 29.9 us.
+   * - R36
+     - major
+     - The dark pedestal costs the function rows' margin, and its window is not written.
+     - Not built yet: the offset pair as one matched structure, or Ioff plus the pedestal smaller.
+     - To be answered by ``dark`` over 30 samples and ``step`` at every corner. In
+       ``signoff/pending``.
+   * - R37
+     - major
+     - The section's fast wake misses 4 us at ss_hot with the switch on B's hold.
+     - Not built yet: pb driven harder in the section alone.
+     - To be answered by ``bq_wake_fast`` at the five corners. In ``signoff/pending``.
+   * - R38
+     - critical
+     - One drawn integrator cannot serve the three sizings of C, bank and leads.
+     - Not built yet: the integrator core drawn without them, each sizing its own leaf cell.
+     - To be answered by the integrator's and the C cells' own configurations. In
+       ``signoff/pending``.
+   * - R39
+     - major
+     - Names that benches read would not survive the integrator's extraction.
+     - Not built yet: benches read currents through meters in bench-side tops, and every nodeset
+       node is read back after the op. The section's ac bench needs no nodeset since R35.
+     - To be answered by the same rows met with the integrator extracted. In ``signoff/pending``.
+   * - R40
+     - major
+     - A whole top's LVS refuses the load subcircuits that hold the junctions Magic does not extract.
+     - Not built yet: each drawn cell signed off on its own extracted netlist with those junctions.
+     - To be answered by LVS of each top whole and every row on the extracted tops. In
+       ``signoff/pending``.
+   * - R41
+     - major
+     - The stretch row is missed by 0.22 dB, and the input pole is no longer its main cause.
+     - Not built yet: the standing x current's share cut, then the GM law's edges.
+     - To be answered by ``thd64`` and ``thd`` at every corner. In ``signoff/pending``.

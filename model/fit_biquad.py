@@ -16,9 +16,21 @@ SECTION_FILES = ("cells/sqdiv.spice", "cells/tavsqrtbiquad.spice", "cells/gm_cor
                  "benches/fixture.spice")
 SIZES = ("c_side", "lead_len", "bank_side", "bank_lead_len", "outer_lead_len")
 INTEGRATORS = ("a", "b")
-BENCH_WRITE = "write bq_ac.raw i(voutf) i(vouts)"
-# the operating point at the nominal input, before the ac's own starts
-BENCH_DC = 'set dc_slow = "$&dc_slow"'
+# The section's ac bench: one section a deck, benches/bq_ac_fast.sp and bq_ac_slow.sp, each setting rngset and
+# including the shared benches/bq_ac.inc; each range's rngset level as its deck sets it
+RANGES = {"fast": "0", "slow": "{vdd}"}
+BENCH_SHARED = ROOT / "benches" / "bq_ac.inc"
+BENCH_INCLUDE = ".include bq_ac.inc"
+BENCH_RANGE = "vrng rngset 0 "
+BENCH_WRITE = "write bq_ac.raw i(vout)"
+# the bench's one operating point, at the nominal input; the supply is read right after it
+BENCH_OP = "op"
+BENCH_INPUT = "iin iin 0 dc 4u ac 1"
+BENCH_TUNING = "xi0 i0 vb tuning_source"
+
+
+def section_bench(name):
+    return ROOT / "benches" / f"bq_ac_{name}.sp"
 
 
 def joined_lines(text):
@@ -71,44 +83,83 @@ def tuning_set(current):
                                                                          f"iref ref 0 {spice_number(current)}")
 
 
-def section_ac_deck(includes, data, current=NOMINAL, supply=False):
-    """benches/bq_ac.sp on the given includes, its ac written as text. At another current, I0, the input,
-    its step for the DC gain and the nearby starts all scale with it."""
-    text = re.sub(r"(?m)^\.include .*\n", "", (ROOT / "benches" / "bq_ac.sp").read_text())
-    for anchor in (BENCH_WRITE, BENCH_DC):
-        if text.count(anchor) != 1:
-            raise RunError(f"benches/bq_ac.sp: {anchor!r} is not there once")
-    title, rest = text.split("\n", 1)
-    rest = rest.replace(BENCH_WRITE, f"wrdata {data} i(voutf) i(vouts)")
-    if supply:
-        rest = rest.replace(BENCH_DC, BENCH_DC + '\nlet supply = -i(vdd)\necho "supply_both = $&supply"')
+def once(text, line, where):
+    """text with its one line equal to line (stripped); an error if there is not exactly one."""
+    count = sum(1 for each in text.splitlines() if each.strip() == line)
+    if count != 1:
+        raise RunError(f"{where}: {line!r} is there {count} times, not once")
+
+
+def section_ac_deck(includes, data, name, current=NOMINAL, supply=False):
+    """benches/bq_ac_<name>.sp on the given includes, with benches/bq_ac.inc in place of its include and its ac
+    written as text to data. supply echoes the section's supply current at the operating point. At another
+    current, I0 and the input scale with it."""
+    bench_path = section_bench(name)
+    bench = bench_path.read_text()
+    once(bench, BENCH_INCLUDE, f"benches/{bench_path.name}")
+    once(bench, BENCH_RANGE + RANGES[name], f"benches/{bench_path.name}")
+    shared = BENCH_SHARED.read_text()
+    where = f"benches/{BENCH_SHARED.name}"
+    for anchor in (BENCH_WRITE, BENCH_OP, BENCH_INPUT, BENCH_TUNING):
+        once(shared, anchor, where)
+    if re.search(r"(?m)^\s*\.include ", shared):
+        raise RunError(f"{where}: an .include of its own")
+    lines = []
+    for line in shared.splitlines():
+        if line.strip() == BENCH_WRITE:
+            line = f"wrdata {data} i(vout)"
+        elif line.strip() == BENCH_OP and supply:
+            line += '\nlet supply = -i(vdd)\necho "supply = $&supply"'
+        elif line.strip() == BENCH_INPUT and current != NOMINAL:
+            line = BENCH_INPUT.replace(" 4u ", f" {current * 1e6:.6g}u ")
+        elif line.strip() == BENCH_TUNING and current != NOMINAL:
+            line = BENCH_TUNING.replace(" tuning_source", " tuning_set")
+        lines.append(line)
+    section = "\n".join(lines)
     if current != NOMINAL:
-        scale = current / NOMINAL
-        lines = []
-        for line in rest.splitlines():
-            if re.match(r"\s*(iin[fs] |alter iin|let dc_|foreach start )", line):
-                line = re.sub(r"(?<![\w.])(\d+(?:\.\d*)?)u\b",
-                              lambda match: f"{float(match.group(1)) * scale:.6g}u", line)
-            lines.append(re.sub(r" tuning_source$", " tuning_set", line))
-        rest = tuning_set(current) + "\n" + "\n".join(lines) + "\n"
-    return title + "\n" + "\n".join(f".include {path}" for path in includes) + "\n" + rest
+        section = tuning_set(current) + "\n" + section
+    title, rest = re.sub(r"(?m)^\.include (?!bq_ac\.inc\s*$).*\n", "", bench).split("\n", 1)
+    rest = "\n".join(section if line.strip() == BENCH_INCLUDE else line for line in rest.splitlines())
+    return title + "\n" + "\n".join(f".include {path}" for path in includes) + "\n" + rest + "\n"
+
+
+def section_ac_decks(includes, stem, current=NOMINAL, supply=False):
+    """One deck a range: {name: (deck name, its data file, text)}, the data file stem_name.txt."""
+    return {name: (f"{stem}_{name}", f"{stem}_{name}.txt",
+                   section_ac_deck(includes, f"{stem}_{name}.txt", name, current, supply)) for name in RANGES}
+
+
+def section_failure(name, log):
+    """Why the section's ac deck failed, from its log: its operating point, which has no transient fallback,
+    or the bench's own words."""
+    if re.search(r"operating point could not be simulated|(op|ac) simulation\(s\) aborted", log):
+        return RunError(f"{name}: no operating point (Newton, gmin and source stepping failed; "
+                        "the bench has no transient fallback)")
+    for line in log.splitlines():
+        if line.startswith("bq_ac:"):
+            return RunError(f"{name}: {line[len('bq_ac:'):].strip()}")
+    return None
 
 
 def run_transistors(env):
+    """The transistor section's ac in each range, {name: (freq, response)}, and its supply current at the
+    operating point in each range, {name: amps}."""
     workdir = env["workdir"]
-    try:
-        includes = [env["header"], env["netlist"], *(ROOT / path for path in SECTION_FILES)]
-        text = section_ac_deck(includes, "transistor_ac.txt", supply=True)
-        run_deck(workdir, "transistor_ac", text, ["transistor_ac.txt"])
-    except RunError:
-        log = (workdir / "transistor_ac.log").read_text() if (workdir / "transistor_ac.log").exists() else ""
-        if "no start gave the ac its DC operating point" in log:
-            raise RunError("transistor_ac: no start gave the ac its DC operating point") from None
-        raise
-    found = re.search(r"^supply_both = (\S+)", (workdir / "transistor_ac.log").read_text(), re.M)
-    if not found:
-        raise RunError("transistor_ac: no supply current printed")
-    return read_complex(workdir / "transistor_ac.txt", 2), float(found.group(1))
+    includes = [env["header"], env["netlist"], *(ROOT / path for path in SECTION_FILES)]
+    responses, supplies = {}, {}
+    for name, (deck, data, text) in section_ac_decks(includes, "transistor_ac", supply=True).items():
+        try:
+            run_deck(workdir, deck, text, [data])
+        except RunError as error:
+            log = (workdir / f"{deck}.log").read_text() if (workdir / f"{deck}.log").exists() else ""
+            raise (section_failure(deck, log) or error) from None
+        found = re.findall(r"^supply = (\S+)", (workdir / f"{deck}.log").read_text(), re.M)
+        if len(found) != 1:
+            raise RunError(f"{deck}: {len(found)} supply currents printed, not one")
+        freq, (response,) = read_complex(workdir / data, 1)
+        responses[name] = (freq, response)
+        supplies[name] = float(found[0])
+    return responses, supplies
 
 
 def peaking_db(freq, gain):
@@ -135,9 +186,12 @@ def main():
     sizes = section_sizes(SECTION_CELL.read_text(), defaults)
     fit = fit_blocks(env, sizes)
 
-    # the transistor section, two at a time on one supply
-    (freq_t, (fast_t, slow_t)), supply_both = run_transistors(env)
-    params = section_params(fit, supply_both / 2)
+    # the transistor section, one range a deck. Each deck holds one section, so its supply is one section's;
+    # the model's supply does not follow the range, so it takes the mean of the two, as the old deck's two
+    # sections on one supply, halved, gave it.
+    sections, supplies = run_transistors(env)
+    supply = sum(supplies.values()) / len(supplies)
+    params = section_params(fit, supply)
     (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
     source = (ROOT / "model" / "tavsqrtbiquad.va").read_text()
     card = model_card(params, env["corner"], source, module="tavsqrtbiquad", script="model/fit_biquad.py")
@@ -151,7 +205,7 @@ def main():
     run_deck(workdir, "model_ac", text, ["model_ac.txt"])
     freq_m, (fast_m, slow_m) = read_complex(workdir / "model_ac.txt", 2)
 
-    responses = {"fast": ((freq_m, fast_m), (freq_t, fast_t)), "slow": ((freq_m, slow_m), (freq_t, slow_t))}
+    responses = {"fast": ((freq_m, fast_m), sections["fast"]), "slow": ((freq_m, slow_m), sections["slow"])}
     for name, (model, transistors) in responses.items():
         fc_model, fc_transistors = cutoff(*model), cutoff(*transistors)
         print(f"fc_err_{name}_pct = {100 * abs(fc_model / fc_transistors - 1):.3f}")
@@ -164,7 +218,7 @@ def main():
     print(f"kslope = {params['kslope']:.4f}")
     for path in ("ff", "fb"):
         print(f"lag_{path}_ns = {1e9 / (2 * np.pi * params['f0_' + path] * params['q_' + path]):.1f}")
-    print(f"idd_section_ua = {supply_both / 2 * 1e6:.2f}")
+    print(f"idd_section_ua = {supply * 1e6:.2f}")
     print(f"idd_ratio = {params['idd_ratio']:.3f}")
     for integrator in INTEGRATORS:
         print_network(fit["networks"][integrator], f"_{integrator}")

@@ -26,9 +26,19 @@ OUTPUTS = {"tavsqrtfilter": ("tuning", ROOT / "doc" / "records" / "tuning.csv", 
 WORK = ROOT / "build" / "records"
 
 
+def cutoffs_khz(path, count):
+    freq, responses = read_complex(path, count)
+    return [cutoff(freq, response) / 1e3 for response in responses]
+
+
 def measure(data):
-    freq, responses = read_complex(data, 2)
-    return {name: cutoff(freq, response) / 1e3 for name, response in zip(RANGES, responses)}
+    """Cutoff in kHz in each range: from one file with both ranges' columns (the model's deck), or from
+    {range: file} with one column each (the section's transistors, one range a deck)."""
+    if isinstance(data, dict):
+        if set(data) != set(RANGES):
+            raise RunError(f"ranges {', '.join(sorted(data))}, not {', '.join(RANGES)}")
+        return {name: cutoffs_khz(data[name], 1)[0] for name in RANGES}
+    return dict(zip(RANGES, cutoffs_khz(data, 2)))
 
 
 def law_error(cutoffs, name):
@@ -81,7 +91,7 @@ def draw(model, transistors, law, run, out):
 def record(run, argv):
     start = time.monotonic()
     folder, csv, png = OUTPUTS[run.design.name]
-    # the section's ac needs its bench's retries from a nearby operating point
+    # the section's transistors run on its own ac bench, one range a deck
     section_ac = run.section_ac if run.design is SECTION else None
     outputs = simulate(run, WORK / folder, "record_tuning.sp", {"transistors": TRANSISTOR_CURRENTS, "model": CURRENTS},
                        ".txt", lambda current, data: {"current": f"{current:g}u", "data": data}, section_ac)
@@ -122,7 +132,8 @@ def record(run, argv):
              "cutoff at -3 dB from the 1 kHz gain, ac dec 40 1k 100meg",
              "# model, sqrt(I0) law through the 4 uA point: " + "; ".join(spans)]
     if run.design is SECTION:
-        lines.append("# transistor section on benches/bq_ac.sp, its input, step and nearby starts scaled to each I0")
+        lines.append("# transistor section on benches/bq_ac.inc, one range a deck as bq_ac_fast.sp and bq_ac_slow.sp, "
+                     "its input scaled to each I0")
     lines += [",".join(header), *rows]
     csv.write_text("\n".join(lines) + "\n")
     draw(model, transistors, law, run, png)

@@ -14,10 +14,11 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT))
 
 from fit import TRANSISTOR_FILES, RunError, run_deck  # noqa: E402
-from fit_biquad import SECTION_FILES, section_ac_deck  # noqa: E402
+from fit_biquad import BENCH_SHARED, SECTION_FILES, section_ac_decks, section_failure  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
-SECTION_BENCH = ROOT / "benches" / "bq_ac.sp"
+# the section's ac bench, shared by bq_ac_fast.sp and bq_ac_slow.sp: its operating point's options
+SECTION_BENCH = BENCH_SHARED
 # the machine is shared
 WORKERS = 2
 
@@ -109,27 +110,32 @@ class ModelRun:
             raise ValueError(f"no deck kind {kind}")
         text = (DECKS / template).read_text()
         start = ""
-        if kind == "transistors":
+        if kind == "transistors" and self.design is SECTION:
+            # The wake window sets the section's flags at an operating point, so they need no nodeset; the
+            # operating point is taken as the ac bench takes it: its optran line (no transient fallback) and
+            # any .options of its own
+            bench = SECTION_BENCH.read_text()
+            options, optran = (re.findall(pattern, bench, re.M) for pattern in (r"^\.options .*$", r"^optran .*$"))
+            if len(optran) != 1:
+                raise RunError(f"{SECTION_BENCH.name}: {len(optran)} optran lines, not one")
+            start = "\n".join(options)
+            load = optran[0]
+        elif kind == "transistors":
             # The wake flags are latches: the operating point starts them awake.
             names = re.findall(r"\$\{prefix\}(\w+)", text)
             start = ".nodeset " + " ".join(
                 f"v(x{name}.{integrator}.waking)=0 v(x{name}.{integrator}.xflag.wcmp)={{vdd}} "
                 f"v(x{name}.{integrator}.awake)={{vdd}}" for name in names for integrator in self.design.integrators)
-            if self.design is SECTION:
-                # the section's operating point needs its ac bench's shunts, tolerance and transient fallback
-                options, optran = (re.findall(pattern, SECTION_BENCH.read_text(), re.M)
-                                   for pattern in (r"^\.options .*$", r"^optran .*$"))
-                if len(options) != 1 or len(optran) != 1:
-                    raise RunError(f"{SECTION_BENCH.name}: not one .options line and one optran line")
-                start += "\n" + options[0]
-                load = optran[0]
         return Template(text).substitute(values, design=self.design.name, kind=kind, prefix=prefix, cell=cell,
                                          load=load, start=start,
                                          includes="\n".join(f".include {path}" for path in self.includes(kind)))
 
     def section_ac(self, current, data):
-        """The section's ac bench at I0 = Iin = current, on this run's corner and cells."""
-        return section_ac_deck(self.includes("transistors"), data, current=current * 1e-6)
+        """The section's ac bench at I0 = Iin = current (uA), on this run's corner and cells: one deck a range,
+        {range: (its data file, named after data with the range, and its text)}."""
+        stem = data[:-len(".txt")] if data.endswith(".txt") else data
+        decks = section_ac_decks(self.includes("transistors"), stem, current=current * 1e-6)
+        return {name: (output, text) for name, (_, output, text) in decks.items()}
 
 
 def comment_line(target, script, argv, run):
@@ -138,14 +144,20 @@ def comment_line(target, script, argv, run):
     return f"# {command}: {run.source()}; transistors at {run.corner}, {run.gm_core}; written by {script}"
 
 
-def run_all(workdir, jobs):
-    """Run (name, text, outputs) decks, two at a time; {name: seconds}. The first failure stops the rest."""
+def run_all(workdir, jobs, explain=None):
+    """Run (name, text, outputs) decks, two at a time; {name: seconds}. The first failure stops the rest.
+    explain(name, log), where given, may word a failed run's error from its log."""
     workdir.mkdir(parents=True, exist_ok=True)
     seconds = {}
 
     def one(name, text, outputs):
         start = time.monotonic()
-        run_deck(workdir, name, text, outputs)
+        try:
+            run_deck(workdir, name, text, outputs)
+        except RunError as error:
+            log = workdir / f"{name}.log"
+            reason = explain(name, log.read_text()) if explain and log.exists() else None
+            raise (reason or error) from None
         # ngspice ignores a model parameter it does not know, with only a warning
         for line in (workdir / f"{name}.log").read_text().splitlines():
             if "unrecognized parameter" in line or "Model issue" in line:
@@ -185,18 +197,21 @@ def model_runs(argv, description):
 
 def simulate(run, workdir, template, points, suffix, values, transistor_deck=None):
     """One deck a point, {kind: {point: output file}}; values(point, output) fills the template, and
-    transistor_deck(point, output), where given, writes the transistor decks instead.
-    The transistor decks go first, as they take longest."""
+    transistor_deck(point, output), where given, writes the transistor decks instead: {key: (output file, text)}
+    for a point, whose outputs are then {key: output file}. The transistor decks go first, as they take longest."""
     jobs, outputs = [], {}
     for kind in ("transistors", "model"):
         for point in points[kind]:
             output = f"{kind}_{tag(point)}{suffix}"
             if kind == "transistors" and transistor_deck:
-                text = transistor_deck(point, output)
-            else:
-                text = run.deck(template, kind, **values(point, output))
-            jobs.append((output, text, [output]))
+                decks = transistor_deck(point, output)
+                jobs += [(name, text, [name]) for name, text in decks.values()]
+                outputs.setdefault(kind, {})[point] = {key: workdir / name for key, (name, _) in decks.items()}
+                continue
+            jobs.append((output, run.deck(template, kind, **values(point, output)), [output]))
             outputs.setdefault(kind, {})[point] = workdir / output
     print(f"{len(jobs)} runs in {workdir.relative_to(ROOT)}", flush=True)
-    run_all(workdir, jobs)
+    # the section's transistor decks take their operating point as its ac bench does, with no transient fallback
+    section = {name for name, *_ in jobs if name.startswith("transistors_")} if run.design is SECTION else set()
+    run_all(workdir, jobs, lambda name, log: section_failure(name, log) if name in section else None)
     return outputs

@@ -151,29 +151,181 @@ def body(deck):
     return [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
 
 
-def test_section_ac_keeps_the_bench_recipe():
-    bench = (ROOT / "benches" / "bq_ac.sp").read_text()
-    deck = fit_biquad.section_ac_deck(["header.spice", "cells.spice"], "ac.txt")
+def inlined(name):
+    """benches/bq_ac_<name>.sp with its own includes dropped and benches/bq_ac.inc written in."""
+    shared = (ROOT / "benches" / "bq_ac.inc").read_text().splitlines()
+    lines = []
+    for line in (ROOT / "benches" / f"bq_ac_{name}.sp").read_text().splitlines()[1:]:
+        if line == ".include bq_ac.inc":
+            lines += shared
+        elif not line.startswith(".include"):
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("name, level", [("fast", "0"), ("slow", "{vdd}")])
+def test_section_ac_keeps_the_bench_recipe(name, level):
+    bench = (ROOT / "benches" / f"bq_ac_{name}.sp").read_text().splitlines()
+    deck = fit_biquad.section_ac_deck(["header.spice", "cells.spice"], "ac.txt", name)
+    assert deck.splitlines()[0] == bench[0]
     assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
-    expected = [line for line in bench.splitlines()[1:] if not line.startswith(".include")]
-    expected = [line.replace(fit_biquad.BENCH_WRITE, "wrdata ac.txt i(voutf) i(vouts)") for line in expected]
+    expected = [line.replace(fit_biquad.BENCH_WRITE, "wrdata ac.txt i(vout)") for line in inlined(name)]
     assert body(deck) == expected
-    supplied = fit_biquad.section_ac_deck([], "ac.txt", supply=True)
-    assert 'echo "supply_both = $&supply"' in supplied
+    lines = body(deck)
+    # one section on its range, one operating point with no transient fallback, no restarts
+    assert f"vrng rngset 0 {level}" in lines
+    assert sum(line.startswith("x") and line.endswith(" tavsqrtbiquad") for line in lines) == 1
+    assert [line.split()[4] for line in lines if line.startswith("optran ")] == ["0"]
+    assert lines.count("op") == 1
+    assert not any(line.startswith(("alter ", "foreach ", ".nodeset", ".options")) for line in lines)
+    assert "wrdata ac.txt i(vout)" in lines and not any(line.startswith("write ") for line in lines)
+
+
+def test_section_ac_reads_the_supply_after_its_operating_point():
+    lines = body(fit_biquad.section_ac_deck([], "ac.txt", "fast", supply=True))
+    op = lines.index("op")
+    assert lines[op + 1:op + 3] == ["let supply = -i(vdd)", 'echo "supply = $&supply"']
+    assert not any("supply" in line for line in body(fit_biquad.section_ac_deck([], "ac.txt", "fast")))
+
+
+def test_section_ac_decks_one_a_range():
+    decks = fit_biquad.section_ac_decks(["h.spice"], "transistor_ac")
+    assert list(decks) == ["fast", "slow"]
+    for name, (deck, data, text) in decks.items():
+        assert (deck, data) == (f"transistor_ac_{name}", f"transistor_ac_{name}.txt")
+        assert f"wrdata transistor_ac_{name}.txt i(vout)" in text.splitlines()
+    assert "vrng rngset 0 0" in decks["fast"][2].splitlines()
+    assert "vrng rngset 0 {vdd}" in decks["slow"][2].splitlines()
 
 
 def test_section_ac_scales_with_the_current():
-    nominal = body(fit_biquad.section_ac_deck([], "ac.txt"))
-    half = body(fit_biquad.section_ac_deck([], "ac.txt", current=2e-6))
+    nominal = body(fit_biquad.section_ac_deck([], "ac.txt", "fast"))
+    half = body(fit_biquad.section_ac_deck([], "ac.txt", "fast", current=2e-6))
     start = half.index(".subckt tuning_set i0 vb")
     assert half[start + 1] == "iref ref 0 2e-06" and half[start + 4] == ".ends tuning_set"
-    scaled = [line for line in half[start + 5:] if line not in nominal]
-    assert "iinf iinf 0 dc 2u ac 1" in scaled and "alter iinf dc = 2.05u" in scaled
-    assert "let dc_fast = ($high_fast - i(voutf))/0.05u" in scaled
-    assert any(line.startswith("foreach start 2.0005u 1.9995u") for line in scaled)
-    assert "xi0f i0f vb tuning_set" in scaled
-    assert any(line.startswith("optran ") and " 200u " in line for line in half)
+    rest = half[:start] + half[start + 5:]
+    assert [line for line in rest if line not in nominal] == ["xi0 i0 vb tuning_set", "iin iin 0 dc 2u ac 1"]
+    back = {"xi0 i0 vb tuning_set": "xi0 i0 vb tuning_source", "iin iin 0 dc 2u ac 1": "iin iin 0 dc 4u ac 1"}
+    assert [back.get(line, line) for line in rest] == nominal
     assert not any("tuning_source" in line for line in half)
+    odd = body(fit_biquad.section_ac_deck([], "ac.txt", "slow", current=11.3e-6))
+    assert "iin iin 0 dc 11.3u ac 1" in odd and "iref ref 0 1.13e-05" in odd
+
+
+@pytest.fixture
+def bench_copy(tmp_path, monkeypatch):
+    """The section's ac bench copied to tmp_path, where the fit reads it."""
+    for name in ("bq_ac_fast.sp", "bq_ac_slow.sp", "bq_ac.inc"):
+        (tmp_path / name).write_text((ROOT / "benches" / name).read_text())
+    monkeypatch.setattr(fit_biquad, "BENCH_SHARED", tmp_path / "bq_ac.inc")
+    monkeypatch.setattr(fit_biquad, "section_bench", lambda name: tmp_path / f"bq_ac_{name}.sp")
+    fit_biquad.section_ac_deck([], "ac.txt", "fast")
+    return tmp_path
+
+
+@pytest.mark.parametrize("file, old, new, message", [
+    ("bq_ac.inc", "write bq_ac.raw i(vout)", "write bq_ac.raw v(a)", "write bq_ac.raw i\\(vout\\)"),
+    ("bq_ac.inc", "\nop\n", "\nop\nop\n", "'op' is there 2 times"),
+    ("bq_ac.inc", "iin iin 0 dc 4u ac 1", "iin iin 0 dc 5u ac 1", "iin iin 0 dc 4u"),
+    ("bq_ac.inc", "xi0 i0 vb tuning_source", "xi0 i0 vb tuning_src", "tuning_source"),
+    ("bq_ac.inc", "vdd vdd 0 {vdd}", ".include other.inc\nvdd vdd 0 {vdd}", "include of its own"),
+    ("bq_ac_fast.sp", "vrng rngset 0 0", "vrng rngset 0 {vdd}", "bq_ac_fast.sp: 'vrng rngset 0 0'"),
+    ("bq_ac_fast.sp", ".include bq_ac.inc", ".include bq_ac2.inc", "bq_ac_fast.sp: '.include bq_ac.inc'"),
+])
+def test_a_garbled_bench_is_an_error(bench_copy, file, old, new, message):
+    path = bench_copy / file
+    assert path.read_text().count(old) == 1
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(fit.RunError, match=message):
+        fit_biquad.section_ac_deck([], "ac.txt", "fast")
+
+
+def test_a_missing_bench_is_an_error(bench_copy):
+    (bench_copy / "bq_ac_slow.sp").unlink()
+    with pytest.raises(OSError):
+        fit_biquad.section_ac_decks([], "ac")
+
+
+FAILED_OP = """* no operating point
+vdd vdd 0 1.8
+r1 vdd 0 1k
+b1 a 0 i = 1 + v(a)*v(a)
+.control
+{optran}
+op
+let supply = -i(vdd)
+echo "supply = $&supply"
+ac dec 10 1k 1meg
+wrdata ac.txt v(a)
+.endc
+.end
+"""
+
+
+def test_an_operating_point_that_fails_stops_the_run(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    optran = next(line for line in (ROOT / "benches" / "bq_ac.inc").read_text().splitlines()
+                  if line.startswith("optran "))
+    with pytest.raises(fit.RunError):
+        fit.run_deck(tmp_path, "failed", FAILED_OP.format(optran=optran), ["ac.txt"])
+    error = fit_biquad.section_failure("failed", (tmp_path / "failed.log").read_text())
+    assert error is not None and str(error).startswith("failed: no operating point")
+
+
+def test_section_failure_reads_the_log():
+    flag = "bq_ac: a wake flag is not set at the operating point\nError: no such vector"
+    assert str(fit_biquad.section_failure("x_fast", flag)) == "x_fast: a wake flag is not set at the operating point"
+    assert fit_biquad.section_failure("x_fast", "Error: something else") is None
+
+
+def fake_runs(monkeypatch, supplies, failing=None):
+    """run_deck standing in for ngspice: each range's data, a first-order response at 1 MHz, and its log."""
+    freq = np.geomspace(1e3, 1e8, 201)
+    response = 1 / (1 + 1j * freq / 1e6)
+    ran = []
+
+    def run_deck(workdir, name, text, outputs):
+        ran.append(name)
+        range_name = name.rsplit("_", 1)[1]
+        assert f"wrdata {outputs[0]} i(vout)" in text and 'echo "supply = $&supply"' in text
+        if name == failing:
+            (workdir / f"{name}.log").write_text("op simulation(s) aborted\n")
+            raise fit.RunError(f"{name}: ngspice exit 1")
+        (workdir / f"{name}.log").write_text("".join(f"supply = {value}\n" for value in supplies[range_name]))
+        np.savetxt(workdir / outputs[0], np.column_stack([freq, response.real, response.imag]))
+
+    monkeypatch.setattr(fit_biquad, "run_deck", run_deck)
+    return ran
+
+
+def test_transistor_runs_give_each_range_and_its_supply(tmp_path, monkeypatch):
+    ran = fake_runs(monkeypatch, {"fast": ["2.5e-05"], "slow": ["2.7e-05"]})
+    env = dict(workdir=tmp_path, header="h.spice", netlist="n.spice")
+    responses, supplies = fit_biquad.run_transistors(env)
+    assert ran == ["transistor_ac_fast", "transistor_ac_slow"]
+    assert supplies == {"fast": 2.5e-5, "slow": 2.7e-5}
+    assert fit.cutoff(*responses["slow"]) == pytest.approx(1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("supplies, failing, message", [
+    ({"fast": ["2.5e-05"], "slow": ["2.7e-05"]}, "transistor_ac_slow", "transistor_ac_slow: no operating point"),
+    ({"fast": ["2.5e-05"], "slow": []}, None, "transistor_ac_slow: 0 supply currents"),
+    ({"fast": ["2.5e-05", "2.6e-05"], "slow": ["2.7e-05"]}, None, "transistor_ac_fast: 2 supply currents"),
+])
+def test_transistor_runs_that_fail_are_errors(tmp_path, monkeypatch, supplies, failing, message):
+    fake_runs(monkeypatch, supplies, failing)
+    with pytest.raises(fit.RunError, match=message):
+        fit_biquad.run_transistors(dict(workdir=tmp_path, header="h.spice", netlist="n.spice"))
+
+
+def test_section_supply_takes_the_state_currents_off():
+    fit_result = {"params": {"iref0": 4e-6, "ioff_ratio": 0.5, "iped_ratio": 0.25, "beta": 1e-4, "idd_ratio": 9},
+                  "networks": {integrator: {name: 1.0 for name in fit.NETWORK}
+                               for integrator in fit_biquad.INTEGRATORS}}
+    params = fit_biquad.section_params(fit_result, 30e-6)
+    # two input diodes at 4 + 0.75 * 4 = 7 uA each leave 16 uA, four times I0
+    assert params["idd_ratio"] == pytest.approx(4)
+    assert params["beta"] == 1e-4 and params["cint_b"] == 1.0 and "cint" not in params
 
 
 def test_peaking_reads_against_the_gain_at_1khz():

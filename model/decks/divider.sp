@@ -15,12 +15,12 @@ vs s 0 0.7
 
 * bias from the bench's tuning source
 xi0 i0 vb tuning_source
-xbias i0 pd vdd 0 nb pb pdb i0a i0b bias
+xbias i0 pd vdd 0 nb pb pdb i0a i0b tw bias
 xlb i0b i0b 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps=10.2
 
 * input mirror into the divider's sum node, vcap grounded so that the copies are off
 iin iin 0 dc $current
-xint iin z2 hold nin 0 z2 0 z hold hold hold zn lo vdd 0 nb pb pd flag nin 0 integrator
+xint iin z2 hold nin 0 z2 0 z hold hold hold zn lo vdd 0 nb pb pd flag nin 0 tw integrator
 
 * divider with x from the bench, q into a GM cell as in the filter
 ix vdd xb dc $current

@@ -20,9 +20,9 @@ vdda vdda 0 {vdd}
 
 * the top level with vcap split: integrator side and GM1 side, each through a meter
 .subckt openloop iin iout i0 vc vdd vss pd
-xbias i0 pd vdd vss nb pb pdb i0a i0b bias
+xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
 xoff iin iout vdd vss nb pb pd hold offset
-xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss integrator
+xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw integrator
 vlo lo vss 0
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv

@@ -134,8 +134,9 @@ measurement code; gdstk draws the layout, and KLayout's Python module (`$PYTHON_
 | command | what it does |
 |---|---|
 | `make sim` | the filter at typical with gm_core extracted: the Bode plot, step response and wake-up in `doc/` |
-| `make test` | pytest, then `signoff run` of `gm_core.toml`, `tavsqrtfilter.toml` and `budgets.toml` whole, then the pending list |
-| `make section-signoff` | `signoff run signoff/tavsqrtbiquad.toml`, the section's own rows; not yet part of `make test` (see `signoff/pending`) |
+| `make test` | pytest, then `signoff run` of `gm_core.toml`, `tavsqrtfilter.toml`, `tavsqrtbiquad.toml` and `budgets.toml` whole, then the pending list |
+| `make section-signoff` | `signoff run signoff/tavsqrtbiquad.toml` alone, the section's own rows |
+| `make section-review` | the section's benches with no row: lag and noise at tt, headroom at ss_cold, the dark input at tt |
 | `make section` | the section at typical: its Bode plot beside the first-order filter's (after `make sim`), step and wake-up in `doc/` |
 | `make pending-figures` | the figures of the unmet own rows in `signoff/pending`, from the last runs of `budgets.toml` and `tavsqrtbiquad.toml` |
 | `make review` | the own benches that answer the design review, each at its corner |
