@@ -1058,9 +1058,11 @@ isolators, B's own loop and the outer loop on both ranges (``bq_stab``, row ``bq
 outer loop always has the least, 55.2 deg at ff_cold.
 
 The section needs no nodeset for its operating point, since the wake window sets both flags. Its
-ac bench runs one section a deck with ngspice's transient operating point switched off, and over
-the five corners and 30 samples of each range every operating point was found by gmin stepping
-or, in six runs at ss_cold and on the slow range, by source stepping.
+ac bench runs one section a deck with ngspice's transient operating point switched off. At the
+five corners and over 30 samples at tt every operating point is found, by gmin stepping or, in nine
+of the 70 runs, by source stepping. At ss_cold with mismatch about half of the samples reach no
+operating point in ngspice, so a chip-level simulation at that corner should start from a transient
+wake-up.
 
 The section's Verilog-A model (``model/tavsqrtbiquad.va``) has two model integrators with the
 first-order model's beta, chain laws and lag, fitted from the same block runs at each corner with the
