@@ -18,7 +18,7 @@ xiw1p waking wcmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xiw1n waking wcmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
 
 * set once the wake window has ended, whatever the comparator reads: stronger than the clears below
-xset wcmp tw vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6  $ L 0.5: at 0.15 its leakage in power-down doubles the hot supply current
+xset wcmp tw vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ L 0.35: at 0.15 its leakage in power-down doubles the hot supply current
 xpbs pbr tw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ pb taken as up
 
 * flag held clear until nb, then pb, are up

@@ -1059,10 +1059,10 @@ outer loop always has the least, 55.2 deg at ff_cold.
 
 The section needs no nodeset for its operating point, since the wake window sets both flags. Its
 ac bench runs one section a deck with ngspice's transient operating point switched off. At the
-five corners and over 30 samples at tt every operating point is found, by gmin stepping or, in nine
-of the 70 runs, by source stepping. At ss_cold with mismatch about half of the samples reach no
-operating point in ngspice, so a chip-level simulation at that corner should start from a transient
-wake-up.
+five corners and over the 30 fast-range samples at tt every operating point is found, by gmin
+stepping or, in six of the 40 runs, by source stepping. With mismatch at ss_cold, and in one
+slow-range sample at tt, ngspice finds none, so a chip-level simulation of such a part should start
+from a transient wake-up.
 
 The section's Verilog-A model (``model/tavsqrtbiquad.va``) has two model integrators with the
 first-order model's beta, chain laws and lag, fitted from the same block runs at each corner with the

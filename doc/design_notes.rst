@@ -1006,10 +1006,12 @@ moves only balanced floors, and gmin stepping usually gets through.
 Fix: a wake window in the bias cell. Its node ``tw`` is precharged to vdd while powered down, follows
 vdd up from a zero state through its 2.3 pF capacitor, and is run down by a 0.05 uA sink once nb is
 up. When it has fallen, a PMOS in each flag sets the comparator node and another takes pb as up,
-both stronger than the clears. The set device is 12/0.5 um. A first cut at 4/0.15 um leaked about 120 nA at ff_hot
-with its gate at vdd and raised the filter's power-down current from 161 to 283 nA (``idd``), over the
-own 250 nA budget. At 0.5 um its leakage does not show, and with a narrower 4/0.5 um device the fast
-range's operating point at ss_cold was not found. At an operating point the window has long ended, so every flag is set
+both stronger than the clears. The set device is 8/0.35 um. A first cut at 4/0.15 um leaked about
+120 nA at ff_hot with its gate at vdd and raised the filter's power-down current from 161 to 283 nA
+(``idd``, CI run), over the own 250 nA budget. At 0.35 um its leakage does not show. A 4/0.5 um
+device lost the fast range's operating point at ss_cold, and a 12/0.5 um one the loop bench's
+(``bq_stab``) there, so the size is set on those runs as much as on strength.
+At an operating point the window has long ended, so every flag is set
 and the bias gate released, with no nodeset, and gmin stepping meets no latch. The window lasts 17.2
 to 29.9 us over the corners (``wake_window``), against 6.8 us for the latest flag, B's on the slow
 range at ss_hot. It does not move any wake: the section's fast wake is still 5.07 us at ss_hot, the
@@ -1018,8 +1020,9 @@ first-order fast and slow wakes 2.83 and 7.99 us, and the dark flag's margin 151
 The section's ac bench is now one section a deck (``bq_ac_fast``, ``bq_ac_slow``) with one operating
 point before the ac and ngspice's transient operating point switched off (``optran 1 1 1 0 10u 0``), so
 an op that cannot be reached fails its run. No shunt, tolerance or restart is left. At the five
-corners of both ranges and over the 30 samples at tt every op converged, 61 of the 70 by gmin
-stepping and nine by source stepping (the fast range at ss_cold and eight samples). Over 30 samples
-at ss_cold, which no row runs, 15 of the fast and 12 of the slow runs reach no op at all. Along the
-gmin path at ss_cold, A's first divider sits starved, with its sum node near 0 V and its q
+corners of both ranges and over the 30 fast-range samples at tt, which the rows run, every op
+converged: 34 of the 40 by gmin stepping and six by source stepping. Runs that no row makes
+show what is left. Over the 30 slow-range samples at tt one reaches no op, and over 30 samples at
+ss_cold two of each range reach none. Along the gmin path at ss_cold, A's first divider sits
+starved, with its sum node near 0 V and its q
 output railed, where the stepping stalls.

@@ -363,10 +363,12 @@ and minor where a bench or budget contradicted itself.
        sets every flag and releases the bias gate once it ends, so an operating point has one flag
        state with no nodeset. The section's ac is one section a deck with one op before the ac and
        the transient operating point switched off.
-     - ``bq_ac_fast`` and ``bq_ac_slow`` at the five corners and over 30 samples at tt: no transient
-       operating point in any run, 61 of 70 ops by gmin stepping and nine by source stepping. The
-       section's configuration runs in ``make test``. ``wake_window``: 17.2 to 29.9 us. Over 30
-       samples at ss_cold 27 of 60 runs reach no op, so ``signoff/pending`` keeps the op budget.
+     - ``bq_ac_fast`` and ``bq_ac_slow`` at the five corners and ``bq_ac_fast`` over 30 samples at
+       tt: no transient operating point, 34 of the 40 ops by gmin stepping and six by source
+       stepping. ``bq_stab`` at the five corners. The section's configuration runs in ``make test``.
+       ``wake_window``: 17.2 to 29.9 us. Runs no row makes (the slow range's samples at tt, 30
+       samples at ss_cold) still miss their op in 5 of 90, so ``signoff/pending`` keeps the op
+       budget.
    * - R36
      - major
      - The dark pedestal costs the function rows' margin, and its window is not written.
