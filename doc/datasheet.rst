@@ -109,7 +109,7 @@ divider sums off their rails.
 A wake window in the bias sets every flag if its comparator has not. Its node ``tw`` is precharged to
 vdd while powered down and follows vdd up from a dead supply through a 2.3 pF capacitor. Once nb is
 up, a 0.05 uA sink runs it down, and when it has fallen about 0.6 V a PMOS in each flag sets the
-comparator node and takes pb as up. The window lasts 17.2 to 29.9 us over the corners
+comparator node and takes pb as up. The window lasts 17.3 to 30.0 us over the corners
 (``wake_window``), which is more than twice the latest flag on either top (6.8 us, the section's slow
 range at ss_hot), so it moves no wake. At an operating point the window has long ended, so every
 flag is set and the solver meets no latch. No nodeset is needed, and a chip-level operating point
@@ -163,7 +163,7 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - cutoff_fast
      - 600..1400 kHz
-     - 934.7
+     - 934.6
      - 645.2 (ss_hot)
      - 45.22 kHz
      - met
@@ -191,16 +191,16 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - gain_tenth_fast_mismatch
      - 0.85..1.15 A/A
-     - 0.9847
-     - 0.9847 +- 0.08794 (30 samples)
-     - 0.04677 A/A
+     - 0.9957
+     - 0.9957 +- 0.09558 (30 samples)
+     - 0.05014 A/A
      - met
      - schematic, gm_core extracted
    * - gain_tenth_slow_mismatch
      - 0.85..1.15 A/A
-     - 0.999
-     - 0.999 +- 0.07542 (30 samples)
-     - 0.07358 A/A
+     - 0.9991
+     - 0.9991 +- 0.08567 (30 samples)
+     - 0.06343 A/A
      - met
      - schematic, gm_core extracted
    * - thd
@@ -214,35 +214,35 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - <= -46 dB
      - -45.78
      - -45.78 (tt)
-     - -0.2214 dB
+     - -0.2215 dB
      - missed
      - schematic, gm_core extracted
    * - wake_zero_fast
      - <= 5 us
-     - 2.354
-     - 2.815 (ss_hot)
-     - 2.185 us
+     - 2.368
+     - 2.83 (ss_hot)
+     - 2.17 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_fast
      - <= 5 us
-     - 2.33
-     - 2.808 (ss_hot)
-     - 2.192 us
+     - 2.347
+     - 2.82 (ss_hot)
+     - 2.18 us
      - met
      - schematic, gm_core extracted
    * - wake_zero_slow
      - <= 20 us
-     - 6.249
-     - 7.976 (ss_hot)
-     - 12.02 us
+     - 6.26
+     - 7.993 (ss_hot)
+     - 12.01 us
      - met
      - schematic, gm_core extracted
    * - wake_pd_slow
      - <= 20 us
-     - 6.229
-     - 7.964 (ss_hot)
-     - 12.04 us
+     - 6.242
+     - 7.981 (ss_hot)
+     - 12.02 us
      - met
      - schematic, gm_core extracted
    * - idd_active
@@ -254,7 +254,7 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
      - schematic, gm_core extracted
    * - idd_powerdown
      - <= 500 nA
-     - 0.9843
+     - 0.9905
      - 161.3 (ff_hot)
      - 338.7 nA
      - met
@@ -262,22 +262,22 @@ rows that of the mean plus or minus three sigma. ``make table`` writes this tabl
    * - stability
      - >= 45 deg
      - 60.21
-     - 56.26 (ff_cold)
-     - 11.26 deg
+     - 56.27 (ff_cold)
+     - 11.27 deg
      - met
      - schematic, gm_core extracted
    * - model_cutoff_fast
      - <= 5 %
-     - 1.613
+     - 1.616
      - 2.346 (ff_hot)
      - 2.654 %
      - met
      - model against the schematic, gm_core extracted
    * - model_cutoff_slow
      - <= 5 %
-     - 0.706
-     - 1.308 (ff_cold)
-     - 3.692 %
+     - 0.71
+     - 1.309 (ff_cold)
+     - 3.691 %
      - met
      - model against the schematic, gm_core extracted
 
@@ -667,11 +667,11 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
    * - ``qmax``
      - divider ceiling
      - uA
-     - 52.98
-     - 39.85
-     - 64.54
-     - 67.53
-     - 42.17
+     - 48.79
+     - 36.6
+     - 60.3
+     - 63.3
+     - 37.82
    * - ``f0_ff``
      - input-path lag, corner
      - MHz
@@ -679,7 +679,7 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - 5.83
      - 5.426
      - 6.616
-     - 4.84
+     - 4.839
    * - ``q_ff``
      - input-path lag, Q
      -
@@ -687,7 +687,7 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - 0.5767
      - 0.635
      - 0.6307
-     - 0.5865
+     - 0.5866
    * - ``f0_fb``
      - feedback-path lag, corner
      - MHz
@@ -699,8 +699,8 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
    * - ``q_fb``
      - feedback-path lag, Q
      -
-     - 0.6799
-     - 0.6728
+     - 0.6798
+     - 0.6729
      - 0.7034
      - 0.6981
      - 0.6769
@@ -734,7 +734,7 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - 0.3428
      - 0.3641
      - 0.3767
-     - 0.3159
+     - 0.3158
      - 0.3834
    * - ``cbank``
      - slow-range bank
@@ -780,7 +780,7 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - I0 diode beta
      - uA/V2
      - 220.1
-     - 119.9
+     - 119.7
      - 192.5
      - 302.8
      - 138.2
@@ -788,7 +788,7 @@ tt agrees with the 58.0 ns that ``first_order`` measures from vcap round the cha
      - I0 diode threshold
      - mV
      - 523.7
-     - 512.4
+     - 512.1
      - 466.3
      - 548.6
      - 478.2
@@ -908,46 +908,46 @@ Every row of the section, from its last sign-off run:
      - Source
    * - bq_cutoff_fast
      - 600..1400 kHz
-     - 914.3
-     - 630.3 (ss_hot)
-     - 30.31 kHz
+     - 914.7
+     - 630.7 (ss_hot)
+     - 30.65 kHz
      - met
      - schematic, gm_core extracted
    * - bq_cutoff_slow
      - 150..350 kHz
-     - 232.7
-     - 159.6 (ss_hot)
-     - 9.608 kHz
+     - 232.8
+     - 159.7 (ss_hot)
+     - 9.709 kHz
      - met
      - schematic, gm_core extracted
    * - bq_peaking_fast
      - <= 1 dB
-     - 0.09774
-     - 0.2992 (ff_hot)
-     - 0.7008 dB
+     - 0.09769
+     - 0.2994 (ff_hot)
+     - 0.7006 dB
      - met
      - schematic, gm_core extracted
    * - bq_peaking_slow
      - <= 1 dB
-     - 0.003836
-     - 0.01806 (ff_hot)
+     - 0.003864
+     - 0.01812 (ff_hot)
      - 0.9819 dB
      - met
      - schematic, gm_core extracted
    * - bq_stopband
      - >= 34 dB
-     - 48.04
-     - 40.28 (ss_cold)
-     - 6.284 dB
+     - 48.07
+     - 40.29 (ss_cold)
+     - 6.287 dB
      - met
      - schematic, gm_core extracted
    * - bq_gain_tenth_mismatch
      - 0.85..1.15 A/A
-     -
-     -
-     -
-     - pending
-     -
+     - 1.002
+     - 1.002 +- 0.07023 (30 samples)
+     - 0.07771 A/A
+     - met
+     - schematic, gm_core extracted
    * - bq_function_tt
      - 0.9..1.1 A/A
      - 1.073
@@ -959,56 +959,63 @@ Every row of the section, from its last sign-off run:
      - 0.9..1.1 A/A
      - 1.073
      - 1.079 (ff_hot)
-     - 0.02114 A/A
+     - 0.02112 A/A
      - met
      - schematic, gm_core extracted
    * - bq_thd
      - <= -40 dB
      - -47.54
      - -45.23 (ff_hot)
-     - 5.232 dB
+     - 5.23 dB
      - met
      - schematic, gm_core extracted
    * - bq_wake_fast
      - <= 5 us
-     - 4.344
-     - 5.066 (ss_hot)
-     - -0.0658 us
+     - 4.355
+     - 5.08 (ss_hot)
+     - -0.0797 us
      - pending
      - schematic, gm_core extracted
    * - bq_wake_slow
      - <= 20 us
-     - 10.08
-     - 12.54 (ss_hot)
-     - 7.461 us
+     - 10.11
+     - 12.58 (ss_hot)
+     - 7.422 us
      - met
      - schematic, gm_core extracted
    * - bq_idd_active
      - <= 400 uA
      - 368.9
      - 368.9 (tt)
-     - 31.13 uA
+     - 31.07 uA
      - met
      - schematic, gm_core extracted
    * - bq_idd_powerdown
      - <= 500 nA
-     - 1.586
+     - 1.596
      - 243.1 (ff_hot)
      - 256.9 nA
      - met
      - schematic, gm_core extracted
+   * - bq_stability
+     - >= 45 deg
+     - 57.54
+     - 55.23 (ff_cold)
+     - 10.23 deg
+     - met
+     - schematic, gm_core extracted
    * - bq_model_cutoff_fast
      - <= 5 %
-     - 1.734
-     - 1.898 (ss_hot)
-     - 3.102 %
+     - 1.681
+     - 1.819 (ss_hot)
+     - 3.181 %
      - met
      - schematic, gm_core extracted
    * - bq_model_cutoff_slow
      - <= 5 %
-     - 0.359
-     - 0.991 (ss_hot)
-     - 4.009 %
+     - 0.297
+     - 0.906 (ss_hot)
+     - 4.094 %
      - met
      - schematic, gm_core extracted
 
@@ -1017,7 +1024,7 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
 .. end of section results
 
 The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
-it. One row is open. The fast wake ends at 5.07 us at ss_hot against 5 us (4.34 us at tt). Every
+it. One row is open. The fast wake ends at 5.08 us at ss_hot against 5 us (4.36 us at tt). Every
 one of the 30 mismatch samples gives its gain at fc/10, 0.932 to 1.072 at mean +- 3 sigma against
 0.85 to 1.15.
 
@@ -1080,9 +1087,8 @@ lag, the cutoff window over the corners, the saturation margin at ss_cold, the n
 at ss_hot, the output's peak above the input's on deep modulation (the dark pedestal), the
 single-cell GM law, THD at 6.4 uA p-p (which is also the specification's stretch row) and the model's
 fast cutoff at ff_hot and ff_cold. Every binding row of the specification is met. The dark output's
-budget is met over 30 samples in the budgets run (+59.1 nA at mean - 3 sigma), with the pedestal unchanged since it read
--30.5 nA at mean - 3 sigma: adding an instance to the integrator handed the devices other draws,
-which shows that this margin is within the sampling spread of 30 samples. The ten corner crossings
-were rerun on the first-order filter before the section was built (``make crossings``,
-``doc/crossings.rst``): every measured row is met there, and the least loop margin is 46.0 deg, at
-ss, 1.71 V, -20 C with low capacitors.
+budget is not met over 30 samples in the budgets run (-60.8 nA at mean - 3 sigma). It read +59.1 nA
+on the same pedestal before the wake window's devices handed every device other draws, which shows
+that its margin is within the sampling spread of 30 samples. The offset pair is to be made one
+matched structure. The section's own open items are its fast wake at ss_hot and the operating point,
+which a few mismatch samples that no row runs do not reach (``signoff/pending``).

@@ -1011,11 +1011,12 @@ both stronger than the clears. The set device is 8/0.35 um. A first cut at 4/0.1
 (``idd``, CI run), over the own 250 nA budget. At 0.35 um its leakage does not show. A 4/0.5 um
 device lost the fast range's operating point at ss_cold, and a 12/0.5 um one the loop bench's
 (``bq_stab``) there, so the size is set on those runs as much as on strength.
-At an operating point the window has long ended, so every flag is set
-and the bias gate released, with no nodeset, and gmin stepping meets no latch. The window lasts 17.2
-to 29.9 us over the corners (``wake_window``), against 6.8 us for the latest flag, B's on the slow
-range at ss_hot. It does not move any wake: the section's fast wake is still 5.07 us at ss_hot, the
-first-order fast and slow wakes 2.83 and 7.99 us, and the dark flag's margin 151 nA at tt.
+At an operating point the window has long ended, so every flag is set and the bias gate released,
+with no nodeset, and gmin stepping meets no latch. The window lasts 17.3 to 30.0 us over the corners
+(``wake_window``), against 6.8 us for the latest flag, B's on the slow range at ss_hot. The wakes
+move by 20 ns at most. In the CI run of this circuit the section's fast wake is 5.08 us at ss_hot
+(5.07 us before), the first-order fast and slow wakes 2.83 and 7.99 us, and the dark flag's margin
+112 to 160 nA at the corners and 54.5 nA at mean - 3 sigma over 30 samples (53.3 nA before).
 
 The section's ac bench is now one section a deck (``bq_ac_fast``, ``bq_ac_slow``) with one operating
 point before the ac and ngspice's transient operating point switched off (``optran 1 1 1 0 10u 0``), so

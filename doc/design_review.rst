@@ -366,7 +366,7 @@ and minor where a bench or budget contradicted itself.
      - ``bq_ac_fast`` and ``bq_ac_slow`` at the five corners and ``bq_ac_fast`` over 30 samples at
        tt: no transient operating point, 34 of the 40 ops by gmin stepping and six by source
        stepping. ``bq_stab`` at the five corners. The section's configuration runs in ``make test``.
-       ``wake_window``: 17.2 to 29.9 us. Runs no row makes (the slow range's samples at tt, 30
+       ``wake_window``: 17.3 to 30.0 us. Runs no row makes (the slow range's samples at tt, 30
        samples at ss_cold) still miss their op in 5 of 90, so ``signoff/pending`` keeps the op
        budget.
    * - R36
