@@ -6,8 +6,8 @@
 
 * The wake flag is a latch. The operating point starts it in its awake state, as in normal operation,
 * so that a hard convergence cannot leave it half set.
-.nodeset v(xfast.xint.waking)=0 v(xfast.xint.xflag.wcmp)={vdd} v(xfast.xint.awake)={vdd}
-+ v(xslow.xint.waking)=0 v(xslow.xint.xflag.wcmp)={vdd} v(xslow.xint.awake)={vdd}
+.nodeset v(xfast.waking)=0 v(xfast.xint.xflag.wcmp)={vdd} v(xfast.xint.awake)={vdd}
++ v(xslow.waking)=0 v(xslow.xint.xflag.wcmp)={vdd} v(xslow.xint.awake)={vdd}
 
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
@@ -36,6 +36,12 @@ xlds as vb output_load
 .control
 set num_threads=1
 set filetype=binary
+
+* ngspice drops a nodeset on a node that does not exist with a warning only; a print of a missing node
+* is an error, which voids the run.
+op
+print v(xfast.waking) v(xfast.xint.xflag.wcmp) v(xfast.xint.awake) v(xslow.waking) v(xslow.xint.xflag.wcmp) v(xslow.xint.awake)
+
 ac dec 40 1k 100meg
 write ac.raw i(voutf) i(vouts)
 let gain_fast = abs(i(voutf))

@@ -50,12 +50,12 @@ xload x y d3 d4 n3 n4 vdd vss gm_core_load
 * with no test current in the section, each replica is a circuit of its own in ac.
 .subckt tavsqrtbiquad_open iin iout i0 rng pd acap bcap vdd vss
 xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
-xi0 i0c i0d vdd vss pb pd i0_pair
+xi0 i0c i0d vdd vss pb pd nb i0_pair
 xoff iin iout vdd vss nb pb pd holdb offset
 
-xa iin az2 vss anin acap ac1 vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin tw integrator
+xa iin az2 vss anin acap ac1 vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin tw wakinga integrator
 + c_side=61.2 lead_len=1 bank_side=65.6 bank_lead_len=1 outer_lead_len=0.5
-xswa az2 holdb ac1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xswa az2 wakingb ac1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xsda1 as1x as1z qa1 vdd vss nb pb pd sqdiv_open
 xsda2 as2x as2z qa2 vdd vss nb pb pd sqdiv_open
 vxa1 i0a ga1x 0
@@ -67,7 +67,7 @@ vya2 qa2 ga2y 0
 xgma2 ga2x ga2y azn ga2d3 ga2d4 ga2n3 ga2n4 vdd vss nb pb pd gm_core
 xlda2 ga2x ga2y ga2d3 ga2d4 ga2n3 ga2n4 vdd vss gm_core_load
 
-xb bin bz2 iout bnin bcap bz2r az2r bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd holdb anin vss tw integrator
+xb bin bz2 iout bnin bcap bz2r az2r bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd holdb anin vss tw wakingb integrator
 + c_side=43.3 lead_len=24 bank_side=47.8 bank_lead_len=24 outer_lead_len=2
 xbreakb bz2r bz2 loop_break
 xbreako az2r az2 loop_break

@@ -8,7 +8,7 @@
 .subckt filter_open iin iout i0 vcap q1 q2 vdd vss
 xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
 xoff iin iout vdd vss nb pb pd hold offset
-xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw integrator
+xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw waking integrator
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv
 xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 vdd vss nb pb pd gm_core
@@ -47,7 +47,7 @@ xi0c i0c vb tuning_source
 iinc iinc 0 dc 4u
 xpdc iinc 0 photodiode
 xbiasc i0c pd vdd 0 nbc pbc pdbc i0ac i0bc twc bias
-xintc iinc z2c ioutc ninc vcapc z2c 0 mid mid mid mid znc rng vdd 0 nbc pbc pd holdc ninc 0 twc integrator
+xintc iinc z2c ioutc ninc vcapc z2c 0 mid mid mid mid znc rng vdd 0 nbc pbc pd holdc ninc 0 twc wakingc integrator
 vmid mid 0 0.6
 izn vdd znc dc 4u
 rhold vcapc vhold 1g

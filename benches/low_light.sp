@@ -6,7 +6,7 @@
 
 * The wake flag is a latch. Every operating point below starts it awake, as after a wake-up at any
 * light, so that the dark one cannot settle with the output switch open.
-.nodeset v(xdut.xint.waking)=0 v(xdut.xint.xflag.wcmp)={vdd} v(xdut.xint.awake)={vdd}
+.nodeset v(xdut.waking)=0 v(xdut.xint.xflag.wcmp)={vdd} v(xdut.xint.awake)={vdd}
 
 vdd vdd 0 {vdd}
 vb vb 0 {vdd}
@@ -24,6 +24,11 @@ xld a vb output_load
 .control
 set num_threads=1
 set filetype=binary
+
+* ngspice drops a nodeset on a node that does not exist with a warning only; a print of a missing node
+* is an error, which voids the run.
+op
+print v(xdut.waking) v(xdut.xint.xflag.wcmp) v(xdut.xint.awake)
 
 * dark: the small-signal gain at 1 kHz
 alter iin dc = 0

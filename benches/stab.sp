@@ -52,7 +52,7 @@ iin iin 0 dc 4u
 xpd iin 0 photodiode
 xbias i0 pd vdd 0 nb pb pdb i0a i0b tw bias
 xoff iin iout vdd 0 nb pb pd hold offset
-xint iin z2 iout nin vcap z2 0 s1z s1x s2z s2x zn rng vdd 0 nb pb pd hold nin 0 tw integrator
+xint iin z2 iout nin vcap z2 0 s1z s1x s2z s2x zn rng vdd 0 nb pb pd hold nin 0 tw waking integrator
 xsd1 s1x s1z q1 vdd 0 nb pb pd sqdiv_open
 xsd2 s2x s2z q2 vdd 0 nb pb pd sqdiv_open
 xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 vdd 0 nb pb pd gm_core
@@ -70,7 +70,7 @@ iini iini 0 dc 4u
 xpdi iini 0 photodiode
 xbiasi i0i pd vdd 0 nbi pbi pdbi i0ai i0bi twi bias
 xoffi iini iouti vdd 0 nbi pbi pd holdi offset
-xinti iini z2i iouti nini vcapi z2i 0 s1zi s1xi s2zi s2xi zni rng vdd 0 nbi pbi pd holdi nini 0 twi integrator
+xinti iini z2i iouti nini vcapi z2i 0 s1zi s1xi s2zi s2xi zni rng vdd 0 nbi pbi pd holdi nini 0 twi wakingi integrator
 xsd1i s1xi s1zi q1i vdd 0 nbi pbi pd sqdiv
 xsd2i s2xi s2zi q2i vdd 0 nbi pbi pd sqdiv
 xgm1i i0ai q1i vcapi vdd 0 nbi pbi pd gm_core_open

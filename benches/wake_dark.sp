@@ -18,7 +18,7 @@ xdut iin iout i0 rng pd vdd 0 tavsqrtfilter
 vout a iout 0
 xld a vb output_load
 
-.save v(vdd) i(vout) v(xdut.xint.waking) v(xdut.xint.awake) @m.xdut.xint.xflag.xms.msky130_fd_pr__nfet_01v8_lvt[id]
+.save v(vdd) i(vout) v(xdut.waking) v(xdut.xint.awake) @m.xdut.xint.xflag.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 set num_threads=1
 set filetype=binary
@@ -26,11 +26,11 @@ tran 5n 40u 0 20n uic
 let copy = @m.xdut.xint.xflag.xms.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran supply find v(vdd) at=2u
 let half = supply/2
-write wake_dark.raw i(vout) v(xdut.xint.waking) v(xdut.xint.awake) copy
+write wake_dark.raw i(vout) v(xdut.waking) v(xdut.xint.awake) copy
 
 * The flag trips when waking falls; the output switch closes when awake rises. A flag that never
 * sets leaves these measures failed, and the figures below are then never made.
-meas tran t_trip when v(xdut.xint.waking)=$&half fall=1 from=2u
+meas tran t_trip when v(xdut.waking)=$&half fall=1 from=2u
 meas tran t_closed when v(xdut.xint.awake)=$&half rise=1 from=2u
 meas tran copy_trip find copy at=t_trip
 meas tran copy_dark avg copy from=10u to=12u

@@ -1,5 +1,5 @@
 * Integrator: MF on the capacitor plate, copies of it on vcap, the input mirrors and the range capacitor
-.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl tw
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl tw waking
 + params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3 outer_lead_len=0.5
 * C, the bank and both lead resistors per instance: MIM sides and poly lengths in um
 

@@ -974,8 +974,56 @@ and B's flags set at 2.9 and 3.3 us at ss_hot. Attempts: a switch that ties A's 
 second z input while B's ``hold`` is high, so that A runs as a first-order filter until B is awake,
 gave 5.03 and 5.07 us with a peak of 1.05 times final; the same switch on A's ``hold`` gave 5.01 and
 5.25 us; on B's ``waking`` (a scratch copy with that node brought out of the integrator) it gave 4.80
-and 4.81 us. The switch on B's ``hold`` is kept, and the row stays in ``signoff/pending``: bringing
-``waking`` out changes every deck that probes the integrator's latch by name.
+and 4.81 us. The switch on B's ``hold`` was kept at first, since bringing ``waking`` out renames a
+net that several decks read.
+
+The integrator now has ``waking`` as its last port, and ``xswa`` is driven by B's. A net that becomes
+a port takes its parent's name, so the filter's benches set and measure ``xdut.waking`` in place of
+``xdut.xint.waking``. ngspice drops a nodeset on a missing node with a warning only, so ``ac``,
+``low_light`` and the record decks print every nodeset node after an operating point of their own.
+A name that has gone is then an error and voids the run.
+
+The rest of the time was the pb line. The bias's one 4 uA reference slews pb onto about 1,800 um^2 of
+PMOS gate in the section, against 950 in the filter. The section's ``i0_pair`` now carries a second pb
+reference, copied from the bias's own leg: four nb units sinking from pb into four PMOS diode units,
+so the mirror ratio is unchanged. The filter has no ``i0_pair`` and does not change. At ss_hot
+(``signoff sim signoff/tavsqrtbiquad.toml bq_wake_fast --corner ss_hot``, flag times from a copy of
+that run's deck, counted from release):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pb reference
+     - pb at 90 %
+     - A's flag
+     - B's flag
+     - fast wake
+   * - 4 uA (B's ``waking`` on ``xswa``)
+     - about 1.2 us
+     - not read
+     - not read
+     - 4.81 us
+   * - 8 uA, one leg added
+     - 1.06 us
+     - 2.17 us
+     - 2.54 us
+     - 4.24 us
+   * - 12 uA, two legs added
+     - 0.92 us
+     - 2.00 us
+     - 2.36 us
+     - 4.08 us
+
+Two legs are kept. The supply rises by 8 uA, under the 400 uA row. Over the five corners the fast wake
+reads 3.38 (tt), 3.96 (ss_cold), 3.06 (ff_hot), 2.92 (ff_cold) and 4.08 us (ss_hot), which meets the
+5 us row but misses the own 4 us budget at ss_hot. The peak is 1.06 to 1.08 times the final value and
+the least output -21 nA, inside the first-order wake budget's bounds.
+
+What is left is the time after B's flag sets, 1.7 us at ss_hot. B's plate is within 5 % of its final
+voltage by then, but the output switch closes over about 200 ns, the output takes about 0.7 us to
+rise, and it overshoots by 7 % and decays for about a microsecond as A becomes lossless and B's floors
+open. The flag cell and its switch drive are shared with the filter, which must not move, so that part
+needs a section-side change and is not made here.
 
 Section: the operating point and the wake flags
 -----------------------------------------------

@@ -211,7 +211,7 @@ def fit_blocks(env, instances=None):
                         f"vout{node} out{node} 0 0.9",
                         f"iin{node} in{node} 0 {spice_number(current)}",
                         f"x{node} in{node} zz{node} out{node} nin{node} z{node} zz{node} 0 "
-                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{node} nin{node} 0 0 integrator {sizes}".rstrip()]
+                        f"s1z s1x s2z s2x zn {level} vdd 0 nb pb pd hold{node} nin{node} 0 0 waking{node} integrator {sizes}".rstrip()]
             probes += [f"i(vz{node})", f"v(x{node}.zm)", f"v(x{node}.zc)", f"v(x{node}.p3c)"]
             networks.append((name, rng))
     text = Template((DECKS / "blocks.sp").read_text()).substitute(subst, network="\n".join(network),

@@ -41,8 +41,10 @@ class Design:
         return ("header.spice", "cells.spice", "model_params.spice", f"{self.name}.osdi")
 
 
-FILTER = Design("tavsqrtfilter", "signoff/tavsqrtfilter.toml", "model", TRANSISTOR_FILES, ("xint",))
-SECTION = Design("tavsqrtbiquad", "signoff/tavsqrtbiquad.toml", "bq_model", SECTION_FILES, ("xa", "xb"))
+# each integrator with the top's net on its waking port
+FILTER = Design("tavsqrtfilter", "signoff/tavsqrtfilter.toml", "model", TRANSISTOR_FILES, {"xint": "waking"})
+SECTION = Design("tavsqrtbiquad", "signoff/tavsqrtbiquad.toml", "bq_model", SECTION_FILES,
+                 {"xa": "wakinga", "xb": "wakingb"})
 
 
 class ModelRun:
@@ -109,7 +111,7 @@ class ModelRun:
         else:
             raise ValueError(f"no deck kind {kind}")
         text = (DECKS / template).read_text()
-        start = ""
+        start, check = "", ""
         if kind == "transistors" and self.design is SECTION:
             # The wake window sets the section's flags at an operating point, so they need no nodeset; the
             # operating point is taken as the ac bench takes it: its optran line (no transient fallback) and
@@ -122,12 +124,18 @@ class ModelRun:
             load = optran[0]
         elif kind == "transistors":
             # The wake flags are latches: the operating point starts them awake.
+            # ngspice drops a nodeset on a missing node with a warning only, so each node is printed after
+            # an operating point of its own, where a name that has gone fails the run.
             names = re.findall(r"\$\{prefix\}(\w+)", text)
-            start = ".nodeset " + " ".join(
-                f"v(x{name}.{integrator}.waking)=0 v(x{name}.{integrator}.xflag.wcmp)={{vdd}} "
-                f"v(x{name}.{integrator}.awake)={{vdd}}" for name in names for integrator in self.design.integrators)
+            nodes = {f"v(x{name}.{waking})": "0" for name in names for waking in self.design.integrators.values()}
+            for name in names:
+                for integrator in self.design.integrators:
+                    nodes[f"v(x{name}.{integrator}.xflag.wcmp)"] = "{vdd}"
+                    nodes[f"v(x{name}.{integrator}.awake)"] = "{vdd}"
+            start = ".nodeset " + " ".join(f"{node}={value}" for node, value in nodes.items())
+            check = "op\nprint " + " ".join(nodes)
         return Template(text).substitute(values, design=self.design.name, kind=kind, prefix=prefix, cell=cell,
-                                         load=load, start=start,
+                                         load=load, start=start, check=check,
                                          includes="\n".join(f".include {path}" for path in self.includes(kind)))
 
     def section_ac(self, current, data):

@@ -167,7 +167,8 @@ def test_least_margin_in_both_orders(limits, expected):
 def test_section_rows_come_from_its_own_configuration():
     names = [entry["name"] for entry in load_rows(SECTION)]
     assert names == ["bq_cutoff_fast", "bq_cutoff_slow", "bq_peaking_fast", "bq_peaking_slow", "bq_stopband",
-                     "bq_function", "bq_thd", "bq_wake_fast", "bq_idd_active", "bq_idd_powerdown", "bq_stability"]
+                     "bq_function", "bq_thd", "bq_wake_fast", "bq_wake_fast_budget", "bq_idd_active",
+                     "bq_idd_powerdown", "bq_stability"]
     assert "stability" in [entry["name"] for entry in load_rows(FILTER)]
 
 

@@ -118,15 +118,15 @@ def test_network_fit_finds_a_ladder():
 
 def test_sizes_from_the_cell_and_the_subcircuit():
     netlist = """* cells
-.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl
+.subckt integrator iin iz2 iout nin zp c1 c2 s1z s1x s2z s2x zn rng vdd vss nb pb pd hold zref cpl tw waking
 + params: c_side=52.4 lead_len=7.3 bank_side=56.91 bank_lead_len=7.3 outer_lead_len=0.5
 .ends integrator
 """
     section = """.subckt tavsqrtbiquad iin iout i0 rng pd vdd vss
 * xa is A
-xa iin az2 vss anin acap vss vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin integrator
+xa iin az2 vss anin acap vss vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin tw wakinga integrator
 + c_side=61.2 lead_len=1  $ short leads
-xb bin bz2 iout bnin bcap bz2 az2 bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd holdb anin vss integrator
+xb bin bz2 iout bnin bcap bz2 az2 bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd holdb anin vss tw wakingb integrator
 + c_side=43.3 lead_len=24 bank_side=47.8 bank_lead_len=24 outer_lead_len=2
 .ends tavsqrtbiquad
 """

@@ -50,14 +50,19 @@ def test_decks_differ_only_in_the_filter(model_run, template, values):
 
     def common(lines, cell):
         return [line for line in lines[1:] if line and not line.startswith((".include", "pre_osdi", ".nodeset"))
-                and not line.endswith(f" {cell}")]
+                and not line.endswith(f" {cell}") and line != "op" and not line.startswith("print v(")]
 
     assert common(model, "tavsqrtfilter_model") == common(transistors, "tavsqrtfilter")
     assert not any(line.startswith(".nodeset") for line in model)
     instances = [line.split()[0] for line in transistors if line.endswith(" tavsqrtfilter")]
     nodesets = [line for line in transistors if line.startswith(".nodeset")]
     assert len(nodesets) == 1
-    assert all(f"v({name}.xint.waking)=0" in nodesets[0] for name in instances)
+    assert all(f"v({name}.waking)=0" in nodesets[0] for name in instances)
+    # every nodeset node printed after an operating point, so a name that has gone fails the run
+    nodes = [item.split("=")[0] for item in nodesets[0].split()[1:]]
+    check = transistors.index("op")
+    assert transistors[check + 1].split()[1:] == nodes
+    assert "op" not in model
 
 
 @pytest.fixture

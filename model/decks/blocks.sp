@@ -26,7 +26,7 @@ vzm zm 0 0.7
 voutm ioutm 0 0.9
 vcopy c1m 0 0.9
 iinm iinm 0 dc 4u ac 1
-xm iinm z2m ioutm ninm zm c1m 0 s1z s1x s2z s2x zn lo vdd 0 nb pb pd holdm ninm 0 0 integrator
+xm iinm z2m ioutm ninm zm c1m 0 s1z s1x s2z s2x zn lo vdd 0 nb pb pd holdm ninm 0 0 wakingm integrator
 
 * vcap network at each operating point, fast and slow range
 $network

@@ -20,7 +20,7 @@ xlb i0b i0b 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.39 as=1.39 pd=10.2 ps
 
 * input mirror into the divider's sum node, vcap grounded so that the copies are off
 iin iin 0 dc $current
-xint iin z2 hold nin 0 z2 0 z hold hold hold zn lo vdd 0 nb pb pd flag nin 0 tw integrator
+xint iin z2 hold nin 0 z2 0 z hold hold hold zn lo vdd 0 nb pb pd flag nin 0 tw waking integrator
 
 * divider with x from the bench, q into a GM cell as in the filter
 ix vdd xb dc $current

@@ -22,7 +22,7 @@ vdda vdda 0 {vdd}
 .subckt openloop iin iout i0 vc vdd vss pd
 xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
 xoff iin iout vdd vss nb pb pd hold offset
-xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw integrator
+xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin vss tw waking integrator
 vlo lo vss 0
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv

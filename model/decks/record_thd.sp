@@ -20,6 +20,7 @@ xld a vb output_load
 .control
 $load
 set num_threads=1
+$check
 set filetype=binary
 tran 5n 110u 0 5n
 write $raw i(vout)

@@ -37,6 +37,7 @@ xlds as vb output_load
 .control
 $load
 set num_threads=1
+$check
 ac dec 40 1k 100meg
 wrdata $data i(voutf) i(vouts)
 .endc
