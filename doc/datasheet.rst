@@ -1024,7 +1024,8 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
 .. end of section results
 
 The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
-it. One row is open. The fast wake ends at 5.08 us at ss_hot against 5 us (4.36 us at tt). Every
+it. Every row is met. The fast wake ends at 4.08 us at ss_hot (3.38 us at tt), and the own row of
+4 us misses there by 0.08 us. Every
 one of the 30 mismatch samples gives its gain at fc/10, 0.932 to 1.072 at mean +- 3 sigma against
 0.85 to 1.15.
 
@@ -1044,16 +1045,18 @@ the cutoff stays above 40.3 dB.
 
 A is lossless, so until B's flag is set B's exports carry almost nothing and A would integrate the
 whole input. A switch (``xswa``) therefore ties A's own copy ``c1`` to its second z input while B's
-``hold`` is high, and A runs as a first-order filter until B is awake. The output then peaks at 1.06
-times its final value at tt on the fast range, and at 1.12 times at most over both ranges and every
-corner (the wake benches of the section's run).
+flag reads waking (B's ``waking`` port), and A runs as a first-order filter until B is awake. The
+section loads pb with about twice the filter's gate area, so its ``i0_pair`` adds two more 4 uA
+reference legs to pb, which comes down in 0.92 us at ss_hot. B's flag then sets 2.36 us after
+release there, and the fast wake ends within 2.92 to 4.08 us over the corners, peaking at 1.06 to
+1.08 times its final value (``bq_wake_fast``).
 
 With no light the section settles with both states near 2.4 uA (Ioff plus the pedestal), and the
 least either reaches after the light goes off is 1.76 uA. The first 4 uA step after 1 ms of dark
 settles to 1 % in 2.0 us, and the output in the dark is 455 nA at tt (``make section-review``,
 ``bq_dark``). The dark bench has no row.
 
-The supply current at tt is 369 uA on the fast range, and 243 nA at most when powered down
+The supply current at tt is 377 uA on the fast range, and 243 nA at most when powered down
 (ff_hot). Input-referred noise at 100 kHz is 7.22 pA/rtHz at tt on the fast range, and the output
 noise to ten times the cutoff is 12.0 nA (``bq_noise``). The least saturation margin at ss_cold,
 1.71 V, over 2 to 6 uA is 30.8 mV, set by the same shifter device as in the first-order filter

@@ -378,8 +378,12 @@ and minor where a bench or budget contradicted itself.
    * - R37
      - major
      - The section's fast wake misses 4 us at ss_hot with the switch on B's hold.
-     - Not built yet: pb driven harder in the section alone.
-     - To be answered by ``bq_wake_fast`` at the five corners. In ``signoff/pending``.
+     - pb is driven by two more reference legs in the section's ``i0_pair`` (12 uA in all, the
+       mirror ratio unchanged), and A's own-loop switch ``xswa`` by B's ``waking``, now an integrator
+       port. Every deck that sets a nodeset reads each node back after its op.
+     - ``bq_wake_fast`` at the five corners: 2.92 to 4.08 us, so the row is met. B's flag sets 2.36 us
+       after release at ss_hot. The own row ``bq_wake_fast_budget`` (4 us) misses by 0.08 us at
+       ss_hot and stands in ``signoff/pending``.
    * - R38
      - critical
      - One drawn integrator cannot serve the three sizings of C, bank and leads.
@@ -389,8 +393,9 @@ and minor where a bench or budget contradicted itself.
    * - R39
      - major
      - Names that benches read would not survive the integrator's extraction.
-     - Not built yet: benches read currents through meters in bench-side tops, and every nodeset
-       node is read back after the op. The section's ac bench needs no nodeset since R35.
+     - Every nodeset node is read back after the op, and benches follow the integrator's ``waking``
+       port. Reading currents through meters in bench-side tops is not built yet. The section's ac
+       bench needs no nodeset since R35.
      - To be answered by the same rows met with the integrator extracted. In ``signoff/pending``.
    * - R40
      - major
