@@ -9,6 +9,8 @@ BUDGETS_SIM := build/signoff/budgets.sim
 # the second-order section
 BIQUAD := signoff/tavsqrtbiquad.toml
 PYTHON ?= python3
+# runs at a time for make crossings
+CROSSINGS_JOBS ?= 3
 # KLayout's Python module, for pictures of the layout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
@@ -118,7 +120,7 @@ noise: layout
 # each block's shortest bench at the corner crossings, outside CI; the page is written even when a row misses
 crossings:
 	mkdir -p build
-	$(PYTHON) scripts/crossings.py > build/crossings.rst; status=$$?; \
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS) > build/crossings.rst; status=$$?; \
 		test -s build/crossings.rst && cp build/crossings.rst doc/crossings.rst; exit $$status
 
 # share of the gain variance by device group, 60 samples at tt, schematic

@@ -908,44 +908,44 @@ Every row of the section, from its last sign-off run:
      - Source
    * - bq_cutoff_fast
      - 600..1400 kHz
-     - 914.7
-     - 630.7 (ss_hot)
-     - 30.65 kHz
+     - 915.3
+     - 631 (ss_hot)
+     - 30.98 kHz
      - met
      - schematic, gm_core extracted
    * - bq_cutoff_slow
      - 150..350 kHz
-     - 232.8
+     - 232.9
      - 159.7 (ss_hot)
-     - 9.709 kHz
+     - 9.726 kHz
      - met
      - schematic, gm_core extracted
    * - bq_peaking_fast
      - <= 1 dB
-     - 0.09769
-     - 0.2994 (ff_hot)
-     - 0.7006 dB
+     - 0.09954
+     - 0.3032 (ff_hot)
+     - 0.6968 dB
      - met
      - schematic, gm_core extracted
    * - bq_peaking_slow
      - <= 1 dB
-     - 0.003864
-     - 0.01812 (ff_hot)
-     - 0.9819 dB
+     - 0.003898
+     - 0.01822 (ff_hot)
+     - 0.9818 dB
      - met
      - schematic, gm_core extracted
    * - bq_stopband
      - >= 34 dB
-     - 48.07
-     - 40.29 (ss_cold)
-     - 6.287 dB
+     - 47.42
+     - 40.81 (ss_cold)
+     - 6.806 dB
      - met
      - schematic, gm_core extracted
    * - bq_gain_tenth_mismatch
      - 0.85..1.15 A/A
-     - 1.002
-     - 1.002 +- 0.07023 (30 samples)
-     - 0.07771 A/A
+     - 1.008
+     - 1.008 +- 0.0737 (30 samples)
+     - 0.0683 A/A
      - met
      - schematic, gm_core extracted
    * - bq_function_tt
@@ -959,63 +959,70 @@ Every row of the section, from its last sign-off run:
      - 0.9..1.1 A/A
      - 1.073
      - 1.079 (ff_hot)
-     - 0.02112 A/A
+     - 0.02113 A/A
      - met
      - schematic, gm_core extracted
    * - bq_thd
      - <= -40 dB
-     - -47.54
-     - -45.23 (ff_hot)
-     - 5.23 dB
+     - -47.55
+     - -45.24 (ff_hot)
+     - 5.236 dB
      - met
      - schematic, gm_core extracted
    * - bq_wake_fast
      - <= 5 us
-     - 4.355
-     - 5.08 (ss_hot)
-     - -0.0797 us
+     - 3.381
+     - 4.075 (ss_hot)
+     - 0.9248 us
+     - met
+     - schematic, gm_core extracted
+   * - bq_wake_fast_budget
+     - <= 4 us
+     - 3.381
+     - 4.075 (ss_hot)
+     - -0.0752 us
      - pending
      - schematic, gm_core extracted
    * - bq_wake_slow
      - <= 20 us
-     - 10.11
-     - 12.58 (ss_hot)
-     - 7.422 us
+     - 9.153
+     - 11.6 (ss_hot)
+     - 8.397 us
      - met
      - schematic, gm_core extracted
    * - bq_idd_active
      - <= 400 uA
-     - 368.9
-     - 368.9 (tt)
-     - 31.07 uA
+     - 376.9
+     - 376.9 (tt)
+     - 23.07 uA
      - met
      - schematic, gm_core extracted
    * - bq_idd_powerdown
      - <= 500 nA
-     - 1.596
+     - 1.611
      - 243.1 (ff_hot)
      - 256.9 nA
      - met
      - schematic, gm_core extracted
    * - bq_stability
      - >= 45 deg
-     - 57.54
-     - 55.23 (ff_cold)
-     - 10.23 deg
+     - 57.55
+     - 55.24 (ff_cold)
+     - 10.24 deg
      - met
      - schematic, gm_core extracted
    * - bq_model_cutoff_fast
      - <= 5 %
-     - 1.681
-     - 1.819 (ss_hot)
-     - 3.181 %
+     - 1.618
+     - 1.765 (ss_hot)
+     - 3.235 %
      - met
      - schematic, gm_core extracted
    * - bq_model_cutoff_slow
      - <= 5 %
-     - 0.297
-     - 0.906 (ss_hot)
-     - 4.094 %
+     - 0.287
+     - 0.895 (ss_hot)
+     - 4.105 %
      - met
      - schematic, gm_core extracted
 
@@ -1026,7 +1033,7 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
 The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
 it. Every row is met. The fast wake ends at 4.08 us at ss_hot (3.38 us at tt), and the own row of
 4 us misses there by 0.08 us. Every
-one of the 30 mismatch samples gives its gain at fc/10, 0.932 to 1.072 at mean +- 3 sigma against
+one of the 30 mismatch samples gives its gain at fc/10, 0.934 to 1.082 at mean +- 3 sigma against
 0.85 to 1.15.
 
 .. image:: bode_section_tt.png
@@ -1057,7 +1064,7 @@ settles to 1 % in 2.0 us, and the output in the dark is 455 nA at tt (``make sec
 ``bq_dark``). The dark bench has no row.
 
 The supply current at tt is 377 uA on the fast range, and 243 nA at most when powered down
-(ff_hot). Input-referred noise at 100 kHz is 7.22 pA/rtHz at tt on the fast range, and the output
+(ff_hot). Input-referred noise at 100 kHz is 7.19 pA/rtHz at tt on the fast range, and the output
 noise to ten times the cutoff is 12.0 nA (``bq_noise``). The least saturation margin at ss_cold,
 1.71 V, over 2 to 6 uA is 30.8 mV, set by the same shifter device as in the first-order filter
 (``bq_headroom``). The chains' lag from each z port to its plate at tt and 4 uA is 50 to 78 ns
@@ -1093,5 +1100,9 @@ fast cutoff at ff_hot and ff_cold. Every binding row of the specification is met
 budget is not met over 30 samples in the budgets run (-60.8 nA at mean - 3 sigma). It read +59.1 nA
 on the same pedestal before the wake window's devices handed every device other draws, which shows
 that its margin is within the sampling spread of 30 samples. The offset pair is to be made one
-matched structure. The section's own open items are its fast wake at ss_hot and the operating point,
-which a few mismatch samples that no row runs do not reach (``signoff/pending``).
+matched structure. The section's own open items are its fast wake's 4 us budget at ss_hot and the
+operating point, which a few mismatch samples that no row runs do not reach. The ten corner
+crossings were run on both tops (``make crossings``, ``doc/crossings.rst``). Every measured row is
+met there, and the least loop margins are 46 deg for both tops at ss, 1.71 V, -20 C with low
+capacitors. At fs, 1.71 V, -20 C ngspice finds no operating point for the section's ac and loop
+benches, which ``signoff/pending`` lists.

@@ -367,8 +367,8 @@ and minor where a bench or budget contradicted itself.
        tt: no transient operating point, 34 of the 40 ops by gmin stepping and six by source
        stepping. ``bq_stab`` at the five corners. The section's configuration runs in ``make test``.
        ``wake_window``: 17.3 to 30.0 us. Runs no row makes (the slow range's samples at tt, 30
-       samples at ss_cold) still miss their op in 5 of 90, so ``signoff/pending`` keeps the op
-       budget.
+       samples at ss_cold) still miss their op in 5 of 90, and so does the section at the fs_cold
+       crossing (``doc/crossings.rst``), so ``signoff/pending`` keeps the op budget.
    * - R36
      - major
      - The dark pedestal costs the function rows' margin, and its window is not written.
