@@ -1031,10 +1031,9 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-25
 .. end of section results
 
 The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
-it. Every row is met. The fast wake ends at 4.08 us at ss_hot (3.38 us at tt), and the own row of
-4 us misses there by 0.08 us. Every
-one of the 30 mismatch samples gives its gain at fc/10, 0.934 to 1.082 at mean +- 3 sigma against
-0.85 to 1.15.
+it. The fast wake ends at 4.08 us at ss_hot (3.38 us at tt), inside the 5 us row, and misses the own
+4 us row there by 0.08 us. Every other row is met. Each of the 30 mismatch samples gives its gain at
+fc/10, 0.934 to 1.082 at mean +- 3 sigma against 0.85 to 1.15.
 
 .. image:: bode_section_tt.png
    :alt: Bode plot of the section and of the first-order filter on both ranges at tt
