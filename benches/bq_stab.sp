@@ -1,9 +1,10 @@
-* tavsqrtbiquad loop gains: the four divider loops, the GM isolator loops, B's own loop and the outer loop
+* tavsqrtbiquad loop gains: the four divider loops, every isolator loop, B's own loop and the outer loop
 .include ../cells/sqdiv.spice
 .include ../cells/gm_core_load.spice
 .include ../cells/gm_quad.spice
 .include ../cells/vth_shift.spice
 .include ../cells/isolator.spice
+.include loop_probe.spice
 .include fixture.spice
 
 * Each loop is opened where a high-impedance drain feeds a low-impedance node: a 0 V meter
@@ -24,30 +25,38 @@ xout z yqr q vdd pb pd sqdiv_out
 xbreak yqr yq loop_break
 .ends sqdiv_open
 
-* Schematic copy of gm_core with both isolator loops opened at their drains. The isolators sit
-* inside the drawn cell, so these margins come from the schematic, as in benches/stab.sp; gm_core's
-* own step row judges the drawn cell.
-.subckt gm_core_open x y s vdd vss nb pb pd
+* Schematic copy of gm_core with both isolator loops broken where each shifter's output meets d3 or
+* d4, as in benches/stab.sp: every path of the loop passes there, the divider loop's too. The
+* isolators sit inside the drawn cell, so these margins come from the schematic.
+.subckt gm_core_probe x y s vdd vss nb pb pd
 xq x y d3 d4 vss gm_quad
-xsa y d3 f3 n3 vdd vss nb pb pd vth_shift
-xsb x d4 f4 n4 vdd vss nb pb pd vth_shift
-xi3 d3r f3 s vdd pd isolator
-xbreak3 d3r d3 loop_break
-xi4 d4r f4 s vdd pd isolator
-xbreak4 d4r d4 loop_break
-xload x y d3 d4 n3 n4 vdd vss gm_core_load
-.ends gm_core_open
+xsa y d3s f3 n3 vdd vss nb pb pd vth_shift
+xsb x d4s f4 n4 vdd vss nb pb pd vth_shift
+xp3 d3 d3s loop_probe
+xp4 d4 d4s loop_probe
+xi3 d3 f3 s vdd pd isolator
+xi4 d4 f4 s vdd pd isolator
+xload x y d3s d4s n3 n4 vdd vss gm_core_load
+.ends gm_core_probe
+
+* squarer/divider around the schematic copy
+.subckt sqdiv_probe x z q vdd vss nb pb pd
+xcore x yq z vdd vss nb pb pd gm_core_probe
+xout z yq q vdd pb pd sqdiv_out
+.ends sqdiv_probe
 
 * Open copy of cells/tavsqrtbiquad.spice: keep its instances and parameters in step with it. Both
 * plates are brought out to be frozen. The four dividers are opened at the core's y port, B's c1
 * copy at B's iz2 diode (B's own loop) and B's c2 copy at A's iz2 diode (the outer loop). The GM
 * cells are the drawn ones, their x and y currents read through 0 V meters.
 *
-* Beside each GM cell, a schematic replica with its isolator loops opened (gm_core_open) runs at the
+* Beside each GM cell, a schematic replica with its isolator loops broken (gm_core_probe) runs at the
 * same operating point: its x and y inputs take copies of the GM cell's x and y currents (F), its
-* output and its nb and pb lines are held at the GM cell's (E). The controlled sources act one way,
-* so the replicas add no operating point of their own to find, and nothing in the section sees them;
-* with no test current in the section, each replica is a circuit of its own in ac.
+* output and its nb and pb lines are held at the GM cell's (E). Beside each divider, a replica
+* (sqdiv_probe) takes copies of the currents into its x and z ports, and its q is held at the
+* divider's. The controlled sources act one way, so nothing in the section sees the replicas, and
+* with no test in the section each replica is a circuit of its own in ac. The GM replicas add no
+* operating point of their own to find; each divider replica settles its own loop on copied currents.
 .subckt tavsqrtbiquad_open iin iout i0 rng pd acap bcap vdd vss
 xbias i0 pd vdd vss nb pb pdb i0a i0b tw bias
 xi0 i0c i0d vdd vss pb pd nb i0_pair
@@ -56,8 +65,12 @@ xoff iin iout vdd vss nb pb pd holdb offset
 xa iin az2 vss anin acap ac1 vss as1z as1x as2z as2x azn rng vdd vss nb pb pd holda anin bin tw wakinga integrator
 + c_side=61.2 lead_len=1 bank_side=65.6 bank_lead_len=1 outer_lead_len=0.5
 xswa az2 wakingb ac1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xsda1 as1x as1z qa1 vdd vss nb pb pd sqdiv_open
-xsda2 as2x as2z qa2 vdd vss nb pb pd sqdiv_open
+vdxa1 as1x dxa1 0
+vdza1 as1z dza1 0
+xsda1 dxa1 dza1 qa1 vdd vss nb pb pd sqdiv_open
+vdxa2 as2x dxa2 0
+vdza2 as2z dza2 0
+xsda2 dxa2 dza2 qa2 vdd vss nb pb pd sqdiv_open
 vxa1 i0a ga1x 0
 vya1 qa1 ga1y 0
 xgma1 ga1x ga1y acap ga1d3 ga1d4 ga1n3 ga1n4 vdd vss nb pb pd gm_core
@@ -71,8 +84,12 @@ xb bin bz2 iout bnin bcap bz2r az2r bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd
 + c_side=43.3 lead_len=24 bank_side=47.8 bank_lead_len=24 outer_lead_len=2
 xbreakb bz2r bz2 loop_break
 xbreako az2r az2 loop_break
-xsdb1 bs1x bs1z qb1 vdd vss nb pb pd sqdiv_open
-xsdb2 bs2x bs2z qb2 vdd vss nb pb pd sqdiv_open
+vdxb1 bs1x dxb1 0
+vdzb1 bs1z dzb1 0
+xsdb1 dxb1 dzb1 qb1 vdd vss nb pb pd sqdiv_open
+vdxb2 bs2x dxb2 0
+vdzb2 bs2z dzb2 0
+xsdb2 dxb2 dzb2 qb2 vdd vss nb pb pd sqdiv_open
 vxb1 i0c gb1x 0
 vyb1 qb1 gb1y 0
 xgmb1 gb1x gb1y bcap gb1d3 gb1d4 gb1n3 gb1n4 vdd vss nb pb pd gm_core
@@ -88,19 +105,35 @@ epb rpb vss pb vss 1
 fxa1 vdd ra1x vxa1 1
 fya1 vdd ra1y vya1 1
 esa1 ra1s vss acap vss 1
-xra1 ra1x ra1y ra1s vdd vss rnb rpb pd gm_core_open
+xra1 ra1x ra1y ra1s vdd vss rnb rpb pd gm_core_probe
 fxa2 vdd ra2x vxa2 1
 fya2 vdd ra2y vya2 1
 esa2 ra2s vss azn vss 1
-xra2 ra2x ra2y ra2s vdd vss rnb rpb pd gm_core_open
+xra2 ra2x ra2y ra2s vdd vss rnb rpb pd gm_core_probe
 fxb1 vdd rb1x vxb1 1
 fyb1 vdd rb1y vyb1 1
 esb1 rb1s vss bcap vss 1
-xrb1 rb1x rb1y rb1s vdd vss rnb rpb pd gm_core_open
+xrb1 rb1x rb1y rb1s vdd vss rnb rpb pd gm_core_probe
 fxb2 vdd rb2x vxb2 1
 fyb2 vdd rb2y vyb2 1
 esb2 rb2s vss bzn vss 1
-xrb2 rb2x rb2y rb2s vdd vss rnb rpb pd gm_core_open
+xrb2 rb2x rb2y rb2s vdd vss rnb rpb pd gm_core_probe
+fdxa1 vdd rda1x vdxa1 1
+fdza1 vdd rda1z vdza1 1
+edqa1 rda1q vss qa1 vss 1
+xrda1 rda1x rda1z rda1q vdd vss rnb rpb pd sqdiv_probe
+fdxa2 vdd rda2x vdxa2 1
+fdza2 vdd rda2z vdza2 1
+edqa2 rda2q vss qa2 vss 1
+xrda2 rda2x rda2z rda2q vdd vss rnb rpb pd sqdiv_probe
+fdxb1 vdd rdb1x vdxb1 1
+fdzb1 vdd rdb1z vdzb1 1
+edqb1 rdb1q vss qb1 vss 1
+xrdb1 rdb1x rdb1z rdb1q vdd vss rnb rpb pd sqdiv_probe
+fdxb2 vdd rdb2x vdxb2 1
+fdzb2 vdd rdb2z vdzb2 1
+edqb2 rdb2q vss qb2 vss 1
+xrdb2 rdb2x rdb2z rdb2q vdd vss rnb rpb pd sqdiv_probe
 .ends tavsqrtbiquad_open
 
 vdd vdd 0 {vdd}
@@ -137,9 +170,9 @@ if (flag_a lt 0.9) or (flag_b lt 0.9)
   echo "bq_stab: a wake flag is not set at the operating point"
   let void = no_such_vector
 end
-* each replica's inputs and drains against its GM cell's: the largest difference, in mV
-set replicas = ( ra1x ra1y xra1.d3 xra1.d4 ra2x ra2y xra2.d3 xra2.d4 rb1x rb1y xrb1.d3 xrb1.d4 rb2x rb2y xrb2.d3 xrb2.d4 )
-set cells = ( ga1x ga1y ga1d3 ga1d4 ga2x ga2y ga2d3 ga2d4 gb1x gb1y gb1d3 gb1d4 gb2x gb2y gb2d3 gb2d4 )
+* each replica's inputs and drains against its cell's: the largest difference, in mV
+set replicas = ( ra1x ra1y xra1.d3 xra1.d4 ra2x ra2y xra2.d3 xra2.d4 rb1x rb1y xrb1.d3 xrb1.d4 rb2x rb2y xrb2.d3 xrb2.d4 rda1x rda1z xrda1.yq xrda1.xcore.d3 xrda1.xcore.d4 rda2x rda2z xrda2.yq xrda2.xcore.d3 xrda2.xcore.d4 rdb1x rdb1z xrdb1.yq xrdb1.xcore.d3 xrdb1.xcore.d4 rdb2x rdb2z xrdb2.yq xrdb2.xcore.d3 xrdb2.xcore.d4 )
+set cells = ( ga1x ga1y ga1d3 ga1d4 ga2x ga2y ga2d3 ga2d4 gb1x gb1y gb1d3 gb1d4 gb2x gb2y gb2d3 gb2d4 dxa1 dza1 xsda1.yq xsda1.d3 xsda1.d4 dxa2 dza2 xsda2.yq xsda2.d3 xsda2.d4 dxb1 dzb1 xsdb1.yq xsdb1.d3 xsdb1.d4 dxb2 dzb2 xsdb2.yq xsdb2.d3 xsdb2.d4 )
 let replica_mv = 0
 set k = 0
 foreach node $replicas
@@ -151,21 +184,34 @@ foreach node $replicas
 end
 print replica_mv
 if replica_mv gt 1
-  echo "bq_stab: a replica is off its GM cell's operating point"
+  echo "bq_stab: a replica is off its cell's operating point"
   let void = no_such_vector
 end
 
+* every isolator loop on the replicas by double injection; the replicas are apart in ac, so all d4
+* breaks share two runs and all d3 breaks two more
+set probes = ( xopen.xra1.xp4 xopen.xra2.xp4 xopen.xrb1.xp4 xopen.xrb2.xp4 xopen.xrda1.xcore.xp4 xopen.xrda2.xcore.xp4 xopen.xrdb1.xcore.xp4 xopen.xrdb2.xcore.xp4 xopen.xra1.xp3 xopen.xra2.xp3 xopen.xrb1.xp3 xopen.xrb2.xp3 xopen.xrda1.xcore.xp3 xopen.xrda2.xcore.xp3 xopen.xrdb1.xcore.xp3 xopen.xrdb2.xcore.xp3 )
+set margins = ( isolator_a1_d4 isolator_a2_d4 isolator_b1_d4 isolator_b2_d4 divider_a1_d4 divider_a2_d4 divider_b1_d4 divider_b2_d4 isolator_a1_d3 isolator_a2_d3 isolator_b1_d3 isolator_b2_d3 divider_a1_d3 divider_a2_d3 divider_b1_d3 divider_b2_d3 )
+set injections = ( 1 1 1 1 1 1 1 1 2 2 2 2 2 2 2 2 )
+.endc
+.include loop_margin.inc
+.control
+
 * One row a loop: its break, its name, its ac run, the plate caps (1 F freezes the plates, so an
-* inner loop is measured with the section's loops open) and the range. The rows of one run are
-* measured on one ac: only the replicas' isolator loops share one, as the replicas are apart in ac.
-set probes = ( xopen.xsda1.xbreak xopen.xsda2.xbreak xopen.xsdb1.xbreak xopen.xsdb2.xbreak xopen.xra1.xbreak3 xopen.xra2.xbreak3 xopen.xrb1.xbreak3 xopen.xrb2.xbreak3 xopen.xra1.xbreak4 xopen.xra2.xbreak4 xopen.xrb1.xbreak4 xopen.xrb2.xbreak4 xopen.xbreakb xopen.xbreako xopen.xbreakb xopen.xbreako )
-set names = ( divider_a1 divider_a2 divider_b1 divider_b2 isolator_a1_d3 isolator_a2_d3 isolator_b1_d3 isolator_b2_d3 isolator_a1_d4 isolator_a2_d4 isolator_b1_d4 isolator_b2_d4 loop_b loop_outer loop_b_slow loop_outer_slow )
-set runs = ( 1 2 3 4 5 5 5 5 6 6 6 6 7 8 9 10 )
-set frozen = ( 1 1 1 1 1 1 1 1 1 1 1 1 1a 1a 1a 1a )
-set slow = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 )
+* inner loop is measured with the section's loops open) and the range.
+set probes = ( xopen.xsda1.xbreak xopen.xsda2.xbreak xopen.xsdb1.xbreak xopen.xsdb2.xbreak xopen.xbreakb xopen.xbreako xopen.xbreakb xopen.xbreako )
+set names = ( divider_a1 divider_a2 divider_b1 divider_b2 loop_b loop_outer loop_b_slow loop_outer_slow )
+set runs = ( 1 2 3 4 7 8 9 10 )
+set frozen = ( 1 1 1 1 1a 1a 1a 1a )
+set slow = ( 0 0 0 0 0 0 1 1 )
 set current = 0
 set pm_least = 360
 set least = none
+if $margin_broken = 0
+  set pm_least = $margin_least
+  set least = $margin_name
+  set least_plot = $margin_plot
+end
 set row = 0
 foreach probe $probes
   let row = $row + 1
@@ -239,7 +285,11 @@ foreach probe $probes
 end
 * the least margin of every loop, read back from the plot of its loop
 echo "bq_stab: least margin in $least"
-let pm_deg = {$least_plot}.pm_{$least}_deg
-print pm_deg
+if $margin_broken = 1
+  echo "bq_stab: an isolator loop gain never crosses unity"
+else
+  let pm_deg = {$least_plot}.pm_{$least}_deg
+  print pm_deg
+end
 .endc
 .end
