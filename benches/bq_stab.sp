@@ -19,8 +19,9 @@ iinj 0 node dc 0 ac 0
 
 * divider opened outside the cell, at the core's y port, around the real gm_core
 .subckt sqdiv_open x z q vdd vss nb pb pd
-xcore x yq z d3 d4 n3 n4 vdd vss nb pb pd gm_core
+xcore x yq z d3 d4 n3 n4 m4 vdd vss nb pb pd gm_core
 xload x yq d3 d4 n3 n4 vdd vss gm_core_load
+xcx d4 m4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xout z yqr q vdd pb pd sqdiv_out
 xbreak yqr yq loop_break
 .ends sqdiv_open
@@ -28,20 +29,21 @@ xbreak yqr yq loop_break
 * Schematic copy of gm_core with both isolator loops broken where each shifter's output meets d3 or
 * d4, as in benches/stab.sp: every path of the loop passes there, the divider loop's too. The
 * isolators sit inside the drawn cell, so these margins come from the schematic.
-.subckt gm_core_probe x y s vdd vss nb pb pd
+.subckt gm_core_probe x y s d4 m4 vdd vss nb pb pd
 xq x y d3 d4 vss gm_quad
 xsa y d3s f3 n3 vdd vss nb pb pd vth_shift
 xsb x d4s f4 n4 vdd vss nb pb pd vth_shift
 xp3 d3 d3s loop_probe
 xp4 d4 d4s loop_probe
-xi3 d3 f3 s vdd pd isolator
-xi4 d4 f4 s vdd pd isolator
+xi3 d3 f3 m3 s vdd vss pd isolator
+xi4 d4 f4 m4 s vdd vss pd isolator
 xload x y d3s d4s n3 n4 vdd vss gm_core_load
 .ends gm_core_probe
 
 * squarer/divider around the schematic copy
 .subckt sqdiv_probe x z q vdd vss nb pb pd
-xcore x yq z vdd vss nb pb pd gm_core_probe
+xcore x yq z d4 m4 vdd vss nb pb pd gm_core_probe
+xcx d4 m4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xout z yq q vdd pb pd sqdiv_out
 .ends sqdiv_probe
 
@@ -73,11 +75,11 @@ vdza2 as2z dza2 0
 xsda2 dxa2 dza2 qa2 vdd vss nb pb pd sqdiv_open
 vxa1 i0a ga1x 0
 vya1 qa1 ga1y 0
-xgma1 ga1x ga1y acap ga1d3 ga1d4 ga1n3 ga1n4 vdd vss nb pb pd gm_core
+xgma1 ga1x ga1y acap ga1d3 ga1d4 ga1n3 ga1n4 ga1m4 vdd vss nb pb pd gm_core
 xlda1 ga1x ga1y ga1d3 ga1d4 ga1n3 ga1n4 vdd vss gm_core_load
 vxa2 i0b ga2x 0
 vya2 qa2 ga2y 0
-xgma2 ga2x ga2y azn ga2d3 ga2d4 ga2n3 ga2n4 vdd vss nb pb pd gm_core
+xgma2 ga2x ga2y azn ga2d3 ga2d4 ga2n3 ga2n4 ga2m4 vdd vss nb pb pd gm_core
 xlda2 ga2x ga2y ga2d3 ga2d4 ga2n3 ga2n4 vdd vss gm_core_load
 
 xb bin bz2 iout bnin bcap bz2r az2r bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd holdb anin vss tw wakingb integrator
@@ -92,11 +94,11 @@ vdzb2 bs2z dzb2 0
 xsdb2 dxb2 dzb2 qb2 vdd vss nb pb pd sqdiv_open
 vxb1 i0c gb1x 0
 vyb1 qb1 gb1y 0
-xgmb1 gb1x gb1y bcap gb1d3 gb1d4 gb1n3 gb1n4 vdd vss nb pb pd gm_core
+xgmb1 gb1x gb1y bcap gb1d3 gb1d4 gb1n3 gb1n4 gb1m4 vdd vss nb pb pd gm_core
 xldb1 gb1x gb1y gb1d3 gb1d4 gb1n3 gb1n4 vdd vss gm_core_load
 vxb2 i0d gb2x 0
 vyb2 qb2 gb2y 0
-xgmb2 gb2x gb2y bzn gb2d3 gb2d4 gb2n3 gb2n4 vdd vss nb pb pd gm_core
+xgmb2 gb2x gb2y bzn gb2d3 gb2d4 gb2n3 gb2n4 gb2m4 vdd vss nb pb pd gm_core
 xldb2 gb2x gb2y gb2d3 gb2d4 gb2n3 gb2n4 vdd vss gm_core_load
 
 * the replicas
@@ -105,19 +107,19 @@ epb rpb vss pb vss 1
 fxa1 vdd ra1x vxa1 1
 fya1 vdd ra1y vya1 1
 esa1 ra1s vss acap vss 1
-xra1 ra1x ra1y ra1s vdd vss rnb rpb pd gm_core_probe
+xra1 ra1x ra1y ra1s ra1d4 ra1m4 vdd vss rnb rpb pd gm_core_probe
 fxa2 vdd ra2x vxa2 1
 fya2 vdd ra2y vya2 1
 esa2 ra2s vss azn vss 1
-xra2 ra2x ra2y ra2s vdd vss rnb rpb pd gm_core_probe
+xra2 ra2x ra2y ra2s ra2d4 ra2m4 vdd vss rnb rpb pd gm_core_probe
 fxb1 vdd rb1x vxb1 1
 fyb1 vdd rb1y vyb1 1
 esb1 rb1s vss bcap vss 1
-xrb1 rb1x rb1y rb1s vdd vss rnb rpb pd gm_core_probe
+xrb1 rb1x rb1y rb1s rb1d4 rb1m4 vdd vss rnb rpb pd gm_core_probe
 fxb2 vdd rb2x vxb2 1
 fyb2 vdd rb2y vyb2 1
 esb2 rb2s vss bzn vss 1
-xrb2 rb2x rb2y rb2s vdd vss rnb rpb pd gm_core_probe
+xrb2 rb2x rb2y rb2s rb2d4 rb2m4 vdd vss rnb rpb pd gm_core_probe
 fdxa1 vdd rda1x vdxa1 1
 fdza1 vdd rda1z vdza1 1
 edqa1 rda1q vss qa1 vss 1
@@ -171,7 +173,7 @@ if (flag_a lt 0.9) or (flag_b lt 0.9)
   let void = no_such_vector
 end
 * each replica's inputs and drains against its cell's: the largest difference, in mV
-set replicas = ( ra1x ra1y xra1.d3 xra1.d4 ra2x ra2y xra2.d3 xra2.d4 rb1x rb1y xrb1.d3 xrb1.d4 rb2x rb2y xrb2.d3 xrb2.d4 rda1x rda1z xrda1.yq xrda1.xcore.d3 xrda1.xcore.d4 rda2x rda2z xrda2.yq xrda2.xcore.d3 xrda2.xcore.d4 rdb1x rdb1z xrdb1.yq xrdb1.xcore.d3 xrdb1.xcore.d4 rdb2x rdb2z xrdb2.yq xrdb2.xcore.d3 xrdb2.xcore.d4 )
+set replicas = ( ra1x ra1y xra1.d3 ra1d4 ra2x ra2y xra2.d3 ra2d4 rb1x rb1y xrb1.d3 rb1d4 rb2x rb2y xrb2.d3 rb2d4 rda1x rda1z xrda1.yq xrda1.xcore.d3 xrda1.d4 rda2x rda2z xrda2.yq xrda2.xcore.d3 xrda2.d4 rdb1x rdb1z xrdb1.yq xrdb1.xcore.d3 xrdb1.d4 rdb2x rdb2z xrdb2.yq xrdb2.xcore.d3 xrdb2.d4 )
 set cells = ( ga1x ga1y ga1d3 ga1d4 ga2x ga2y ga2d3 ga2d4 gb1x gb1y gb1d3 gb1d4 gb2x gb2y gb2d3 gb2d4 dxa1 dza1 xsda1.yq xsda1.d3 xsda1.d4 dxa2 dza2 xsda2.yq xsda2.d3 xsda2.d4 dxb1 dzb1 xsdb1.yq xsdb1.d3 xsdb1.d4 dxb2 dzb2 xsdb2.yq xsdb2.d3 xsdb2.d4 )
 let replica_mv = 0
 set k = 0

@@ -25,7 +25,7 @@ xyout yo yref vb vb sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.3 as=9.3 pd=64.6 ps=64
 vy yo y 0
 
 * the cell, the loads beside it that its extraction cannot give, and s into the filter's diode load
-xdut x y s d3 d4 n3 n4 vdd 0 nb pb pd gm_core
+xdut x y s d3 d4 n3 n4 m4 vdd 0 nb pb pd gm_core
 xload x y d3 d4 n3 n4 vdd 0 gm_core_load
 vs s so 0
 xso so so 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2

@@ -25,6 +25,8 @@ DRAWN = ["gm_core"]
 NOT_SATURATED = [
     "*.xsw*", "*.xsp*", "*.xpk*", "*.xinv*", "*.xir*",
     "*.xq.xm3", "*.xq.xm4",
+    # each isolator's Miller resistor, a triode NMOS that carries no DC
+    "*.xi3.xrz", "*.xi4.xrz",
     "*.xn0b*", "*.xn1b*", "*.xn2b*", "*.xn3b*", "*.xib2b", "*.xib3b", "*.xninb", "*.xnin2b",
     "*.xnzb", "*.xnz2b", "*.xnob", "*.xno2b", "*.xoff.xsnb*", "*.xoff.xspb",
     # the bias cell's wake window: its precharge is off, and its sink has run tw down to vss

@@ -15,7 +15,7 @@ xlb i0b i0b 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=1
 vx i0a x 0
 iy 0 ym dc 4u
 vy ym y 0
-xdut x y s d3 d4 n3 n4 vdd 0 nb pb pd gm_core
+xdut x y s d3 d4 n3 n4 m4 vdd 0 nb pb pd gm_core
 xload x y d3 d4 n3 n4 vdd 0 gm_core_load
 vs s so 0
 xso so so 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.8 l=6 ad=1.4 as=1.4 pd=10.2 ps=10.2

@@ -19,8 +19,9 @@ iinj 0 node dc 0 ac 0
 
 * divider opened outside the cell, at the core's y port, around the real gm_core
 .subckt sqdiv_open x z q vdd vss nb pb pd
-xcore x yq z d3 d4 n3 n4 vdd vss nb pb pd gm_core
+xcore x yq z d3 d4 n3 n4 m4 vdd vss nb pb pd gm_core
 xload x yq d3 d4 n3 n4 vdd vss gm_core_load
+xcx d4 m4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xout z yqr q vdd pb pd sqdiv_out
 xbreak yqr yq loop_break
 .ends sqdiv_open
@@ -30,20 +31,21 @@ xbreak yqr yq loop_break
 * the divider loop's path too, so a break at the drain would leave out the divider's share. The
 * isolators sit inside the drawn cell, so these margins come from the schematic; the ring bench and
 * gm_core's own step row judge the drawn cell.
-.subckt gm_core_probe x y s vdd vss nb pb pd
+.subckt gm_core_probe x y s d4 m4 vdd vss nb pb pd
 xq x y d3 d4 vss gm_quad
 xsa y d3s f3 n3 vdd vss nb pb pd vth_shift
 xsb x d4s f4 n4 vdd vss nb pb pd vth_shift
 xp3 d3 d3s loop_probe
 xp4 d4 d4s loop_probe
-xi3 d3 f3 s vdd pd isolator
-xi4 d4 f4 s vdd pd isolator
+xi3 d3 f3 m3 s vdd vss pd isolator
+xi4 d4 f4 m4 s vdd vss pd isolator
 xload x y d3s d4s n3 n4 vdd vss gm_core_load
 .ends gm_core_probe
 
 * squarer/divider around the schematic copy
 .subckt sqdiv_probe x z q vdd vss nb pb pd
-xcore x yq z vdd vss nb pb pd gm_core_probe
+xcore x yq z d4 m4 vdd vss nb pb pd gm_core_probe
+xcx d4 m4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xout z yq q vdd pb pd sqdiv_out
 .ends sqdiv_probe
 
@@ -62,9 +64,9 @@ xoff iin iout vdd 0 nb pb pd hold offset
 xint iin z2 iout nin vcap z2 0 s1z s1x s2z s2x zn rng vdd 0 nb pb pd hold nin 0 tw waking integrator
 xsd1 s1x s1z q1 vdd 0 nb pb pd sqdiv_open
 xsd2 s2x s2z q2 vdd 0 nb pb pd sqdiv_open
-xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 vdd 0 nb pb pd gm_core
+xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 g1m4 vdd 0 nb pb pd gm_core
 xld1 i0a q1 g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
-xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 vdd 0 nb pb pd gm_core
+xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 g2m4 vdd 0 nb pb pd gm_core
 xld2 i0b q2 g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
 vout a iout 0
 xld a vb output_load
@@ -80,8 +82,8 @@ xoffi iini iouti vdd 0 nbi pbi pd holdi offset
 xinti iini z2i iouti nini vcapi z2i 0 s1zi s1xi s2zi s2xi zni rng vdd 0 nbi pbi pd holdi nini 0 twi wakingi integrator
 xsd1i s1xi s1zi q1i vdd 0 nbi pbi pd sqdiv_probe
 xsd2i s2xi s2zi q2i vdd 0 nbi pbi pd sqdiv_probe
-xgm1i i0ai q1i vcapi vdd 0 nbi pbi pd gm_core_probe
-xgm2i i0bi q2i zni vdd 0 nbi pbi pd gm_core_probe
+xgm1i i0ai q1i vcapi gm1id4 gm1im4 vdd 0 nbi pbi pd gm_core_probe
+xgm2i i0bi q2i zni gm2id4 gm2im4 vdd 0 nbi pbi pd gm_core_probe
 vouti ai iouti 0
 xldi ai vb output_load
 cfreezei vcapi 0 1

@@ -16,7 +16,11 @@ cwz z vdd 10f
 .ends sqdiv_out
 
 .subckt sqdiv x z q vdd vss nb pb pd
-xcore x yq z d3 d4 n3 n4 vdd vss nb pb pd gm_core
+xcore x yq z d3 d4 n3 n4 m4 vdd vss nb pb pd gm_core
 xload x yq d3 d4 n3 n4 vdd vss gm_core_load
 xout z yq q vdd pb pd sqdiv_out
+
+* The divider loop runs through the x-side isolator's follower and adds to its gain, so that loop
+* needs a lower crossover than in a GM cell: more Miller capacitance on the core's m4.
+xcx d4 m4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.29 pF, 0.39 pF with the core's own; bottom plate on m4
 .ends sqdiv

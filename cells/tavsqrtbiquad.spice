@@ -18,9 +18,9 @@ xa iin az2 vss anin acap ac1 vss as1z as1x as2z as2x azn rng vdd vss nb pb pd ho
 xswa az2 wakingb ac1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ open once B is awake
 xsda1 as1x as1z qa1 vdd vss nb pb pd sqdiv
 xsda2 as2x as2z qa2 vdd vss nb pb pd sqdiv
-xgma1 i0a qa1 acap ga1d3 ga1d4 ga1n3 ga1n4 vdd vss nb pb pd gm_core
+xgma1 i0a qa1 acap ga1d3 ga1d4 ga1n3 ga1n4 ga1m4 vdd vss nb pb pd gm_core
 xlda1 i0a qa1 ga1d3 ga1d4 ga1n3 ga1n4 vdd vss gm_core_load
-xgma2 i0b qa2 azn ga2d3 ga2d4 ga2n3 ga2n4 vdd vss nb pb pd gm_core
+xgma2 i0b qa2 azn ga2d3 ga2d4 ga2n3 ga2n4 ga2m4 vdd vss nb pb pd gm_core
 xlda2 i0b qa2 ga2d3 ga2d4 ga2n3 ga2n4 vdd vss gm_core_load
 
 * B: x = I2, z = I1 and z = I2; c1 to its own second z input, c2 from the top tap to A's, as the outer
@@ -31,8 +31,8 @@ xb bin bz2 iout bnin bcap bz2 az2 bs1z bs1x bs2z bs2x bzn rng vdd vss nb pb pd h
 + c_side=43.3 lead_len=24 bank_side=47.8 bank_lead_len=24 outer_lead_len=2
 xsdb1 bs1x bs1z qb1 vdd vss nb pb pd sqdiv
 xsdb2 bs2x bs2z qb2 vdd vss nb pb pd sqdiv
-xgmb1 i0c qb1 bcap gb1d3 gb1d4 gb1n3 gb1n4 vdd vss nb pb pd gm_core
+xgmb1 i0c qb1 bcap gb1d3 gb1d4 gb1n3 gb1n4 gb1m4 vdd vss nb pb pd gm_core
 xldb1 i0c qb1 gb1d3 gb1d4 gb1n3 gb1n4 vdd vss gm_core_load
-xgmb2 i0d qb2 bzn gb2d3 gb2d4 gb2n3 gb2n4 vdd vss nb pb pd gm_core
+xgmb2 i0d qb2 bzn gb2d3 gb2d4 gb2n3 gb2n4 gb2m4 vdd vss nb pb pd gm_core
 xldb2 i0d qb2 gb2d3 gb2d4 gb2n3 gb2n4 vdd vss gm_core_load
 .ends tavsqrtbiquad

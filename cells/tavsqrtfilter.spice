@@ -6,8 +6,8 @@ xoff iin iout vdd vss nb pb pd hold offset
 xint iin z2 iout nin vcap z2 vss s1z s1x s2z s2x zn rng vdd vss nb pb pd hold nin vss tw waking integrator
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv
-xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 vdd vss nb pb pd gm_core
+xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 g1m4 vdd vss nb pb pd gm_core
 xld1 i0a q1 g1d3 g1d4 g1n3 g1n4 vdd vss gm_core_load
-xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 vdd vss nb pb pd gm_core
+xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 g2m4 vdd vss nb pb pd gm_core
 xld2 i0b q2 g2d3 g2d4 g2n3 g2n4 vdd vss gm_core_load
 .ends tavsqrtfilter

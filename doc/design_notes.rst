@@ -183,6 +183,55 @@ isolator loop is nested in the divider loop, which holds its low-frequency gain 
 the Miller capacitor couples the injected current straight into the returned one. Fix: ``stab``
 opens the isolator loops in schematic copies of the two GM cells only, and the divider loops around
 the real gm_core at its y port. gm_core's own step row judges the drawn cell's isolator loops.
+That break at the drain left the divider's share of the loop out (next note).
+
+Divider isolator loop at 24 to 36 deg
+-------------------------------------
+
+Symptom: broken where the x-side shifter's output meets d4 (ML3's sources and p-well, and its sink),
+with a test voltage and a test current in turn (``benches/loop_margin.inc``), the isolator loop of
+each divider read 31.6 deg at tt on the schematic core (``stab``) and 31.3 deg in the section
+(``bq_stab``), and 33.9 deg in the dark. ``ring`` on the drawn core read a slope decay of 0.44 to
+0.58 at the five corners (0.17 to 0.25 as a pole pair's damping). Both stability rows failed on that
+circuit. The d3 side read 59 to 67 deg.
+
+Cause: inside a divider the divider loop (z, Mq, yq, M4 and back to d4) runs through the same
+follower ML3 and the same shunt gate f, and its path adds to the isolator's at d4 in the same sign.
+With yq held still in ac the divider's isolator loop read 53 deg at ff_cold, the same as the GM
+cells', so the divider's share raised the loop's gain and moved its crossover to 9 to 11 MHz, into
+the pole at d4. The old break at the drain opened the divider loop elsewhere and never saw the sum.
+
+Attempts, each on probe decks run by hand on the extracted core with the shifter outputs broken by
+a script (not kept), at ff_cold and 4 uA unless said:
+
+#. A capacitor or a series RC from d4 to ground in the divider, outside the drawn cell: 0.1 pF gave
+   17.6 deg at tt and 0.5 pF with 10 to 100 kohm 4 to 30 deg. Capacitance at d4 lowers the pole that
+   sets the margin. Not kept.
+#. 1 pF on n4 (ML3's gate), also outside the cell: 33.4 deg at tt. Not kept.
+#. A larger Miller capacitor alone: 0.4 pF gave 47.4 deg, 0.65 pF 61.4 deg, but in the dark 0.65 pF
+   gave 37.5 deg and 1.15 pF 48.7 deg, while the divider loop fell from 55.3 to 46.5 deg there. Not
+   kept.
+#. Miller capacitor with a resistor in series: 0.29 pF and 60 kohm gave 55.3 deg lit and 41.6 deg
+   dark; 0.65 pF and 60 kohm 84.0 and 58.9 deg, with the divider loop at 54.4 deg dark.
+#. 0.65 pF with a 0.42/5 um NMOS in triode as the resistor, in gm_core for every instance:
+   60.5 deg and more for the divider's loop and 54.5 deg for the divider loop, dark, 4 and 6 uA at
+   the five corners, and the drawn cell passed DRC and LVS. But the sign-off run of the own budgets
+   then read the fast cutoff 21.9 % above its 4 uA value at 0.2 uA at ss_cold (``low_light``, 14.5 %
+   before, budget 15 %). The slower isolators lag most at low light. Schematic runs of ``low_light``
+   at ss_cold put most of it in the dividers' d3 side (18.2 % with the change in the dividers
+   alone, 14.1 % in their d4 side alone) and some in the GM cells; 0.4 pF everywhere read 16.5 %.
+   Not kept.
+
+Fix: every isolator keeps its 0.1 pF Miller capacitor, now behind a 0.42/4 um NMOS whose gate is
+at vdd (55 to 170 kohm in triode over the corners and the light), with the capacitor's bottom plate
+on the new node, off d. gm_core brings out that node of the d4 side as m4, and the divider adds
+0.29 pF (12 x 12 um MIM) from d4 to m4, so only the loop that the divider loop runs through gets the
+lower crossover. On the probe decks the divider's d4 loop then reads 50.7 deg at ff_cold dark and
+60 to 75 deg elsewhere, its d3 loop 57 deg and more, the GM cells' loops 58.8 deg and more, and the
+divider loop 54.8 deg at ff_cold dark. The resistor's size trades the dark divider loop against the
+low-light cutoff: with 0.42/5 um and 0.39 pF at m4 ``low_light`` read 15.3 % at ss_cold, with
+0.42/4 um and 0.29 pF 14.7 %, with 0.42/3 um the dark loop fell to 47.7 deg. gm_core's own step
+reads 3.2 to 4.7 % overshoot (``gm_core_step``).
 
 Series resistor hides C from the admittance
 -------------------------------------------

@@ -8,7 +8,8 @@ crossings), which found ten more (R9 to R18). The built filter and the plan of t
 were then read as a user of an anti-alias stage would, which found nine more (R19 to R27). The filter
 after those changes, and the revised plan of the section, were read and measured once more, which found
 seven more (R28 to R34). The built section and the plan of the drawn rest were measured and read last,
-which found seven more (R35 to R41). The table gives each failing case, how severe it is, what the
+which found seven more (R35 to R41). Breaking each isolator loop at its shifter's output found one
+more (R42). The table gives each failing case, how severe it is, what the
 design does about it and the test or run that covers it. Figures name the run that made them: ``signoff
 sim signoff/tavsqrtfilter.toml BENCH --corner C`` on the schematic of the committed cells, or the whole
 ``signoff run``.
@@ -408,3 +409,9 @@ and minor where a bench or budget contradicted itself.
      - The stretch row is missed by 0.22 dB, and the input pole is no longer its main cause.
      - Not built yet: the standing x current's share cut, then the GM law's edges.
      - To be answered by ``thd64`` and ``thd`` at every corner. In ``signoff/pending``.
+   * - R42
+     - major
+     - The dividers' x-side isolator loops carry the divider loop too: 24 to 36 deg.
+     - A series NMOS behind each Miller capacitor; the divider adds 0.29 pF at m4.
+     - ``stab`` (lit and dark) and ``bq_stab``: isolators 55.8 and 62.6 deg, every loop 55.0 and 55.3
+       deg. ``ring``: decay 0.21 to 0.26.

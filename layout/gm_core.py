@@ -32,9 +32,10 @@ xsb.xsw5    pfet   2     0.5  1      xsb.s4   pd       vdd      vdd
 xi4.xsh     pfet   7.2   3.5  2      d4       f4       xi4.r    vdd
 xi4.xcp     pfet   7.2   3.5  1      s        f4       xi4.r    vdd
 xi4.xsw     pfet   10    0.5  1      xi4.r    pd       vdd      vdd
-xi4.xcc     mim    7     7    1      f4       d4       -        -
+xi4.xrz     nfet   0.42  4    1      f4       vdd      m4       vss
+xi4.xcc     mim    7     7    1      d4       m4       -        -
 """
-MIRROR = {"x": "y", "d4": "d3", "f4": "f3", "n4": "n3", "xq.xm1": "xq.xm2", "xq.xm4": "xq.xm3", "xsb": "xsa", "xi4": "xi3"}
+MIRROR = {"x": "y", "d4": "d3", "f4": "f3", "n4": "n3", "m4": "m3", "xq.xm1": "xq.xm2", "xq.xm4": "xq.xm3", "xsb": "xsa", "xi4": "xi3"}
 
 # Rows from top to bottom: (well, left half from the axis outward). "a+b" interleaves the units of a and b;
 # "|" is an n-well strip between two p-wells of the deep n-well. Body taps are added where the rules need them.
@@ -42,9 +43,9 @@ ROWS = [
     ("nwell", "xi4.xsh+xi4.xcp xi4.xsw xsb.xibf+xsb.xib1+xsb.xib5 xsb.xswf xsb.xsw5 xsb.xsw2 xsb.xsw1"),
     ("dnw", "xq.xm1 | xsb.xml1a | xsb.xml2"),
     ("dnw", "xq.xm4 | xsb.xml3"),
-    ("psub", "xsb.xib4+xsb.xib4d xsb.xib3t xsb.xib3b xsb.xib2t xsb.xib2b"),
+    ("psub", "xsb.xib4+xsb.xib4d xsb.xib3t xsb.xib3b xsb.xib2t xsb.xib2b xi4.xrz"),
 ]
-PORTS = "x y s d3 d4 n3 n4 vdd vss nb pb pd".split()
+PORTS = "x y s d3 d4 n3 n4 m4 vdd vss nb pb pd".split()
 
 # SKY130 layers (GDS layer, datatype)
 LAYER = dict(dnwell=(64, 18), nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),

@@ -27,7 +27,7 @@ ix vdd xb dc $current
 vx xb x 0
 xsd x z q vdd 0 nb pb pd sqdiv
 vq q y 0
-xgm i0a y s d3 d4 n3 n4 vdd 0 nb pb pd gm_core
+xgm i0a y s d3 d4 n3 n4 m4 vdd 0 nb pb pd gm_core
 xld i0a y d3 d4 n3 n4 vdd 0 gm_core_load
 
 .control

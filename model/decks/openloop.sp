@@ -26,9 +26,9 @@ xint iin z2 iout nin vci z2 vss s1z s1x s2z s2x zn lo vdd vss nb pb pd hold nin 
 vlo lo vss 0
 xsd1 s1x s1z q1 vdd vss nb pb pd sqdiv
 xsd2 s2x s2z q2 vdd vss nb pb pd sqdiv
-xgm1 i0a q1 vcg g1d3 g1d4 g1n3 g1n4 vdd vss nb pb pd gm_core
+xgm1 i0a q1 vcg g1d3 g1d4 g1n3 g1n4 g1m4 vdd vss nb pb pd gm_core
 xld1 i0a q1 g1d3 g1d4 g1n3 g1n4 vdd vss gm_core_load
-xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 vdd vss nb pb pd gm_core
+xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 g2m4 vdd vss nb pb pd gm_core
 xld2 i0b q2 g2d3 g2d4 g2n3 g2n4 vdd vss gm_core_load
 vmi vc vci 0
 vmg vc vcg 0
