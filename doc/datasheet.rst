@@ -1079,9 +1079,9 @@ settles to 1 % in 2.0 us, and the output in the dark is 455 nA at tt (``make sec
 
 The supply current at tt is 377 uA on the fast range, and 243 nA at most when powered down
 (ff_hot). Input-referred noise at 100 kHz is 7.19 pA/rtHz at tt on the fast range, and the output
-noise to ten times the cutoff is 12.0 nA (``bq_noise``). The least saturation margin at ss_cold,
+noise to ten times the cutoff is 11.9 nA (``bq_noise``). The least saturation margin at ss_cold,
 1.71 V, over 2 to 6 uA is 30.8 mV, set by the same shifter device as in the first-order filter
-(``bq_headroom``). The chains' lag from each z port to its plate at tt and 4 uA is 50 to 78 ns
+(``bq_headroom``). The chains' lag from each z port to its plate at tt and 4 uA is 50 to 77 ns
 (``bq_lag``).
 
 Every loop of the section keeps its phase margin at every corner: the four divider loops, the
@@ -1092,9 +1092,9 @@ outer loop always has the least, 55.3 deg at ff_hot, and the isolator loops read
 The section needs no nodeset for its operating point, since the wake window sets both flags. Its
 ac bench runs one section a deck with ngspice's transient operating point switched off. At the
 five corners and over the 30 fast-range samples at tt every operating point is found, by gmin
-stepping or, in six of the 40 runs, by source stepping. With mismatch at ss_cold, and in one
-slow-range sample at tt, ngspice finds none, so a chip-level simulation of such a part should start
-from a transient wake-up.
+stepping or, in one of the 40 runs, by source stepping. The runs that no row makes find theirs too:
+30 slow-range samples at tt, 30 samples of each range at ss_cold (seven of them by source stepping)
+and the ten corner crossings.
 
 The section's Verilog-A model (``model/tavsqrtbiquad.va``) has two model integrators with the
 first-order model's beta, chain laws and lag, fitted from the same block runs at each corner with the
@@ -1116,9 +1116,8 @@ budget is not met over 30 samples in the budgets run (-93.9 nA at mean - 3 sigma
 and -60.8 nA on the same pedestal before the wake window's devices and then the isolators' resistors
 handed every device other draws, which shows that its margin is within the sampling spread of 30
 samples. The offset pair is to be made one
-matched structure. The section's own open items are its fast wake's 4 us budget at ss_hot and the
-operating point, which a few mismatch samples that no row runs do not reach. The ten corner
-crossings were run on both tops (``make crossings``, ``doc/crossings.rst``). Every measured row is
-met there, and the least loop margins are 46 deg for both tops at ss, 1.71 V, -20 C with low
-capacitors. At fs, 1.71 V, -20 C ngspice finds no operating point for the section's ac and loop
-benches, which ``signoff/pending`` lists.
+matched structure. The section's own open item is its fast wake's 4 us budget at ss_hot. The ten
+corner crossings were run on both tops (``make crossings``, ``doc/crossings.rst``). Every measured
+row is met there but one: at ss, 1.71 V, -20 C with low capacitors the filter's divider loop reads
+43.5 deg with no light (53.3 deg at 4 uA), which ``signoff/pending`` lists. The section's least loop
+margin is 53.3 deg, at the same crossing, and every section run finds its operating point.

@@ -233,6 +233,16 @@ low-light cutoff: with 0.42/5 um and 0.39 pF at m4 ``low_light`` read 15.3 % at 
 0.42/4 um and 0.29 pF 14.7 %, with 0.42/3 um the dark loop fell to 47.7 deg. gm_core's own step
 reads 3.2 to 4.7 % overshoot (``gm_core_step``).
 
+In the sign-off runs of this circuit the filter's least loop margin is 55.0 deg, the first divider
+loop in the dark at ff_cold, and its isolator loops read 55.8 deg and more on the schematic copies.
+The section's least is 55.3 deg (outer loop, ff_hot), its isolator loops 62.6 deg and more.
+``ring`` reads 0.21 to 0.26 and ``low_light`` 14.7 % at ss_cold. The corner crossings (``make
+crossings``) meet every measured row but one: at ss, 1.71 V, -20 C with low capacitors the divider
+loop reads 43.5 deg in the dark (53.3 deg lit), which ``signoff/pending`` lists. The circuit before
+the change read 38.8 deg there in the dark and 46.0 deg lit. The section's ac bench now finds its
+operating point in every run, the 90 mismatch runs that no row makes and the fs_cold crossing among
+them, where it found none in five of the 90 and at fs_cold before.
+
 Series resistor hides C from the admittance
 -------------------------------------------
 

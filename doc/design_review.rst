@@ -43,9 +43,9 @@ and minor where a bench or budget contradicted itself.
        and the divider loop rails.
      - The isolator is a flipped voltage follower. The shifter's last follower (ML3) has its source on
        the drain node d3 and its drain on the shunt gate f, so the loop holds d3 at the shifter's
-       target while the shunt carries I3. A 0.2 pF Miller capacitor from f to d3 sets its margin.
-     - ``stab`` (locked row, every corner): least phase margin 57.6 deg at ff_cold over the two
-       divider loops and four GM isolator loops (whole ``signoff run``). ``review_gm_law`` at tt: law within
+       target while the shunt carries I3. A Miller capacitor from f to d3 sets its margin (R42).
+     - ``stab`` (locked row, every corner): least phase margin 55.0 deg at ff_cold over the two
+       divider loops and eight isolator loops, lit and dark (whole ``signoff run``). ``review_gm_law`` at tt: law within
        12.7 % over Iy/Ix = 0.4 to 2.5, monotonic to 0.1 and 4. Met for the row; the law budget of 3 %
        is not, see R3.
    * - R3
@@ -164,10 +164,10 @@ and minor where a bench or budget contradicted itself.
      - major
      - ``stab`` built its own schematic copies, so it would never see the drawn cell.
      - The divider loops are opened outside the cell, at gm_core's y port, around the extracted cell.
-       The isolator loops are opened in schematic copies of the GM cells. gm_core's own step row judges
-       the drawn cell.
-     - ``stab`` (locked row): least margin 57.1 deg at ff_cold. ``gm_core_step`` on the extracted cell:
-       overshoot 9.5, 8.0 and 9.8 % at tt, ss_cold and ff_hot (limit 10 %).
+       The isolator loops are broken in schematic copies of the cores (R42). gm_core's own step row
+       and ``ring`` judge the drawn cell.
+     - ``stab`` (locked row): least margin 55.0 deg at ff_cold. ``gm_core_step`` on the extracted cell:
+       overshoot 3.2 to 4.7 % at tt, ss_cold and ff_hot (limit 10 %).
    * - R16
      - major
      - A model fitted as planned would miss the 5 % cutoff row.
@@ -352,7 +352,7 @@ and minor where a bench or budget contradicted itself.
        there. Lead and C re-centred (7.3 kohm, 5.5 pF with the plate copy of R29).
      - ``low_light`` (``make input``): from 0.2 to 6 uA the cutoff stays within +8.0 % (tt),
        +14.45 % (ss_cold) and +8.3 % (ff_hot) of its 4 uA value, and the dark gain is 0.985 to 0.987.
-       ``thd`` -47.9 dB at worst and ``thd_stretch`` -45.78 dB at tt (``signoff run``), 0.22 dB short
+       ``thd`` -47.9 dB at worst and ``thd_stretch`` -45.80 dB at tt (``signoff run``), 0.20 dB short
        of the stretch row, which is printed and gates nothing.
    * - R35
      - critical
@@ -365,11 +365,11 @@ and minor where a bench or budget contradicted itself.
        state with no nodeset. The section's ac is one section a deck with one op before the ac and
        the transient operating point switched off.
      - ``bq_ac_fast`` and ``bq_ac_slow`` at the five corners and ``bq_ac_fast`` over 30 samples at
-       tt: no transient operating point, 34 of the 40 ops by gmin stepping and six by source
+       tt: no transient operating point, 39 of the 40 ops by gmin stepping and one by source
        stepping. ``bq_stab`` at the five corners. The section's configuration runs in ``make test``.
-       ``wake_window``: 17.3 to 30.0 us. Runs no row makes (the slow range's samples at tt, 30
-       samples at ss_cold) still miss their op in 5 of 90, and so does the section at the fs_cold
-       crossing (``doc/crossings.rst``), so ``signoff/pending`` keeps the op budget.
+       ``wake_window``: 17.3 to 30.0 us. Since R42 the runs no row makes (the slow range's samples
+       at tt, 30 samples at ss_cold) find their op in all 90, and so does every corner crossing
+       (``doc/crossings.rst``).
    * - R36
      - major
      - The dark pedestal costs the function rows' margin, and its window is not written.
@@ -406,7 +406,7 @@ and minor where a bench or budget contradicted itself.
        ``signoff/pending``.
    * - R41
      - major
-     - The stretch row is missed by 0.22 dB, and the input pole is no longer its main cause.
+     - The stretch row is missed by 0.20 dB, and the input pole is no longer its main cause.
      - Not built yet: the standing x current's share cut, then the GM law's edges.
      - To be answered by ``thd64`` and ``thd`` at every corner. In ``signoff/pending``.
    * - R42

@@ -185,7 +185,7 @@ signoff printed, copied there by `make pending-figures`.
 | `crossings/` | the corner crossings, a configuration that CI does not run |
 | `layout/` | the gdstk script of the gm_core layout and the script of its picture |
 | `model/` | the Verilog-A model, its fit and check (`fit.py`, the `model` bench), its block decks and the record scripts |
-| `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, worst corner |
+| `tavmeas/` | measurement code: raw-file reader, THD, cutoff, settling, ringing, worst corner |
 | `sizing/` | gm/ID sweep script, lookup and its generated tables |
 | `scripts/` | plots, the results and model tables, the variance study, the mismatch sensitivity by device and the input budgets |
 | `doc/` | datasheet, design review table, design notes, corner crossings |
