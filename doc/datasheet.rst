@@ -438,12 +438,12 @@ I0 (``make record-tuning``, model and transistors at tt).
      - Transistors at 2 and 8 uA
    * - fast
      - 2.8 to 5.7 uA
-     - +10.8 % at 2 uA, -14.0 % at 8 uA
-     - +14.2 %, -13.9 %
+     - +11.3 % at 2 uA, -14.2 % at 8 uA
+     - +14.4 %, -13.8 %
    * - slow
      - 1 to 11.3 uA
-     - -13.1 % at 16 uA
-     - +2.2 %, -5.0 %
+     - -13.8 % at 16 uA
+     - +2.2 %, -4.9 %
 
 Below 1 uA nothing was simulated.
 
@@ -1046,17 +1046,17 @@ Run: signoff run signoff/tavsqrtbiquad.toml, 2026-12-26
 .. end of section results
 
 The section's run is ``signoff run signoff/tavsqrtbiquad.toml``, with gm_core extracted, and CI runs
-it. The fast wake ends at 4.08 us at ss_hot (3.38 us at tt), inside the 5 us row, and misses the own
-4 us row there by 0.08 us. Every other row is met. Each of the 30 mismatch samples gives its gain at
-fc/10, 0.934 to 1.082 at mean +- 3 sigma against 0.85 to 1.15.
+it. The fast wake ends at 4.09 us at ss_hot (3.39 us at tt), inside the 5 us row, and misses the own
+4 us row there by 0.09 us. Every other row is met. Each of the 30 mismatch samples gives its gain at
+fc/10, 0.921 to 1.093 at mean +- 3 sigma against 0.85 to 1.15.
 
 .. image:: bode_section_tt.png
    :alt: Bode plot of the section and of the first-order filter on both ranges at tt
 
-The response at tt is flat to within 0.1 dB on the fast range (914 kHz) and falls 48 dB at ten
+The response at tt is flat to within 0.1 dB on the fast range (916 kHz) and falls 50 dB at ten
 times the cutoff, where the first-order filter falls 20 dB (``make section``). Over the corners the
-fast range runs from 630 to 1307 kHz with at most 0.30 dB of peaking, and the stopband at ten times
-the cutoff stays above 40.3 dB.
+fast range runs from 631 to 1309 kHz with at most 0.30 dB of peaking, and the stopband at ten times
+the cutoff stays above 45.4 dB.
 
 .. image:: step_section_tt.png
    :alt: step response of the section, 2 to 6 uA, fast range, tt
@@ -1069,11 +1069,11 @@ whole input. A switch (``xswa``) therefore ties A's own copy ``c1`` to its secon
 flag reads waking (B's ``waking`` port), and A runs as a first-order filter until B is awake. The
 section loads pb with about twice the filter's gate area, so its ``i0_pair`` adds two more 4 uA
 reference legs to pb, which comes down in 0.92 us at ss_hot. B's flag then sets 2.36 us after
-release there, and the fast wake ends within 2.92 to 4.08 us over the corners, peaking at 1.06 to
-1.08 times its final value (``bq_wake_fast``).
+release there, and the fast wake ends within 2.97 to 4.09 us over the corners, peaking at 1.06 to
+1.09 times its final value (``bq_wake_fast``).
 
 With no light the section settles with both states near 2.4 uA (Ioff plus the pedestal), and the
-least either reaches after the light goes off is 1.76 uA. The first 4 uA step after 1 ms of dark
+least either reaches after the light goes off is 1.78 uA. The first 4 uA step after 1 ms of dark
 settles to 1 % in 2.0 us, and the output in the dark is 455 nA at tt (``make section-review``,
 ``bq_dark``). The dark bench has no row.
 
