@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .settle import step_record
+
 
 def ring_damping(time, signal, start, step=0.25e-9):
     """(ratio, damping) of the ringing after a step at `start`.
@@ -15,16 +17,7 @@ def ring_damping(time, signal, start, step=0.25e-9):
     extremes of its slope, half a ring period apart. A record that never swings back raises
     ValueError, as it holds no ringing to judge.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 3:
-        raise ValueError("time and signal must be equal 1-D arrays of at least 3 points")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
-        raise ValueError("the record holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    if not time[0] <= start < time[-1]:
-        raise ValueError(f"start {start:g} s lies outside the record")
+    time, signal = step_record(time, signal, start)
 
     grid = np.arange(start, time[-1], step)
     slope = np.gradient(np.interp(grid, time, signal), grid)
