@@ -13,7 +13,7 @@ def step_record(time, signal, start):
         raise ValueError("the record holds NaN or infinite values")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must increase")
-    if not max(time[0], 0) <= start < time[-1]:
+    if not 0 <= start < time[-1]:
         raise ValueError(f"start {start:g} s lies outside the record")
     return time, signal
 

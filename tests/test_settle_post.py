@@ -62,3 +62,11 @@ def test_settle_post_prints_no_largest_when_a_window_fails(write_raw, tmp_path):
     done = run(["benches/settle_post.py", "toggle.raw", "t_up_us:i(vout):2e-6:12e-6", "t_down_us:i(vin):12e-6:22e-6",
                 "--largest", "t_wake_us"], {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0 and done.stdout == "" and done.stderr
+
+
+def test_settle_time_of_a_record_saved_from_after_its_window_start():
+    from tavmeas.settle import settle_time
+
+    time, signal = two_steps()
+    later = (time >= 1e-6) & (time <= 12e-6)
+    assert settle_time(time[later], signal[later], 0) == pytest.approx(2e-6 + 0.1e-6 * math.log(20), rel=0.01)
