@@ -55,49 +55,84 @@ vpd pd 0 0
 vlo lo 0 0
 rrng lo rng 1k
 
-* filter with the real gm_core and both dividers opened outside it
+* filter with the real gm_core and both dividers opened outside it, their inputs read through meters
 xi0 i0 vb tuning_source
 iin iin 0 dc 4u
 xpd iin 0 photodiode
 xbias i0 pd vdd 0 nb pb pdb i0a i0b tw bias
 xoff iin iout vdd 0 nb pb pd hold offset
 xint iin z2 iout nin vcap z2 0 s1z s1x s2z s2x zn rng vdd 0 nb pb pd hold nin 0 tw waking integrator
-xsd1 s1x s1z q1 vdd 0 nb pb pd sqdiv_open
-xsd2 s2x s2z q2 vdd 0 nb pb pd sqdiv_open
-xgm1 i0a q1 vcap g1d3 g1d4 g1n3 g1n4 g1m4 vdd 0 nb pb pd gm_core
-xld1 i0a q1 g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
-xgm2 i0b q2 zn g2d3 g2d4 g2n3 g2n4 g2m4 vdd 0 nb pb pd gm_core
-xld2 i0b q2 g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
+vdx1 s1x dx1 0
+vdz1 s1z dz1 0
+xsd1 dx1 dz1 q1 vdd 0 nb pb pd sqdiv_open
+vdx2 s2x dx2 0
+vdz2 s2z dz2 0
+xsd2 dx2 dz2 q2 vdd 0 nb pb pd sqdiv_open
+vgx1 i0a gx1 0
+vgy1 q1 gy1 0
+xgm1 gx1 gy1 vcap g1d3 g1d4 g1n3 g1n4 g1m4 vdd 0 nb pb pd gm_core
+xld1 gx1 gy1 g1d3 g1d4 g1n3 g1n4 vdd 0 gm_core_load
+vgx2 i0b gx2 0
+vgy2 q2 gy2 0
+xgm2 gx2 gy2 zn g2d3 g2d4 g2n3 g2n4 g2m4 vdd 0 nb pb pd gm_core
+xld2 gx2 gy2 g2d3 g2d4 g2n3 g2n4 vdd 0 gm_core_load
 vout a iout 0
 xld a vb output_load
 * Holds vcap still in ac, so each inner loop is measured with the filter loop itself open.
 cfreeze vcap 0 1
 
-* the same filter with schematic copies of the GM cells and dividers, their isolator loops broken
-xi0i i0i vb tuning_source
-iini iini 0 dc 4u
-xpdi iini 0 photodiode
-xbiasi i0i pd vdd 0 nbi pbi pdbi i0ai i0bi twi bias
-xoffi iini iouti vdd 0 nbi pbi pd holdi offset
-xinti iini z2i iouti nini vcapi z2i 0 s1zi s1xi s2zi s2xi zni rng vdd 0 nbi pbi pd holdi nini 0 twi wakingi integrator
-xsd1i s1xi s1zi q1i vdd 0 nbi pbi pd sqdiv_probe
-xsd2i s2xi s2zi q2i vdd 0 nbi pbi pd sqdiv_probe
-xgm1i i0ai q1i vcapi gm1id4 gm1im4 vdd 0 nbi pbi pd gm_core_probe
-xgm2i i0bi q2i zni gm2id4 gm2im4 vdd 0 nbi pbi pd gm_core_probe
-vouti ai iouti 0
-xldi ai vb output_load
-cfreezei vcapi 0 1
+* Beside each core, a schematic replica with its isolator loops broken runs at the same operating
+* point, as in benches/bq_stab.sp: a GM replica takes copies of its cell's x and y currents (F) with
+* its output and the nb and pb lines held (E); a divider replica takes copies of the currents into
+* its divider's x and z ports, with its q held. The sources act one way, so with no test in the
+* filter each replica is a circuit of its own in ac, and the replicas share their runs.
+enb rnb 0 nb 0 1
+epb rpb 0 pb 0 1
+fgx1 vdd rg1x vgx1 1
+fgy1 vdd rg1y vgy1 1
+egs1 rg1s 0 vcap 0 1
+xrg1 rg1x rg1y rg1s rg1d4 rg1m4 vdd 0 rnb rpb pd gm_core_probe
+fgx2 vdd rg2x vgx2 1
+fgy2 vdd rg2y vgy2 1
+egs2 rg2s 0 zn 0 1
+xrg2 rg2x rg2y rg2s rg2d4 rg2m4 vdd 0 rnb rpb pd gm_core_probe
+fdx1 vdd rd1x vdx1 1
+fdz1 vdd rd1z vdz1 1
+edq1 rd1q 0 q1 0 1
+xrd1 rd1x rd1z rd1q vdd 0 rnb rpb pd sqdiv_probe
+fdx2 vdd rd2x vdx2 1
+fdz2 vdd rd2z vdz2 1
+edq2 rd2q 0 q2 0 1
+xrd2 rd2x rd2z rd2q vdd 0 rnb rpb pd sqdiv_probe
 
 .control
 set num_threads=1
 set broken_all = 0
 let least_all = 1000
 
+* each replica's inputs and drains against its core's: the largest difference, in mV
+set replicas = ( rg1x rg1y xrg1.d3 rg1d4 rg2x rg2y xrg2.d3 rg2d4 rd1x rd1z xrd1.yq xrd1.xcore.d3 xrd1.d4 rd2x rd2z xrd2.yq xrd2.xcore.d3 xrd2.d4 )
+set cores = ( gx1 gy1 g1d3 g1d4 gx2 gy2 g2d3 g2d4 dx1 dz1 xsd1.yq xsd1.d3 xsd1.d4 dx2 dz2 xsd2.yq xsd2.d3 xsd2.d4 )
+
 * lit, at the row's 4 uA
 op
-set probes = ( xsd1i.xcore.xp4 xsd1i.xcore.xp3 xsd2i.xcore.xp4 xsd2i.xcore.xp3 xgm1i.xp4 xgm1i.xp3 xgm2i.xp4 xgm2i.xp3 )
-set margins = ( divider1_d4_lit divider1_d3_lit divider2_d4_lit divider2_d3_lit gm1_d4_lit gm1_d3_lit gm2_d4_lit gm2_d3_lit )
-set injections = ( 1 2 3 4 5 6 7 8 )
+let replica_mv = 0
+set k = 0
+foreach node $replicas
+  let k = $k + 1
+  set k = "$&k"
+  set core = $cores[$k]
+  let dv = 1e3*abs(v({$node}) - v({$core}))
+  let replica_mv = (dv gt replica_mv)*dv + (dv le replica_mv)*replica_mv
+end
+print replica_mv
+if replica_mv gt 1
+  echo "stab: a replica is off its core's operating point"
+  let void = no_such_vector
+end
+set probes = ( xrd1.xcore.xp4 xrd2.xcore.xp4 xrg1.xp4 xrg2.xp4 xrd1.xcore.xp3 xrd2.xcore.xp3 xrg1.xp3 xrg2.xp3 )
+set margins = ( divider1_d4_lit divider2_d4_lit gm1_d4_lit gm2_d4_lit divider1_d3_lit divider2_d3_lit gm1_d3_lit gm2_d3_lit )
+set injections = ( 1 1 1 1 2 2 2 2 )
 .endc
 .include loop_margin.inc
 .control
@@ -120,7 +155,7 @@ foreach probe xsd1.xbreak xsd2.xbreak
   alter @i.{$probe}.iinj[acmag] = 0
 end
 
-* the isolator loops of the schematic copy
+* the isolator loops of the replicas
 if $margin_broken = 1
   set broken_all = 1
 else
@@ -130,12 +165,11 @@ else
 end
 .endc
 
-* dark: no light on either copy
+* dark: no light
 .control
 alter iin dc = 0
-alter iini dc = 0
 op
-set margins = ( divider1_d4_dark divider1_d3_dark divider2_d4_dark divider2_d3_dark gm1_d4_dark gm1_d3_dark gm2_d4_dark gm2_d3_dark )
+set margins = ( divider1_d4_dark divider2_d4_dark gm1_d4_dark gm2_d4_dark divider1_d3_dark divider2_d3_dark gm1_d3_dark gm2_d3_dark )
 .endc
 .include loop_margin.inc
 .control
@@ -158,7 +192,7 @@ foreach probe xsd1.xbreak xsd2.xbreak
   alter @i.{$probe}.iinj[acmag] = 0
 end
 
-* the isolator loops of the schematic copy
+* the isolator loops of the replicas
 if $margin_broken = 1
   set broken_all = 1
 else

@@ -297,10 +297,10 @@ dark pedestal of about 0.45 uA (about 7 % of 6 uA).
 
 The stability row takes the least margin over the two divider loops, opened at the core's y port
 on the drawn gm_core, and the eight isolator loops of the four cores, each broken at its shifter's
-output with a test voltage and then a test current on a schematic copy (``stab``). It is measured at
+output with a test voltage and then a test current on a schematic replica beside each core (``stab``). It is measured at
 4 uA and again with no light. The least, 55.0 deg, is the first divider loop in the dark at ff_cold,
-and the isolator loops read 55.8 deg and more. A 20 nA step into the first divider's d4 on the drawn
-core shows the ringing that the schematic copies cannot: the slope's second swing is 0.21 to 0.26 of
+and the isolator loops read 55.7 deg and more. A 20 nA step into the first divider's d4 on the drawn
+core shows the ringing that the schematic replicas cannot: the slope's second swing is 0.21 to 0.26 of
 its first at the five corners (``ring``, own row ``ringing_budget``).
 
 Characteristics

@@ -234,7 +234,7 @@ low-light cutoff: with 0.42/5 um and 0.39 pF at m4 ``low_light`` read 15.3 % at 
 reads 3.2 to 4.7 % overshoot (``gm_core_step``).
 
 In the sign-off runs of this circuit the filter's least loop margin is 55.0 deg, the first divider
-loop in the dark at ff_cold, and its isolator loops read 55.8 deg and more on the schematic copies.
+loop in the dark at ff_cold, and its isolator loops read 55.7 deg and more on the schematic replicas.
 The section's least is 55.3 deg (outer loop, ff_hot), its isolator loops 62.6 deg and more.
 ``ring`` reads 0.21 to 0.26 and ``low_light`` 14.7 % at ss_cold. The corner crossings (``make
 crossings``) meet every measured row but one: at ss, 1.71 V, -20 C with low capacitors the divider

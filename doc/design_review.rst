@@ -164,7 +164,7 @@ and minor where a bench or budget contradicted itself.
      - major
      - ``stab`` built its own schematic copies, so it would never see the drawn cell.
      - The divider loops are opened outside the cell, at gm_core's y port, around the extracted cell.
-       The isolator loops are broken in schematic copies of the cores (R42). gm_core's own step row
+       The isolator loops are broken in schematic replicas of the cores (R42). gm_core's own step row
        and ``ring`` judge the drawn cell.
      - ``stab`` (locked row): least margin 55.0 deg at ff_cold. ``gm_core_step`` on the extracted cell:
        overshoot 3.2 to 4.7 % at tt, ss_cold and ff_hot (limit 10 %).
@@ -413,5 +413,5 @@ and minor where a bench or budget contradicted itself.
      - major
      - The dividers' x-side isolator loops carry the divider loop too: 24 to 36 deg.
      - A series NMOS behind each Miller capacitor; the divider adds 0.29 pF at m4.
-     - ``stab`` (lit and dark) and ``bq_stab``: isolators 55.8 and 62.6 deg, every loop 55.0 and 55.3
+     - ``stab`` (lit and dark) and ``bq_stab``: isolators 55.7 and 62.6 deg, every loop 55.0 and 55.3
        deg. ``ring``: decay 0.21 to 0.26.
