@@ -172,23 +172,13 @@ if (flag_a lt 0.9) or (flag_b lt 0.9)
   echo "bq_stab: a wake flag is not set at the operating point"
   let void = no_such_vector
 end
-* each replica's inputs and drains against its cell's: the largest difference, in mV
-set replicas = ( ra1x ra1y xra1.d3 ra1d4 ra2x ra2y xra2.d3 ra2d4 rb1x rb1y xrb1.d3 rb1d4 rb2x rb2y xrb2.d3 rb2d4 rda1x rda1z xrda1.yq xrda1.xcore.d3 xrda1.d4 rda2x rda2z xrda2.yq xrda2.xcore.d3 xrda2.d4 rdb1x rdb1z xrdb1.yq xrdb1.xcore.d3 xrdb1.d4 rdb2x rdb2z xrdb2.yq xrdb2.xcore.d3 xrdb2.d4 )
-set cells = ( ga1x ga1y ga1d3 ga1d4 ga2x ga2y ga2d3 ga2d4 gb1x gb1y gb1d3 gb1d4 gb2x gb2y gb2d3 gb2d4 dxa1 dza1 xsda1.yq xsda1.d3 xsda1.d4 dxa2 dza2 xsda2.yq xsda2.d3 xsda2.d4 dxb1 dzb1 xsdb1.yq xsdb1.d3 xsdb1.d4 dxb2 dzb2 xsdb2.yq xsdb2.d3 xsdb2.d4 )
-let replica_mv = 0
-set k = 0
-foreach node $replicas
-  let k = $k + 1
-  set k = "$&k"
-  set cell = $cells[$k]
-  let dv = 1e3*abs(v(xopen.{$node}) - v(xopen.{$cell}))
-  let replica_mv = (dv gt replica_mv)*dv + (dv le replica_mv)*replica_mv
-end
-print replica_mv
-if replica_mv gt 1
-  echo "bq_stab: a replica is off its cell's operating point"
-  let void = no_such_vector
-end
+* each replica's inputs and drains, paired with its cell's
+set bench = bq_stab
+set replicas = ( xopen.ra1x xopen.ra1y xopen.xra1.d3 xopen.ra1d4 xopen.ra2x xopen.ra2y xopen.xra2.d3 xopen.ra2d4 xopen.rb1x xopen.rb1y xopen.xrb1.d3 xopen.rb1d4 xopen.rb2x xopen.rb2y xopen.xrb2.d3 xopen.rb2d4 xopen.rda1x xopen.rda1z xopen.xrda1.yq xopen.xrda1.xcore.d3 xopen.xrda1.d4 xopen.rda2x xopen.rda2z xopen.xrda2.yq xopen.xrda2.xcore.d3 xopen.xrda2.d4 xopen.rdb1x xopen.rdb1z xopen.xrdb1.yq xopen.xrdb1.xcore.d3 xopen.xrdb1.d4 xopen.rdb2x xopen.rdb2z xopen.xrdb2.yq xopen.xrdb2.xcore.d3 xopen.xrdb2.d4 )
+set cells = ( xopen.ga1x xopen.ga1y xopen.ga1d3 xopen.ga1d4 xopen.ga2x xopen.ga2y xopen.ga2d3 xopen.ga2d4 xopen.gb1x xopen.gb1y xopen.gb1d3 xopen.gb1d4 xopen.gb2x xopen.gb2y xopen.gb2d3 xopen.gb2d4 xopen.dxa1 xopen.dza1 xopen.xsda1.yq xopen.xsda1.d3 xopen.xsda1.d4 xopen.dxa2 xopen.dza2 xopen.xsda2.yq xopen.xsda2.d3 xopen.xsda2.d4 xopen.dxb1 xopen.dzb1 xopen.xsdb1.yq xopen.xsdb1.d3 xopen.xsdb1.d4 xopen.dxb2 xopen.dzb2 xopen.xsdb2.yq xopen.xsdb2.d3 xopen.xsdb2.d4 )
+.endc
+.include replica_check.inc
+.control
 
 * every isolator loop on the replicas by double injection; the replicas are apart in ac, so all d4
 * breaks share two runs and all d3 breaks two more

@@ -110,26 +110,16 @@ set num_threads=1
 set broken_all = 0
 let least_all = 1000
 
-* each replica's inputs and drains against its core's: the largest difference, in mV
+* each replica's inputs and drains, paired with its core's
+set bench = stab
 set replicas = ( rg1x rg1y xrg1.d3 rg1d4 rg2x rg2y xrg2.d3 rg2d4 rd1x rd1z xrd1.yq xrd1.xcore.d3 xrd1.d4 rd2x rd2z xrd2.yq xrd2.xcore.d3 xrd2.d4 )
-set cores = ( gx1 gy1 g1d3 g1d4 gx2 gy2 g2d3 g2d4 dx1 dz1 xsd1.yq xsd1.d3 xsd1.d4 dx2 dz2 xsd2.yq xsd2.d3 xsd2.d4 )
+set cells = ( gx1 gy1 g1d3 g1d4 gx2 gy2 g2d3 g2d4 dx1 dz1 xsd1.yq xsd1.d3 xsd1.d4 dx2 dz2 xsd2.yq xsd2.d3 xsd2.d4 )
 
 * lit, at the row's 4 uA
 op
-let replica_mv = 0
-set k = 0
-foreach node $replicas
-  let k = $k + 1
-  set k = "$&k"
-  set core = $cores[$k]
-  let dv = 1e3*abs(v({$node}) - v({$core}))
-  let replica_mv = (dv gt replica_mv)*dv + (dv le replica_mv)*replica_mv
-end
-print replica_mv
-if replica_mv gt 1
-  echo "stab: a replica is off its core's operating point"
-  let void = no_such_vector
-end
+.endc
+.include replica_check.inc
+.control
 set probes = ( xrd1.xcore.xp4 xrd2.xcore.xp4 xrg1.xp4 xrg2.xp4 xrd1.xcore.xp3 xrd2.xcore.xp3 xrg1.xp3 xrg2.xp3 )
 set margins = ( divider1_d4_lit divider2_d4_lit gm1_d4_lit gm2_d4_lit divider1_d3_lit divider2_d3_lit gm1_d3_lit gm2_d3_lit )
 set injections = ( 1 1 1 1 2 2 2 2 )

@@ -63,16 +63,17 @@ wc = sqrt(2 beta I0)/C. Each term of Ic is a divider-square-root-multiplier buil
 squarer/divider (SD) followed by a geometric-mean cell (GM), as in Farshidi and Kaiedi, "A New
 Current-Mode Geometric-Mean Structure for SRD Filters", sections 2 and 3.3.
 
-The GM core holds its triode/saturation pair M3, M4 at the drain voltages Vg2 - Vth and
-Vg1 - Vth (section 3.1 of the same paper), so I3 + I4 = 2 sqrt(Ix Iy) whichever of Ix and Iy is
-larger. A floating level shifter of three lvt devices at 1 uA each, in the ratio 1:4:4 (one long
-device, then four and four unit fingers), makes each target. Its last follower has its source on the drain node and its drain on the gate of a PMOS
-shunt, a flipped voltage follower, so the shunt supplies the drain current and a half-size copy of
-the shunt gives the output. A 0.1 pF Miller capacitor from the drain node to the shunt's gate, with
-a triode NMOS of 55 to 170 kohm in series, compensates this loop. Inside the squarer/divider the
-divider's own loop passes through the x-side follower and raises that loop's gain, so the divider
-adds 0.29 pF to its Miller capacitor through the core's ``m4`` port. The squarer/divider is the same core in a loop that adjusts the current
-into its own M2 diode until the core's half-sum equals the input.
+The GM core holds its triode/saturation pair M3, M4 at the drain voltages Vg2 - Vth and Vg1 - Vth
+(section 3.1 of the same paper), so I3 + I4 = 2 sqrt(Ix Iy) whichever of Ix and Iy is larger. A
+floating level shifter of three lvt devices at 1 uA each, in the ratio 1:4:4 (one long device, then
+four and four unit fingers), makes each target. Its last follower has its source on the drain node
+and its drain on the gate of a PMOS shunt, a flipped voltage follower, so the shunt supplies the
+drain current and a half-size copy of the shunt gives the output. A 0.1 pF Miller capacitor from the
+drain node to the shunt's gate, with a triode NMOS of 55 to 170 kohm in series, compensates this
+loop. Inside the squarer/divider the divider's own loop passes through the x-side follower and
+raises that loop's gain, so the divider adds 0.29 pF to its Miller capacitor through the core's
+``m4`` port. The squarer/divider is the same core in a loop that adjusts the current into its own M2
+diode until the core's half-sum equals the input.
 
 Both chains see the same x currents (copies of Iout), and their z inputs pass through matched PMOS and
 NMOS mirrors, so at DC the law errors of the two chains cancel and Iout = Iin to the matching of the
@@ -295,13 +296,14 @@ The stretch row ``thd_stretch`` (-46 dB at 6.4 uA p-p) is printed and gates noth
 low end and from the input pole. The function rows read the static gain at 6 uA, which carries the
 dark pedestal of about 0.45 uA (about 7 % of 6 uA).
 
-The stability row takes the least margin over the two divider loops, opened at the core's y port
-on the drawn gm_core, and the eight isolator loops of the four cores, each broken at its shifter's
-output with a test voltage and then a test current on a schematic replica beside each core (``stab``). It is measured at
-4 uA and again with no light. The least, 55.0 deg, is the first divider loop in the dark at ff_cold,
-and the isolator loops read 55.7 deg and more. A 20 nA step into the first divider's d4 on the drawn
-core shows the ringing that the schematic replicas cannot: the slope's second swing is 0.21 to 0.26 of
-its first at the five corners (``ring``, own row ``ringing_budget``).
+The stability row takes the least margin over the two divider loops, opened at the core's y port on
+the drawn gm_core, and the eight isolator loops of the four cores, each broken at its shifter's
+output with a test voltage and then a test current on a schematic replica beside each core
+(``stab``). It is measured at 4 uA and again with no light. The least, 55.0 deg, is the first
+divider loop in the dark at ff_cold, and the isolator loops read 55.7 deg and more. A 20 nA step
+into the first divider's d4 on the drawn core shows the ringing that the schematic replicas cannot:
+the slope's second swing is 0.21 to 0.26 of its first at the five corners (``ring``, own row
+``ringing_budget``).
 
 Characteristics
 ---------------
